@@ -1,0 +1,49 @@
+* jali-loop supply pushing bench
+.include $ROOT/cells/jali_core.spice
+.include $ROOT/cells/jali_top.spice
+
+* supply
+VCC vcc 0 {vdd}
+
+* enable at 1 ns, 100 ps edges through 50 ohm
+VEN en_drive 0 PULSE(0 {vdd} 1n 100p 100p 1u 2u)
+REN en_drive en 50
+
+* reference current from a source on VCC
+IREF vcc iref 100u
+RIREF vcc iref 1meg
+CIREF vcc iref 1p
+
+* output loads and pads
+RLOADP vcc outp 50
+RLOADN vcc outn 50
+CPADP outp 0 150f
+CPADN outn 0 150f
+
+XTOP vcc 0 en iref outp outn jali_top
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vcc)
+
+* low supply
+alterparam vdd = 2.375
+reset
+tran 1p 25n 0 2p
+wrdata push_low.dat v(outp) v(outn) v(vcc)
+
+* middle supply
+alterparam vdd = 2.5
+reset
+tran 1p 25n 0 2p
+wrdata push_middle.dat v(outp) v(outn) v(vcc)
+
+* high supply
+alterparam vdd = 2.625
+reset
+tran 1p 25n 0 2p
+wrdata push_high.dat v(outp) v(outn) v(vcc)
+.endc
+.end

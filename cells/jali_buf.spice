@@ -1,0 +1,41 @@
+* jali_buf CML buffer
+.subckt jali_buf INP INN OUTP OUTN NB VC VCC GND
+
+* level shift
+* 63 ohm, 0.126 V below VCC at the 2 mA tail
+* The shift sits above 0.1 V because rppd runs 9 percent low at fast_hot, where a 50 ohm
+* shift leaves the driver's on device at VBC 0.315 V. The loads give up 10 ohm to keep the
+* buffer's own VBC near 0.29 V there.
+XRSHIFT VCC SHIFT GND rppd w=8u l=1.67u
+
+* loads
+* 90 ohm, 180 mV per side at 2 mA
+XRLOADP SHIFT OUTP GND rppd w=4u l=1.12u
+XRLOADN SHIFT OUTN GND rppd w=4u l=1.12u
+
+* input pair
+* Nx=2 at 1 mA/Nx, half the peak-fT density of 2.2 mA/Nx (hbt tables, tt), small input capacitance
+XQP OUTN INP TAIL GND npn13G2 Nx=2
+XQN OUTP INN TAIL GND npn13G2 Nx=2
+
+* cascodes
+* unit devices, 4 x 0.5 mA
+XMC1 TAIL VC D1 GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMC2 TAIL VC D2 GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMC3 TAIL VC D3 GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMC4 TAIL VC D4 GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* tail sources
+XMS1 D1 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMS2 D2 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMS3 D3 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMS4 D4 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
+* wire estimates
+* outputs run to the driver beside the core, about 40 um each
+CwOUTP OUTP GND 6f
+CwOUTN OUTN GND 6f
+CwSHIFT SHIFT GND 2f
+CwTAIL TAIL GND 4f
+
+.ends jali_buf

@@ -1,0 +1,62 @@
+"""Synthetic bench waveforms with known answers."""
+
+import numpy as np
+
+
+def write_wrdata(path, columns):
+    """Write columns in ngspice wrdata form (single scale, vector names)."""
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+
+
+def loop_waves(frequency=4.0e9, amplitude=0.4, t_enable=1e-9, t_start=6e-9, tau=2e-9,
+               stop=45e-9, step=2.5e-12, vdd=2.5, current=0.02, vce=(1.1, 1.2), vbc=(0.2, 0.25)):
+    """A differential output that grows as 1 - exp(-(t - t_start)/tau) after t_start."""
+    time = np.arange(0.0, stop, step)
+    envelope = np.where(time > t_start, 1.0 - np.exp(-(time - t_start) / tau), 0.0)
+    vd = amplitude * envelope * np.sin(2 * np.pi * frequency * (time - t_start))
+    enable = vdd / (1.0 + np.exp(-(time - t_enable) / 20e-12))
+    columns = {
+        "time": time,
+        "v(outp)": vdd - 0.2 + vd / 2,
+        "v(outn)": vdd - 0.2 - vd / 2,
+        "v(en)": enable,
+        "v(vcc)": np.full_like(time, vdd),
+        "isupply": np.full_like(time, current),
+    }
+    for index, value in enumerate(vce):
+        columns[f"vce_q{index}"] = np.full_like(time, value)
+    for index, value in enumerate(vbc):
+        columns[f"vbc_q{index}"] = np.full_like(time, value)
+    return columns
+
+
+def modulated_waves(frequency=4.0e9, pm_pp=1e-12, tone=100e6, stop=60e-9, step=1e-12,
+                    vdd=2.5, ripple=0.02):
+    """A square-ish oscillation whose period moves by pm_pp peak to peak at a tone."""
+    # integrate the instantaneous frequency of a period T(t) = T0 + pm_pp/2 sin(w t)
+    time = np.arange(0.0, stop, step)
+    period = 1.0 / frequency + 0.5 * pm_pp * np.sin(2 * np.pi * tone * time)
+    phase = 2 * np.pi * np.cumsum(step / period)
+    vd = 0.4 * np.tanh(3.0 * np.sin(phase))
+    return {
+        "time": time,
+        "v(outp)": vdd + vd / 2,
+        "v(outn)": vdd - vd / 2,
+        "v(vcc)": vdd + ripple * np.sin(2 * np.pi * tone * time),
+    }
+
+
+def push_waves(frequency, vdd, stop=20e-9, step=2e-12):
+    """A clean oscillation at a given frequency and supply."""
+    time = np.arange(0.0, stop, step)
+    vd = 0.4 * np.sin(2 * np.pi * frequency * time + 0.3)
+    return {
+        "time": time,
+        "v(outp)": vdd + vd / 2,
+        "v(outn)": vdd - vd / 2,
+        "v(vcc)": np.full_like(time, vdd),
+    }

@@ -1,0 +1,13 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import pytest
+
+
+@pytest.fixture
+def cases():
+    return ROOT / "tests" / "cases"

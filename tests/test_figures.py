@@ -1,0 +1,124 @@
+"""Tests of the bench figure scripts on synthetic runs."""
+
+import numpy as np
+import pytest
+
+import figures
+import synthetic
+
+
+def run(capsys, bench, folder):
+    code = figures.main([bench, str(folder)])
+    printed = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in printed.splitlines())
+    return code, {name: float(value) for name, value in values.items()}
+
+
+def test_loop_figures_of_a_known_oscillation(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves())
+    code, values = run(capsys, "loop", tmp_path)
+    assert code == 0
+    assert values["freq_ghz"] == pytest.approx(4.0, rel=1e-3)
+    assert values["good_cycles"] == 80
+    assert values["swing_mv"] == pytest.approx(400, rel=2e-3)
+    # 90% of final at t_start + tau ln 10 = 10.6 ns, from enable at 1 ns, to the next rising crossing
+    assert 9.6 <= values["t90_ns"] <= 9.6 + 0.25
+    assert values["vce_max_v"] == pytest.approx(1.2)
+    assert values["vbc_max_v"] == pytest.approx(0.25)
+    assert values["power_mw"] == pytest.approx(50.0)
+
+
+def test_loop_figures_count_no_cycle_below_the_swing(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves(amplitude=0.2))
+    code, values = run(capsys, "loop", tmp_path)
+    assert code == 0
+    assert values["good_cycles"] == 0
+    assert values["swing_mv"] == pytest.approx(200, rel=2e-3)
+
+
+def test_loop_figures_reject_a_slow_oscillation(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves(frequency=2.0e9))
+    code, values = run(capsys, "loop", tmp_path)
+    assert code == 0
+    assert values["good_cycles"] == 0
+    assert values["freq_ghz"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_loop_figures_see_a_swapped_output_pair(tmp_path, capsys):
+    waves = synthetic.loop_waves()
+    waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
+    synthetic.write_wrdata(tmp_path / "loop.dat", waves)
+    code, values = run(capsys, "loop", tmp_path)
+    assert code == 0
+    assert values["freq_ghz"] == pytest.approx(4.0, rel=1e-3)
+    assert values["swing_mv"] == pytest.approx(400, rel=2e-3)
+
+
+def test_ripple_figures_fit_the_period_modulation(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "ripple.dat", synthetic.modulated_waves(pm_pp=1e-12))
+    code, values = run(capsys, "ripple", tmp_path)
+    assert code == 0
+    assert values["pm_pp_ps"] == pytest.approx(1.0, rel=0.05)
+    assert values["pin_mean_v"] == pytest.approx(2.5, abs=1e-4)
+    assert values["pin_ripple_mv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_ripple_figures_of_a_clean_oscillation_are_near_zero(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "ripple.dat", synthetic.modulated_waves(pm_pp=0.0))
+    code, values = run(capsys, "ripple", tmp_path)
+    assert code == 0
+    assert values["pm_pp_ps"] < 0.02
+
+
+@pytest.mark.parametrize("order", [(4.000e9, 4.005e9, 4.015e9), (4.015e9, 4.005e9, 4.000e9)])
+def test_push_figures_take_the_steeper_segment(tmp_path, capsys, order):
+    for supply, frequency in zip((2.375, 2.5, 2.625), order):
+        synthetic.write_wrdata(tmp_path / f"push_{supply:.3f}.dat", synthetic.push_waves(frequency, supply))
+    code, values = run(capsys, "push", tmp_path)
+    assert code == 0
+    assert values["mhz_per_v"] == pytest.approx(80.0, rel=0.01)
+
+
+@pytest.mark.parametrize("bench", ["loop", "ripple", "push", "enable", "hold"])
+def test_missing_run_fails_with_no_figure(tmp_path, capsys, bench):
+    code, values = run(capsys, bench, tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_garbled_run_fails_with_no_figure(tmp_path, capsys, cases):
+    (tmp_path / "loop.dat").write_text((cases / "garbled.dat").read_text())
+    code, values = run(capsys, "loop", tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_loop_without_supply_current_fails(tmp_path, capsys):
+    waves = synthetic.loop_waves()
+    del waves["isupply"]
+    synthetic.write_wrdata(tmp_path / "loop.dat", waves)
+    code, values = run(capsys, "loop", tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_level_table_reads_every_device(tmp_path, capsys):
+    import levels
+
+    waves = synthetic.loop_waves(vce=(), vbc=())
+    for index, (key, _) in enumerate(levels.DEVICES):
+        waves[f"vce_{key}"] = np.full_like(waves["time"], 1.0 + index / 100)
+        waves[f"vbc_{key}"] = np.full_like(waves["time"], 0.1 + index / 100)
+    synthetic.write_wrdata(tmp_path / "loop.dat", waves)
+    assert levels.main([str(tmp_path / "loop.dat")]) == 0
+    rows = capsys.readouterr().out.splitlines()
+    assert len(rows) == 2 + len(levels.DEVICES)
+    assert "| 1.07 | 1.07 | 0.17 |" in rows[-1]
+
+
+def test_level_table_without_a_device_fails(tmp_path, capsys):
+    import levels
+
+    synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves())
+    assert levels.main([str(tmp_path / "loop.dat")]) == 1
+    assert capsys.readouterr().out == ""

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# npn13G2 gm/IC and fT tables
+
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "doc" / "hbt_tables.md"
+FIGURE = ROOT / "doc" / "hbt_tables.png"
+
+# Bias and sweep
+VCE = 0.8
+SIZES = [1, 2, 4, 8]
+CORNERS = [
+    ("tt", "hbt_typ", 27),
+    ("slow_cold", "hbt_wcs", 0),
+    ("fast_hot", "hbt_bcs", 85),
+]
+VBE = np.round(np.arange(0.62, 1.2501, 0.01), 3)
+GM_FREQUENCY = 1e9
+FT_FREQUENCY = 10e9
+CURRENTS_MA = 0.25 * 2.0 ** (np.arange(13) / 2.0)
+
+
+def deck_text(library, temperature, data_file):
+    """Return an ngspice deck that sweeps VBE and runs one AC analysis per point."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [
+        "* npn13G2 characterisation",
+        f".lib {models}/cornerHBT.lib {library}",
+        f".temp {temperature}",
+        "",
+        "* shared base drive",
+        f"vbase base 0 dc {VBE[0]} ac 1",
+        "",
+        "* one device per size, each with its own ammeters",
+    ]
+    for size in SIZES:
+        lines += [
+            f"vb{size} base b{size} 0",
+            f"vc{size} c{size} 0 {VCE}",
+            f"xq{size} c{size} b{size} 0 0 npn13G2 Nx={size}",
+        ]
+    vectors = " ".join(f"i(vc{size}) i(vb{size})" for size in SIZES)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set appendwrite",
+        "foreach vbe " + " ".join(f"{v:.3f}" for v in VBE),
+        "  alter vbase dc = $vbe",
+        "  op",
+        "  print " + " ".join(f"i(vc{size})" for size in SIZES),
+        f"  ac dec 1 {GM_FREQUENCY:g} {FT_FREQUENCY:g}",
+        f"  wrdata {data_file} {vectors}",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, library, temperature, folder):
+    """Run one corner and return the collector current, gm/IC and fT per size and VBE point."""
+    deck = folder / f"{corner}.sp"
+    data_file = folder / f"{corner}.txt"
+    deck.write_text(deck_text(library, temperature, data_file))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+        capture_output=True, text=True, timeout=300,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{corner}.log").write_text(log)
+    if result.returncode != 0 or "rror" in log or not data_file.exists():
+        sys.exit(f"hbt_tables: ngspice failed at {corner}, log in {folder / (corner + '.log')}")
+
+    # Collector current from each operating point
+    currents = []
+    for line in log.splitlines():
+        if line.strip().startswith("i(vc"):
+            currents.append(-float(line.split("=")[1]))
+    currents = np.array(currents).reshape(len(VBE), len(SIZES))
+
+    # Small-signal data, one block of frequencies per VBE point
+    data = np.loadtxt(data_file)
+    count = 2
+    if data.shape[0] != len(VBE) * count:
+        sys.exit(f"hbt_tables: {corner} gave {data.shape[0]} AC rows, expected {len(VBE) * count}")
+    data = data.reshape(len(VBE), count, -1)
+
+    gm_over_ic = np.zeros((len(VBE), len(SIZES)))
+    ft = np.zeros((len(VBE), len(SIZES)))
+    for column, _ in enumerate(SIZES):
+        collector = data[:, :, 1 + 4 * column] + 1j * data[:, :, 2 + 4 * column]
+        base = data[:, :, 3 + 4 * column] + 1j * data[:, :, 4 + 4 * column]
+        # The collector ammeter carries current into the device, so gm is minus its real part.
+        gm_over_ic[:, column] = -collector[:, 0].real / currents[:, column]
+        # Extrapolate |h21| at 10 GHz, on its -20 dB/decade slope, to unity gain.
+        ft[:, column] = np.abs(collector[:, 1] / base[:, 1]) * FT_FREQUENCY
+    return currents, gm_over_ic, ft
+
+
+def on_grid(currents, values, grid):
+    """Interpolate values onto a current grid in log current, NaN outside the swept range."""
+    order = np.argsort(currents)
+    x = np.log(currents[order])
+    y = values[order]
+    keep = np.isfinite(y)
+    result = np.interp(np.log(grid), x[keep], y[keep], left=np.nan, right=np.nan)
+    return result
+
+
+def cell(value, digits):
+    return "-" if not np.isfinite(value) else f"{value:.{digits}f}"
+
+
+def main():
+    folder = Path(tempfile.mkdtemp(prefix="hbt_tables_"))
+    results = {}
+    for corner, library, temperature in CORNERS:
+        print(f"hbt_tables: simulating {corner} ({library}, {temperature} C, VCE = {VCE} V)", flush=True)
+        results[corner] = simulate(corner, library, temperature, folder)
+
+    # Table per corner
+    print("hbt_tables: writing tables", flush=True)
+    fine_grid = np.geomspace(0.05e-3, 40e-3, 400)
+    lines = [
+        "# npn13G2 gm/IC and fT tables",
+        "",
+        "This file is generated by `tools/hbt_tables.py` (`make tables`). Do not edit it by hand.",
+        "",
+        f"Each npn13G2 size is biased at VCE = {VCE} V, the typical collector-emitter voltage of a"
+        " CML device in this macro, while VBE is swept in 10 mV steps and an AC analysis runs at each point."
+        f" gm is the real part of the collector current per volt at the base at {GM_FREQUENCY / 1e9:g} GHz,"
+        " above the self-heating pole, and fT is the short-circuit current gain |h21| at"
+        f" {FT_FREQUENCY / 1e9:g} GHz times that frequency, extrapolated along its -20 dB/decade slope.",
+        "",
+        "Collector currents are totals for the device. A dash marks a current outside the swept VBE range"
+        f" ({VBE[0]:.2f} to {VBE[-1]:.2f} V).",
+        "",
+    ]
+    peaks = {}
+    for corner, library, temperature in CORNERS:
+        currents, gm_over_ic, ft = results[corner]
+        lines += [f"## {corner} ({library}, {temperature} C)", ""]
+        header = "| IC (mA) | " + " | ".join(f"gm/IC Nx={s} (1/V)" for s in SIZES)
+        header += " | " + " | ".join(f"fT Nx={s} (GHz)" for s in SIZES) + " |"
+        lines += [header, "|" + "---|" * (1 + 2 * len(SIZES))]
+        grid = CURRENTS_MA * 1e-3
+        gm_columns = [on_grid(currents[:, k], gm_over_ic[:, k], grid) for k in range(len(SIZES))]
+        ft_columns = [on_grid(currents[:, k], ft[:, k], grid) for k in range(len(SIZES))]
+        for row, current in enumerate(CURRENTS_MA):
+            entries = [cell(column[row], 1) for column in gm_columns]
+            entries += [cell(column[row] / 1e9, 0) for column in ft_columns]
+            lines.append(f"| {current:.3g} | " + " | ".join(entries) + " |")
+        lines.append("")
+        peaks[corner] = []
+        for k, size in enumerate(SIZES):
+            fine = on_grid(currents[:, k], ft[:, k], fine_grid)
+            best = np.nanargmax(fine)
+            peaks[corner].append((fine_grid[best], fine[best]))
+            lines.append(
+                f"- Nx={size}: peak fT {fine[best] / 1e9:.0f} GHz at IC = {fine_grid[best] * 1e3:.2f} mA"
+                f" ({fine_grid[best] * 1e3 / size:.2f} mA per Nx)."
+            )
+        lines.append("")
+    TABLE.write_text("\n".join(lines))
+
+    # Figure of fT and gm/IC against IC
+    print("hbt_tables: drawing figure", flush=True)
+    figure, (ft_axis, gm_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    styles = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
+    for corner, _, _ in CORNERS:
+        currents, gm_over_ic, ft = results[corner]
+        for k, size in enumerate(SIZES):
+            label = f"Nx={size}" if corner == "tt" else None
+            ft_axis.plot(currents[:, k] * 1e3, ft[:, k] / 1e9, styles[corner], color=colors[k], label=label)
+            gm_axis.plot(currents[:, k] * 1e3, gm_over_ic[:, k], styles[corner], color=colors[k], label=label)
+    for axis in (ft_axis, gm_axis):
+        axis.set_xscale("log")
+        axis.set_xlim(0.1, 40)
+        axis.set_xlabel("IC (mA)")
+        axis.grid(True, which="both", alpha=0.3)
+    ft_axis.set_ylim(0, 480)
+    ft_axis.set_ylabel("fT (GHz)")
+    gm_axis.set_ylabel("gm/IC (1/V)")
+    gm_axis.set_ylim(0, 40)
+    ft_axis.legend(fontsize=7, ncol=4, loc="upper left", title="tt solid, slow_cold dashed, fast_hot dotted",
+                   title_fontsize=7)
+    ft_axis.set_title(f"npn13G2 fT, VCE = {VCE} V", fontsize=9)
+    gm_axis.set_title(f"npn13G2 gm/IC, VCE = {VCE} V", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURE, dpi=90)
+
+    # Summary
+    for corner, _, _ in CORNERS:
+        for size, (current, value) in zip(SIZES, peaks[corner]):
+            print(f"hbt_tables: {corner} Nx={size} peak fT {value / 1e9:.0f} GHz at {current * 1e3:.2f} mA")
+    shutil.rmtree(folder)
+    print(f"hbt_tables: wrote {TABLE.relative_to(ROOT)} and {FIGURE.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
