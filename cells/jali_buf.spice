@@ -4,14 +4,15 @@
 * level shift
 * 63 ohm, 0.126 V below VCC at the 2 mA tail
 * The shift sits above 0.1 V because rppd runs 9 percent low at fast_hot, where a 50 ohm
-* shift leaves the driver's on device at VBC 0.315 V. The loads give up 10 ohm to keep the
-* buffer's own VBC near 0.29 V there.
+* shift leaves the driver's on device at VBC 0.315 V. The loads give up 20 ohm because the
+* ladder's far end overshoots VCC by about 30 mV in the loop, which the buffer's on device
+* adds to its VBC.
 XRSHIFT VCC SHIFT GND rppd w=8u l=1.67u
 
 * loads
-* 90 ohm, 180 mV per side at 2 mA
-XRLOADP SHIFT OUTP GND rppd w=4u l=1.12u
-XRLOADN SHIFT OUTN GND rppd w=4u l=1.12u
+* 80 ohm, 160 mV per side at 2 mA, still over 3 VT of drive for the driver
+XRLOADP SHIFT OUTP GND rppd w=4u l=0.97u
+XRLOADN SHIFT OUTN GND rppd w=4u l=0.97u
 
 * input pair
 * Nx=2 at 1 mA/Nx, half the peak-fT density of 2.2 mA/Nx (hbt tables, tt), small input capacitance

@@ -122,3 +122,43 @@ def test_level_table_without_a_device_fails(tmp_path, capsys):
     synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves())
     assert levels.main([str(tmp_path / "loop.dat")]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_enable_figures_of_two_equal_restarts(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "enable.dat", synthetic.enable_waves())
+    code, values = run(capsys, "enable", tmp_path)
+    assert code == 0
+    assert values["same_polarity"] == 1
+    assert values["first_periods_ok"] == 1
+    assert values["restarts"] == 2
+    assert values["start_delay_ns"] == pytest.approx(5.0, abs=0.01)
+    # 2% of final after tau ln 50 = 1.96 ns
+    assert values["tail_settle_ns"] == pytest.approx(1.96, abs=0.01)
+    assert values["held_pp_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_enable_figures_see_a_flipped_restart(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "enable.dat", synthetic.enable_waves(flip_second=True))
+    code, values = run(capsys, "enable", tmp_path)
+    assert code == 0
+    assert values["same_polarity"] == 0
+
+
+def test_enable_figures_reject_a_slow_restart(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "enable.dat", synthetic.enable_waves(frequency=3.0e9))
+    code, values = run(capsys, "enable", tmp_path)
+    assert code == 0
+    assert values["first_periods_ok"] == 0
+
+
+def test_enable_settling_takes_the_slower_node(tmp_path, capsys):
+    waves = synthetic.enable_waves()
+    slow = synthetic.enable_waves(tau=1.0e-9)
+    waves["vc"] = slow["vc"]
+    synthetic.write_wrdata(tmp_path / "enable.dat", waves)
+    code, values = run(capsys, "enable", tmp_path)
+    assert code == 0
+    # within 2% of the mean over the last 0.2 ns before START falls, not of the asymptote
+    final = 1.0 - np.mean(np.exp(-np.linspace(4.8, 5.0, 101)))
+    expected = -np.log(0.02 * final + 1.0 - final)
+    assert values["tail_settle_ns"] == pytest.approx(expected, abs=0.01)

@@ -116,9 +116,7 @@ def enable_figures(folder):
     settle = []
     for name in ("nb", "vc"):
         signal = column(waves, name)
-        final = float(signal[(time > rises[0] + 4.5e-9) & (time < releases[0])].mean())
-        outside = np.nonzero((time > rises[0]) & (time < releases[0]) & (np.abs(signal - final) > 0.02 * final))[0]
-        settle.append(float(time[outside[-1]] - rises[0]) if outside.size else 0.0)
+        settle.append(measure.settling_time(time, signal, rises[0], releases[0], 0.02))
 
     figures = [
         ("same_polarity", int(len(set(polarities)) == 1)),

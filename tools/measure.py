@@ -128,6 +128,19 @@ def time_to_fraction(table, final_peak, fraction, t_enable):
     return float(start[first] - t_enable)
 
 
+def settling_time(time, signal, t_start, t_end, tolerance):
+    """Time after t_start from which signal stays within tolerance of its value just before t_end."""
+    final_window = (time > t_end - 0.2e-9) & (time <= t_end)
+    if np.count_nonzero(final_window) < 2:
+        raise MeasureError("no samples just before the end of the settling window")
+    final = float(signal[final_window].mean())
+    inside = (time > t_start) & (time <= t_end)
+    outside = np.nonzero(inside & (np.abs(signal - final) > tolerance * abs(final)))[0]
+    if outside.size == 0:
+        return 0.0
+    return float(time[outside[-1]] - t_start)
+
+
 # supplies and devices
 
 def mean_power(time, voltage, current, t_from, t_to):

@@ -60,3 +60,34 @@ def push_waves(frequency, vdd, stop=20e-9, step=2e-12):
         "v(outn)": vdd - vd / 2,
         "v(vcc)": np.full_like(time, vdd),
     }
+
+
+def enable_waves(frequency=4.0e9, vdd=2.5, tau=0.5e-9, delay=5e-9, step=2e-12,
+                 edges=((1e-9, 15e-9), (17e-9, 30e-9)), flip_second=False):
+    """EN pulses, a bias node settling with tau, START falling after delay, then an oscillation."""
+    stop = edges[-1][1] + 1e-9
+    time = np.arange(0.0, stop, step)
+    enable = np.zeros_like(time)
+    start = np.full_like(time, vdd)
+    bias = np.zeros_like(time)
+    vd = np.zeros_like(time)
+    for index, (rise, fall) in enumerate(edges):
+        on = (time >= rise) & (time < fall)
+        enable[on] = vdd
+        held = on & (time < rise + delay)
+        start[on & ~held] = 0.0
+        bias[on] = 1.3 * (1.0 - np.exp(-(time[on] - rise) / tau))
+        running = on & ~held
+        sign = -1.0 if (flip_second and index == 1) else 1.0
+        vd[running] = sign * 0.4 * np.sin(2 * np.pi * frequency * (time[running] - rise - delay))
+        vd[held] = -sign * 0.4
+    return {
+        "time": time,
+        "v(outp)": vdd + vd / 2,
+        "v(outn)": vdd - vd / 2,
+        "v(en)": enable,
+        "v(vcc)": np.full_like(time, vdd),
+        "nb": bias,
+        "vc": 1.4 * bias,
+        "start": start,
+    }

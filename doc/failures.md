@@ -2,6 +2,18 @@
 
 Each entry is a failure met in simulation while the macro was built, with its cause and the fix that went in. Cell benches are named by their deck under `benches/`.
 
+## Loop core (jali_inv, jali_ladder, jali_coils)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Singular matrix and equal differential and common-mode delay in the ladder | The coils' inner nodes p1 and n1 were the ports P1 and N1, because SPICE ignores case. | Inner nodes renamed pcoil and ncoil. The ladder bench now shows a delay ratio of 1.52 against sqrt(1.4/0.6) = 1.53. |
+| Gate delay of 4 to 5 ps, not the 20 ps budgeted | A CML pair near peak fT with the line as its load is faster than the ECL gate that the budget assumed. | L and C scaled together at 100 ohm until T_D + t_g gave 4.0 GHz. |
+| Hold cascode VCE of 1.44 to 1.49 V at hold entry | Its base on VC is referred to GND while its collector follows VCC. | Base from an rppd divider at 5/6 of VCC. |
+| Hold cascode VCE of 2.5 V with EN low, and 0.21 mA drawn with EN low | The divider above ran always, and with the base on VC the off device saw the whole supply. | The divider's foot is switched on VC, so with EN low the base rests at VCC and both cascodes are off. Their VCE stays at or below 1.14 V over the whole loop run at every corner. |
+| VCE spike of 1.46 V when the hold switch closed | NS was live before START rose, so the switch closed onto a sink node at 0 V. | jali_bias raises NS only while START is high. |
+| Frequency sigma of 0.68% over 30 seeds at slow_cold, against 0.5% | The pair ran at 2.5 mA/Nx, just past peak-fT density. The kit draws a 10% area mismatch for each instance whatever its Nx, and a small draw sat on the fT cliff, so t_g moved by up to 1 ps. | Four Nx=1 devices a side at 1.25 mA/Nx. Sigma fell to 0.074% at tt, pushing from 45 to 7.5 MHz/V and period modulation from 0.16 to 0.019 ps. The larger pair slowed the loop to 3.90 GHz, so L and C were scaled by 0.972. |
+| Hold gain read as 2.3 in the gate bench | The hold check drove the input to the standard low level, where the off device conducted in reverse. | The hold check drives the closed loop's held levels. |
+
 ## Bias and enable (jali_bias)
 
 | Failure | Cause | Fix |
@@ -22,4 +34,13 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Tail currents read 0 mA in the output bench | ngspice treats GND as node 0 inside a subcircuit, so ammeters on a cell's GND pin carry nothing. | The bench reads the buffer tail at its supply pin and the driver tail from its load current. |
 | Tails 11% low and swing 355 mV | The bench's NB diode sat at VDS = VGS while the tail sources sit at 0.5 V. | The bench reference is cascoded on VC, as jali_bias now is. |
 | Driver on-device VBC of 0.315 V at fast_hot | rppd is 10% low at bcs, so a 50 ohm shift drops only 87 mV while the outside 50 ohm load still drops 0.4 V. | 63 ohm shift and 90 ohm buffer loads. Driver VBC is 0.290 V at fast_hot. |
+| Buffer VBC of 0.33 V at fast_hot in the loop, against 0.28 V on its own bench | The ladder's far end overshoots VCC by about 30 mV, which the buffer's on device adds to its VBC. | Buffer loads of 80 ohm. VBC is 0.31 V at the edge peaks and below 0.3 V settled. |
 | HBT fT read at unity current gain came out 25% high | Base-collector feedthrough and the substrate network skew the crossing at these frequencies. | `tools/hbt_tables.py` extrapolates fT from abs(h21) at 10 GHz. |
+
+## Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Tail settling printed as 0 ns at fast_hot | The final value was averaged over a window that ended before START fell there, so it was empty and every comparison with nan was false. | The final value is the mean over the last 0.2 ns before START falls, and an empty window is an error. A test with a known time constant covers it. |
+| The hold bench oscillated with START held high | jali_bias releases NS with its own START, so forcing the inverter's START alone left no hold current. | The hold bench supplies NS from its own unit diode as well. |
+| Push bench wrote no files | ngspice read `push_$supply.dat` as the variable `supply.dat`. | Three explicit runs with fixed file names. |
