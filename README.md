@@ -14,15 +14,15 @@ Each side of the ladder is a 100 ohm line of six sections, 1.37 nH coils with k 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jali_loop.toml` on 2026-12-23 (commit of this README), on the schematic with estimated wire loads. No figure is from an extracted layout or from the model yet, because neither exists. The specification holds its rows to the extracted core, so these rows stay open in `signoff/pending` until the core is drawn.
+Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-23 on commit 3c3d02f in a clean clone, on the schematic with estimated wire loads. No figure is from an extracted layout or from the model yet, because neither exists. The specification holds its rows to the extracted core, so these rows stay open in `signoff/pending` until the core is drawn.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Frequency (GHz) | 3.5 to 4.5 | 4.010 (4.009 at 0 C, 4.016 at 85 C) | 3.825 (3.835 at 85 C) | 4.237 (4.224 at 0 C) | schematic |
+| Frequency (GHz) | 3.5 to 4.5 | 4.010 (4.009 at 0 C, 4.017 at 85 C) | 3.826 (3.836 at 85 C) | 4.237 (4.224 at 0 C) | schematic |
 | Frequency sigma over mean, 30 seeds | at most 0.5% | 0.074% | | | schematic |
-| Supply pushing (MHz/V) | at most 80 | 7.5 | 6.5 | 25.8 | schematic |
-| Period modulation at 100 MHz (ps) | at most 0.3 | 0.019 | 0.022 | 0.042 | schematic |
-| Peak differential output swing (mV) | at least 300 | 390 | 374 | 388 | schematic |
+| Supply pushing (MHz/V) | at most 80 | 7.5 | 6.5 | 25.9 | schematic |
+| Period modulation at 100 MHz (ps) | at most 0.3 | 0.019 | 0.021 | 0.042 | schematic |
+| Peak differential output swing (mV) | at least 300 | 385 | 370 | 379 | schematic |
 | Time to 90% of swing after EN (ns) | at most 20 | 4.99 | 5.95 | 4.32 | schematic |
 | Power, enabled (mW) | at most 60 | 39.3 | | | schematic |
 | Largest HBT VCE (V) | at most 1.5 | 1.10 | 1.14 | 1.04 | schematic |
@@ -30,7 +30,7 @@ Every figure below comes from `signoff run signoff/jali_loop.toml` on 2026-12-23
 | Model frequency error | at most 2% | not built | | | model |
 | Phase noise at 1 MHz (stretch) | at most -95 dBc/Hz | not built | | | model |
 
-The project's own rows, from the design review, also pass at every corner: every restart after EN low for 2, 10 and 50 ns launches the same first edge with its first three periods in range, the loop holds still with START held high (below 0.7 mV peak to peak), and jali_inv inverts.
+The project's own rows, from the design review, also pass at every corner: every restart after EN low for 2, 10 and 50 ns launches the same first edge with its first three periods in range, the loop holds still with START held high (below 0.71 mV peak to peak), and jali_inv inverts.
 
 ## Pins
 
@@ -52,12 +52,12 @@ The table gives each HBT's collector-emitter and base-collector voltage over the
 | jali_inv input pair, INN side | 0.93 | 0.57 | 0.33 |
 | jali_inv hold cascode on OUTP | 1.10 | 0.68 | 0.24 |
 | jali_inv matched off cascode on OUTN | 0.40 | 0.08 | 0.01 |
-| jali_buf pair, INP side | 0.97 | 0.54 | 0.35 |
-| jali_buf pair, INN side | 0.82 | 0.54 | 0.35 |
-| jali_driver pair, INP side | 1.04 | 0.61 | 0.27 |
-| jali_driver pair, INN side | 1.04 | 0.61 | 0.28 |
+| jali_buf pair, INP side | 0.97 | 0.55 | 0.33 |
+| jali_buf pair, INN side | 0.82 | 0.55 | 0.33 |
+| jali_driver pair, INP side | 1.03 | 0.61 | 0.27 |
+| jali_driver pair, INN side | 1.02 | 0.61 | 0.27 |
 
-Note that the design bound of 0.3 V forward VBC at fast_hot is exceeded by about 10 mV at the peaks of the edges, on the inverter and buffer pairs, because the ladder's far end overshoots VCC by about 30 mV. The settled levels are below 0.3 V. The specification sets no VBC limit, and the largest VCE is 1.14 V at slow_cold against the 1.5 V limit.
+Note that the design bound of 0.3 V forward VBC at fast_hot is exceeded by 10 mV at the peaks of the edges (0.31 V on the inverter and buffer pairs), because the ladder's far end overshoots VCC by about 30 mV. The settled levels there are below 0.3 V. The specification sets no VBC limit, and the largest VCE is 1.14 V at slow_cold against the 1.5 V limit.
 
 ## Running it
 
@@ -97,3 +97,20 @@ make sim          # the loop bench at typical, printing its figures
 Every bench feeds EN through 50 ohm with 100 ps edges, takes IREF from a 100 uA source on VCC with 1 Mohm and 1 pF across it, and loads each output with 50 ohm to VCC and 150 fF of pad. Power counts the supply current of the macro, its output loads and the IREF source.
 
 The ripple bench's operating point, which sizes the source's DC, converged only through ngspice's transient fallback. The pin mean that it then prints (within 0.2 mV of the supply at every corner) shows that the correction held.
+
+## Other printed figures
+
+These figures of the same run have no row of their own. They are printed at every corner for the design review.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| NB and VC settled within 2% after EN (ns) | 2.24 | 3.68 | 2.06 |
+| START delay after EN (ns) | 4.84 | 5.80 | 4.17 |
+| Largest forward VBC (V) | 0.33 | 0.34 | 0.31 |
+| Driver tail ripple at 100 MHz, peak to peak | 0.87% | 1.37% | 0.76% |
+| Pin mean (V) and ripple amplitude (mV) in the ripple bench | 2.4999, 20.0 | 2.3749, 20.0 | 2.6249, 20.0 |
+| Gate delay t_g, gate bench (ps) | 4.56 | 5.45 | 3.63 |
+| Ladder delay T_D, gate bench (ps) | 116.1 | 121.4 | 110.6 |
+| Inverter gain at the held point, gate bench | 0.014 | 0.016 | 0.017 |
+
+The tail ripple is above the 0.5% peak-to-peak budget of the design, because the PMOS mirror in jali_bias has little headroom at slow_cold. Period modulation still stays below a seventh of its limit, because the gate delay is only 4 to 5 ps of the 125 ps half period, so the tail current moves the frequency very little.
