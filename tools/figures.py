@@ -99,12 +99,12 @@ def enable_figures(folder):
     if rises.size < 2 or releases.size != rises.size:
         raise MeasureError(f"{rises.size} enables but {releases.size} releases of START")
 
+    up = measure.crossings(time, vd, 0.0, +1)
+    down = measure.crossings(time, vd, 0.0, -1)
     polarities, first_ok, held_pp = [], [], []
-    for rise, release in zip(rises, releases):
+    for release in releases:
         window = (time > release - 1e-9) & (time < release)
         held_pp.append(float(vd[window].max() - vd[window].min()))
-        up = measure.crossings(time, vd, 0.0, +1)
-        down = measure.crossings(time, vd, 0.0, -1)
         first_up = up[up > release]
         first_down = down[down > release]
         if first_up.size < 4 or first_down.size < 1:

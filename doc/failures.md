@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met in simulation while the macro was built, with its cause and the fix that went in. Cell benches are named by their deck under `benches/`.
+Each entry is a failure met in simulation while the macro was built, with its cause and the fix that went in. Its figures come from the cell and loop benches run one corner at a time with `signoff sim` on the schematic while the fix was made, unless the entry names the CI run. Cell benches are named by their deck under `benches/`.
 
 ## Loop core (jali_inv, jali_ladder, jali_coils)
 
