@@ -38,9 +38,22 @@ Rinn innsrc inn 100
 * inverter
 Xinv inp inn p0 n0 nb vc ns start vcc 0 jali_inv
 
-* ladder load, far end open but terminated
+* ladder load
 Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 jali_ladder
 Xcoils p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
+
+* far-end loads as in the loop
+* The next inverter drives a ladder of its own, so its input carries the same
+* Miller load as in the loop. The buffer drives the driver into its pads.
+Xnext p6 n6 q0 n0next nb vc 0 0 vcc 0 jali_inv
+Xladdernext q0 q1 q2 q3 q4 q5 q6 n0next m1 m2 m3 m4 m5 m6 vcc 0 jali_ladder
+Xcoilsnext q0 q1 q2 q3 q4 q5 q6 n0next m1 m2 m3 m4 m5 m6 jali_coils
+Xbuf p6 n6 bufp bufn nb vc vcc 0 jali_buf
+Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver
+RLOADP vcc outp 50
+RLOADN vcc outn 50
+CPADP outp 0 150f
+CPADN outn 0 150f
 
 .option method=gear reltol=1e-4
 .save v(vcc) v(inp) v(inn) v(p0) v(n0) v(p6) v(n6) v(xinv.holdbase) v(xinv.emitter) v(xinv.hold) v(xinv.spare) v(xinv.tail1)

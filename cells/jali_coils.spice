@@ -1,15 +1,15 @@
 * jali_coils coupled ladder coils
 
 .subckt jali_coils P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6
-.param lcoil=1.37n kcoil=0.4 rcoil=4.82
+.param lcoil=1.41n kcoil=0.4 rcoil=4.96
 
 * The N coil of each pair is written from its far node back to its near node,
 * so positive K adds flux when P and N carry opposite (differential) currents.
-* Differential mode then sees (1+k)L = 1.918 nH per side, common mode (1-k)L.
+* Differential mode then sees (1+k)L = 1.974 nH per side, common mode (1-k)L.
 
 * coil values
-* 1.37 nH for 100 ohm and 19.2 ps per section with the 192 fF sections
-* 4.82 ohm for Q = 10 at 4 GHz on the differential inductance
+* 1.41 nH for 100 ohm and 19.7 ps per section with the 197 fF sections
+* 4.96 ohm for Q = 10 at 4 GHz on the differential inductance
 
 * section 1
 LP1 P0 pcoil1 {lcoil}

@@ -158,7 +158,50 @@ def test_enable_settling_takes_the_slower_node(tmp_path, capsys):
     synthetic.write_wrdata(tmp_path / "enable.dat", waves)
     code, values = run(capsys, "enable", tmp_path)
     assert code == 0
-    # within 2% of the mean over the last 0.2 ns before START falls, not of the asymptote
-    final = 1.0 - np.mean(np.exp(-np.linspace(4.8, 5.0, 101)))
+    # within 2% of the mean over the last 0.2 ns before EN falls, 14 ns after it rose
+    final = 1.0 - np.mean(np.exp(-np.linspace(13.8, 14.0, 101)))
     expected = -np.log(0.02 * final + 1.0 - final)
     assert values["tail_settle_ns"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("taus", [(0.5e-9, 2.0e-9), (2.0e-9, 0.5e-9)])
+def test_enable_release_margin_takes_the_slower_restart(tmp_path, capsys, taus):
+    synthetic.write_wrdata(tmp_path / "enable.dat", synthetic.enable_waves(taus=list(taus)))
+    code, values = run(capsys, "enable", tmp_path)
+    assert code == 0
+    # the slow enable's final value is its mean over 0.2 ns before EN falls (14 or 13 ns on)
+    on_time = 14.0 if taus[0] > taus[1] else 13.0
+    final = 1.0 - np.mean(np.exp(-np.linspace(on_time - 0.2, on_time, 101) / 2.0))
+    expected = -2.0 * np.log(0.02 * final + 1.0 - final)
+    assert values["tail_settle_ns"] == pytest.approx(expected, abs=0.01)
+    assert values["release_margin_ns"] == pytest.approx(5.0 - expected, abs=0.01)
+
+
+def test_enable_release_margin_is_negative_when_start_falls_early(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "enable.dat", synthetic.enable_waves(tau=0.5e-9, delay=1.0e-9))
+    code, values = run(capsys, "enable", tmp_path)
+    assert code == 0
+    assert values["release_margin_ns"] == pytest.approx(1.0 - 0.5 * np.log(50), abs=0.01)
+    assert values["release_margin_ns"] < 0
+
+
+@pytest.mark.parametrize("mode", [{"frequency": 12.0e9}, {"amplitude": 0.2}])
+def test_ripple_refuses_a_run_off_the_fundamental(tmp_path, capsys, mode):
+    synthetic.write_wrdata(tmp_path / "ripple.dat", synthetic.modulated_waves(**mode))
+    code, values = run(capsys, "ripple", tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+@pytest.mark.parametrize("wrong", [0, 2])
+@pytest.mark.parametrize("mode", [{"frequency": 12.0e9}, {"amplitude": 0.2}])
+def test_push_refuses_a_supply_off_the_fundamental(tmp_path, capsys, wrong, mode):
+    for index, supply in enumerate((2.375, 2.5, 2.625)):
+        settings = {"frequency": 4.0e9, "amplitude": 0.4}
+        if index == wrong:
+            settings.update(mode)
+        synthetic.write_wrdata(tmp_path / f"push_{supply:.3f}.dat",
+                               synthetic.push_waves(settings["frequency"], supply, amplitude=settings["amplitude"]))
+    code, values = run(capsys, "push", tmp_path)
+    assert code != 0
+    assert values == {}

@@ -61,6 +61,7 @@ def push_figures(folder):
         waves = measure.read_wrdata(os.path.join(folder, name))
         time = column(waves, "time")
         table = measure.cycles(time, differential(waves))
+        measure.require_fundamental(table, time[-1] / 2, time[-1], F_MIN, F_MAX, PEAK_MIN)
         supplies.append(float(np.mean(column(waves, "v(vcc)")[time >= time[-1] / 2])))
         frequencies.append(measure.mean_frequency(table, time[-1] / 2, time[-1]))
     figures = [("mhz_per_v", measure.largest_slope(supplies, frequencies) / 1e6)]
@@ -76,6 +77,7 @@ def ripple_figures(folder):
     t_from, t_to = 20e-9, float(time[-1])
     inside = time >= t_from
 
+    measure.require_fundamental(table, t_from, t_to, F_MIN, F_MAX, PEAK_MIN)
     pm_pp = measure.period_modulation(table, t_from, t_to, RIPPLE_HZ)
     pin_mean, pin_amplitude = measure.fit_tone(time[inside], column(waves, "v(vcc)")[inside], RIPPLE_HZ)
     figures = [
@@ -95,6 +97,7 @@ def enable_figures(folder):
     vd = differential(waves)
     level = 0.5 * float(np.median(column(waves, "v(vcc)")))
     rises = measure.crossings(time, column(waves, "v(en)"), level, +1)
+    falls = measure.crossings(time, column(waves, "v(en)"), level, -1)
     releases = measure.crossings(time, column(waves, "start"), level, -1)
     if rises.size < 2 or releases.size != rises.size:
         raise MeasureError(f"{rises.size} enables but {releases.size} releases of START")
@@ -113,10 +116,15 @@ def enable_figures(folder):
         frequency = 1.0 / np.diff(first_up[:4])
         first_ok.append(bool(np.all((frequency >= F_MIN) & (frequency <= F_MAX))))
 
-    settle = []
-    for name in ("nb", "vc"):
-        signal = column(waves, name)
-        settle.append(measure.settling_time(time, signal, rises[0], releases[0], 0.02))
+    # settle each enable against its value just before the next EN fall
+    bias = [column(waves, "nb"), column(waves, "vc")]
+    settles, margins = [], []
+    for rise, release in zip(rises, releases):
+        later_falls = falls[falls > rise]
+        t_final = float(later_falls[0]) if later_falls.size else float(time[-1])
+        settle = max(measure.settling_time(time, signal, rise, t_final, 0.02) for signal in bias)
+        settles.append(settle)
+        margins.append(release - rise - settle)
 
     figures = [
         ("same_polarity", int(len(set(polarities)) == 1)),
@@ -124,9 +132,13 @@ def enable_figures(folder):
         ("restarts", len(rises)),
         ("held_pp_mv", max(held_pp) * 1e3),
         ("start_delay_ns", float(np.min(releases - rises)) * 1e9),
-        ("tail_settle_ns", max(settle) * 1e9),
+        ("tail_settle_ns", max(settles) * 1e9),
+        ("release_margin_ns", min(margins) * 1e9),
     ]
-    return figures, [f"polarities {polarities}", f"first periods in range {first_ok}"]
+    notes = [f"polarities {polarities}", f"first periods in range {first_ok}",
+             "settling after each enable (ns) " + " ".join(f"{value * 1e9:.2f}" for value in settles),
+             "release margin after each enable (ns) " + " ".join(f"{value * 1e9:.2f}" for value in margins)]
+    return figures, notes
 
 
 def hold_figures(folder):

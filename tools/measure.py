@@ -97,6 +97,22 @@ def good_cycles(table, t_from, t_to, f_min, f_max, peak_min):
     return int(np.count_nonzero(good))
 
 
+def require_fundamental(table, t_from, t_to, f_min, f_max, peak_min):
+    """Fail unless every cycle starting inside a window is in range with full swing."""
+    start, period, peak = table[:, 0], table[:, 1], table[:, 2]
+    inside = (start >= t_from) & (start < t_to)
+    count = int(np.count_nonzero(inside))
+    if count < 2:
+        raise MeasureError(f"only {count} cycles from {t_from * 1e9:.1f} to {t_to * 1e9:.1f} ns")
+    frequency = 1.0 / period[inside]
+    off_band = np.count_nonzero((frequency < f_min) | (frequency > f_max))
+    small = np.count_nonzero(peak[inside] < peak_min)
+    if off_band or small:
+        raise MeasureError(f"not at the fundamental with full swing: {off_band} of {count} cycles "
+                           f"outside {f_min / 1e9:g} to {f_max / 1e9:g} GHz, {small} below "
+                           f"{peak_min * 1e3:g} mV peak")
+
+
 def mean_frequency(table, t_from, t_to):
     """Mean frequency of the cycles starting inside a window."""
     start, period = table[:, 0], table[:, 1]

@@ -35,13 +35,13 @@ def loop_waves(frequency=4.0e9, amplitude=0.4, t_enable=1e-9, t_start=6e-9, tau=
 
 
 def modulated_waves(frequency=4.0e9, pm_pp=1e-12, tone=100e6, stop=60e-9, step=1e-12,
-                    vdd=2.5, ripple=0.02):
+                    vdd=2.5, ripple=0.02, amplitude=0.4):
     """A square-ish oscillation whose period moves by pm_pp peak to peak at a tone."""
     # integrate the instantaneous frequency of a period T(t) = T0 + pm_pp/2 sin(w t)
     time = np.arange(0.0, stop, step)
     period = 1.0 / frequency + 0.5 * pm_pp * np.sin(2 * np.pi * tone * time)
     phase = 2 * np.pi * np.cumsum(step / period)
-    vd = 0.4 * np.tanh(3.0 * np.sin(phase))
+    vd = amplitude * np.tanh(3.0 * np.sin(phase))
     return {
         "time": time,
         "v(outp)": vdd + vd / 2,
@@ -50,10 +50,10 @@ def modulated_waves(frequency=4.0e9, pm_pp=1e-12, tone=100e6, stop=60e-9, step=1
     }
 
 
-def push_waves(frequency, vdd, stop=20e-9, step=2e-12):
+def push_waves(frequency, vdd, stop=20e-9, step=2e-12, amplitude=0.4):
     """A clean oscillation at a given frequency and supply."""
     time = np.arange(0.0, stop, step)
-    vd = 0.4 * np.sin(2 * np.pi * frequency * time + 0.3)
+    vd = amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
     return {
         "time": time,
         "v(outp)": vdd + vd / 2,
@@ -63,8 +63,10 @@ def push_waves(frequency, vdd, stop=20e-9, step=2e-12):
 
 
 def enable_waves(frequency=4.0e9, vdd=2.5, tau=0.5e-9, delay=5e-9, step=2e-12,
-                 edges=((1e-9, 15e-9), (17e-9, 30e-9)), flip_second=False):
-    """EN pulses, a bias node settling with tau, START falling after delay, then an oscillation."""
+                 edges=((1e-9, 15e-9), (17e-9, 30e-9)), flip_second=False, taus=None):
+    """EN pulses, a bias node settling with tau (or one tau an enable), START falling after delay,
+    then an oscillation."""
+    taus = taus or [tau] * len(edges)
     stop = edges[-1][1] + 1e-9
     time = np.arange(0.0, stop, step)
     enable = np.zeros_like(time)
@@ -76,7 +78,7 @@ def enable_waves(frequency=4.0e9, vdd=2.5, tau=0.5e-9, delay=5e-9, step=2e-12,
         enable[on] = vdd
         held = on & (time < rise + delay)
         start[on & ~held] = 0.0
-        bias[on] = 1.3 * (1.0 - np.exp(-(time[on] - rise) / tau))
+        bias[on] = 1.3 * (1.0 - np.exp(-(time[on] - rise) / taus[index]))
         running = on & ~held
         sign = -1.0 if (flip_second and index == 1) else 1.0
         vd[running] = sign * 0.4 * np.sin(2 * np.pi * frequency * (time[running] - rise - delay))
