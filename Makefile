@@ -1,9 +1,12 @@
 # jali-loop build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+LEAVES := jali_inv jali_buf jali_bias jali_ladder
 
-.PHONY: all tables sim unit signoff test clean
+.PHONY: all tables sim layout crossings unit signoff test clean
 
 all: test
 
@@ -13,14 +16,23 @@ tables:
 
 # loop bench at typical
 sim:
-	signoff sim signoff/jali_loop.toml loop --corner tt
+	signoff sim signoff/jali_loop.toml loop --corner tt --samples 0
+
+# drawn leaves and the assembled core, into build/gds
+layout:
+	@for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py || exit 1; done
+	$(PYTHON) layout/jali_core.py
+
+# crossing corners, once and outside CI, into doc/crossings.md
+crossings: layout
+	$(PYTHON) tools/crossings.py
 
 # measurement code
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

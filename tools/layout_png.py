@@ -1,0 +1,69 @@
+"""Layout picture of the drawn core."""
+
+import argparse
+import os
+import sys
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# drawing layers, bottom to top: name, layer, colour
+LAYERS = [
+    ("NWell", 31, "#d9d9d9"),
+    ("Activ", 1, "#2e9e3e"),
+    ("GatPoly", 5, "#d62728"),
+    ("Metal1", 8, "#1f5fbf"),
+    ("Metal2", 10, "#9467bd"),
+    ("Metal3", 30, "#17becf"),
+    ("Metal4", 50, "#bcbd22"),
+    ("Metal5", 67, "#8c564b"),
+    ("MIM", 36, "#ff7f0e"),
+    ("TopMetal1", 126, "#e377c2"),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="?", default=os.path.join(ROOT, "build", "gds", "jali_core.gds"))
+    parser.add_argument("png", nargs="?", default=os.path.join(ROOT, "doc", "jali_core.png"))
+    arguments = parser.parse_args(argv)
+    if not os.path.exists(arguments.gds):
+        print(f"error: {arguments.gds} is missing; run make layout", file=sys.stderr)
+        return 1
+
+    # collect polygons of each layer
+    top = gdstk.read_gds(arguments.gds).top_level()
+    if len(top) != 1:
+        print(f"error: {arguments.gds} has {len(top)} top cells", file=sys.stderr)
+        return 1
+    cell = top[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(9, 9 * (y1 - y0) / (x1 - x0) + 0.6), dpi=110)
+    for name, layer, colour in LAYERS:
+        polygons = [polygon.points for polygon in cell.get_polygons(layer=layer, datatype=0)]
+        if polygons:
+            axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none",
+                                               alpha=0.45, label=name))
+
+    # frame and legend
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"{cell.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8, frameon=False)
+    figure.tight_layout()
+    figure.savefig(arguments.png)
+    print(f"wrote {arguments.png}, {os.path.getsize(arguments.png) / 1024:.0f} kB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
