@@ -29,21 +29,4 @@ XCN6 N6 GND cap_cmim w=6.91u l=6.91u
 * 100 ohm at 261 ohm/sq with end resistance
 XRP6 VCC P6 GND rppd w=4u l=1.27u
 XRN6 VCC N6 GND rppd w=4u l=1.27u
-
-* wire loads
-* 4 fF at each end, 5 fF at each inner node
-CwP0 P0 GND 4f
-CwN0 N0 GND 4f
-CwP1 P1 GND 5f
-CwN1 N1 GND 5f
-CwP2 P2 GND 5f
-CwN2 N2 GND 5f
-CwP3 P3 GND 5f
-CwN3 N3 GND 5f
-CwP4 P4 GND 5f
-CwN4 N4 GND 5f
-CwP5 P5 GND 5f
-CwN5 N5 GND 5f
-CwP6 P6 GND 4f
-CwN6 N6 GND 4f
 .ends jali_ladder
