@@ -15,9 +15,12 @@ XRLOADP SHIFT OUTP GND rppd w=4u l=0.97u
 XRLOADN SHIFT OUTN GND rppd w=4u l=0.97u
 
 * input pair
-* Nx=2 at 1 mA/Nx, half the peak-fT density of 2.2 mA/Nx (hbt tables, tt), small input capacitance
-XQP OUTN INP TAIL GND npn13G2 Nx=2
-XQN OUTP INN TAIL GND npn13G2 Nx=2
+* two Nx=1 a side at 1 mA each, half the peak-fT density of 2.2 mA/Nx (hbt tables, tt), small input capacitance
+* Two instances a side are drawn interleaved, P N N P, so the pair shares one centroid.
+XQP1 OUTN INP TAIL GND npn13G2 Nx=1
+XQP2 OUTN INP TAIL GND npn13G2 Nx=1
+XQN1 OUTP INN TAIL GND npn13G2 Nx=1
+XQN2 OUTP INN TAIL GND npn13G2 Nx=1
 
 * cascodes
 * unit devices, 4 x 0.5 mA
@@ -31,12 +34,5 @@ XMS1 D1 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=2
 XMS2 D2 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMS3 D3 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMS4 D4 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-
-* wire estimates
-* outputs run to the driver beside the core, about 40 um each
-CwOUTP OUTP GND 6f
-CwOUTN OUTN GND 6f
-CwSHIFT SHIFT GND 2f
-CwTAIL TAIL GND 4f
 
 .ends jali_buf

@@ -1,0 +1,233 @@
+# jali_buf layout
+
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+UNIT = dict(w="10u", l="0.5u", ng="2")
+UNITS = 4
+UNIT_PITCH = 2.8
+UNIT_HALF = 1.03       # half the active width of one unit
+ROW_GAP = 1.2          # source active top to cascode active bottom
+NPN_PITCH = 5.0        # the kit's npn13G2 rings may overlap at this pitch
+PAIR_GAP = 8.0         # TAIL bus to the pair, room for the base buses
+BASE_OFFSET = 3.0
+COLLECTOR_OFFSET = 3.8
+EDGE_MARGIN = 3.5      # outer devices to the side edges
+RAIL = 3.0
+TIE = 1.0
+RAIL_GAP = 1.1         # rail to source active, room for the NB gate contacts
+
+# gate bar, contact and pad about a finger end, as the kit's contact rules want
+BAR = (-0.08, 0.44)
+CONTACT = (0.20, 0.36)
+PAD = (0.15, 0.41)
+JOIN = (0.45, 0.65)    # source join bar below an active
+VIA_PAD = 0.3          # Metal1 landing for one Via1 on a 0.16 um strip
+
+BUS = 2.0              # collector buses, 2 mA
+BUS_GAP = 2.0
+BASE_BUS = 0.5
+BASE_GAP = 2.5
+TAIL_BUS = 2.0
+TAIL_TRUNK = 2.0
+STUB = 1.0             # collector stubs, 1 mA
+RISER = 2.0            # load risers, 2 mA
+OUTPUT = 0.5
+OUTPUT_X = 5.0         # OUTN and OUTP drops, between the inner and outer devices
+LOAD_X = 4.5           # load and riser centres, clear of the inner collector stubs
+RESISTOR_GAP = 1.5
+
+cell = gdstk.Cell("jali_buf_body")
+
+
+def gate(placed, top):
+    """Draw a gate bar with its contact across both fingers; return the Metal1 pad."""
+    fingers = kit.shapes(placed, "GatPoly")
+    x0, x1 = fingers[0][0], fingers[-1][2]
+    middle = (x0 + x1) / 2
+    edge = fingers[0][3] if top else fingers[0][1]
+    sign = 1 if top else -1
+    kit.rect(cell, "GatPoly", x0, edge + sign * BAR[0], x1, edge + sign * BAR[1])
+    kit.rect(cell, "Cont", middle - 0.08, edge + sign * CONTACT[0], middle + 0.08, edge + sign * CONTACT[1])
+    pad = (middle - 0.18, edge + sign * PAD[0], middle + 0.18, edge + sign * PAD[1])
+    kit.rect(cell, "Metal1", *pad)
+    return tuple(kit.snap(value) for value in (pad[0], min(pad[1], pad[3]), pad[2], max(pad[1], pad[3])))
+
+
+def via1(x, y):
+    """One Via1 with its landings at (x, y)."""
+    kit.via(cell, "Metal1", "Metal2", x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
+
+
+# place the tail array, a dummy column at each end
+mos = kit.device("nmosHV", **UNIT)
+columns = UNITS + 2
+source_y = RAIL + RAIL_GAP
+cascode_y = source_y + 5.0 + ROW_GAP
+tail_drains = []
+vc_pads = []
+nb_pads = []
+for column in range(columns):
+    dummy = column in (0, columns - 1)
+    x = (column - (columns - 1) / 2) * UNIT_PITCH - UNIT_HALF
+    source = kit.place(cell, mos, x, source_y)
+    cascode = kit.place(cell, mos, x, cascode_y)
+    left, middle, right = kit.shapes(source, "Metal1")
+    c_left, c_middle, c_right = kit.shapes(cascode, "Metal1")
+
+    # tie the source strips to the GND rail
+    for strip in (left, right):
+        kit.rect(cell, "Metal1", strip[0], RAIL - 0.1, strip[2], strip[3])
+
+    # join the cascode sources and the source drain between the rows
+    join_y0, join_y1 = cascode_y - JOIN[1], cascode_y - JOIN[0]
+    for strip in (c_left, c_right):
+        kit.rect(cell, "Metal1", strip[0], join_y0, strip[2], strip[3])
+    kit.rect(cell, "Metal1", c_left[0], join_y0, c_right[2], join_y1)
+    kit.rect(cell, "Metal1", middle[0], middle[1], middle[2], join_y1)
+
+    nb_pad = gate(source, top=False)
+    vc_pad = gate(cascode, top=True)
+    if dummy:
+        # tie every terminal of a dummy to GND
+        kit.rect(cell, "Metal1", middle[0], RAIL - 0.1, middle[2], middle[3])
+        kit.rect(cell, "Metal1", nb_pad[0], RAIL - 0.1, nb_pad[2], nb_pad[3])
+        kit.rect(cell, "Metal1", c_middle[0], join_y0, c_middle[2], vc_pad[3])
+        continue
+    nb_pads.append(nb_pad)
+    vc_pads.append(vc_pad)
+    tail_drains.append(c_middle)
+
+# merge the thick oxide over both rows
+oxide = [box for placed in cell.references for box in kit.shapes(placed, "ThickGateOx")]
+kit.rect(cell, "ThickGateOx", min(b[0] for b in oxide), min(b[1] for b in oxide),
+         max(b[2] for b in oxide), max(b[3] for b in oxide))
+
+# run NB on Metal2 under the source row
+nb_y = (nb_pads[0][1] + nb_pads[0][3]) / 2
+for pad in nb_pads:
+    via1((pad[0] + pad[2]) / 2, nb_y)
+
+# run VC on Metal1 over the cascode row
+vc_y0 = vc_pads[0][3] + 0.3
+vc_y1 = vc_y0 + 0.5
+for pad in vc_pads:
+    kit.rect(cell, "Metal1", pad[0], pad[1], pad[2], vc_y1)
+
+# lift each cascode drain to the TAIL bus on Metal2
+tail_y0 = vc_y1 + 0.6
+tail_y1 = tail_y0 + TAIL_BUS
+for strip in tail_drains:
+    centre = (strip[0] + strip[2]) / 2
+    for y in (cascode_y + 1.0, cascode_y + 2.5, cascode_y + 4.0):
+        via1(centre, y)
+    kit.rect(cell, "Metal2", centre - 0.2, cascode_y + 1.0 - VIA_PAD / 2, centre + 0.2, tail_y1)
+
+# place the pair, P N N P
+pair_y = tail_y1 + PAIR_GAP
+npn = kit.device("npn13G2", Nx=1)
+pair = []
+for index, side in enumerate("PNNP"):
+    x = (index - 1.5) * NPN_PITCH
+    placed = kit.place(cell, npn, x, pair_y)
+    base, collector, _ = kit.shapes(placed, "Metal1")
+    emitter = kit.shapes(placed, "Metal2")[0]
+    pair.append((side, x, base, collector, emitter))
+
+# join the emitters and drop TAIL to the tail array
+first, last = pair[0][4], pair[-1][4]
+kit.rect(cell, "Metal2", first[0], first[1], last[2], first[3])
+kit.rect(cell, "Metal2", -TAIL_TRUNK / 2, tail_y0, TAIL_TRUNK / 2, first[3])
+kit.rect(cell, "Metal2", min(s[0] for s in tail_drains) - 0.2, tail_y0,
+         max(s[2] for s in tail_drains) + 0.2, tail_y1)
+kit.label(cell, "Metal2", "TAIL", 0, (tail_y0 + tail_y1) / 2)
+
+# run the bases down to buses of one length, both out to the right
+# INP takes the nearer bus, and the INN stubs pass under it on Metal1.
+base_near = pair_y - BASE_OFFSET
+base_far = base_near - BASE_GAP
+right_edge = 2 * NPN_PITCH + EDGE_MARGIN
+outer = [x for side, x, *_ in pair if side == "P"]
+for side, x, base, collector, _ in pair:
+    level = base_near if side == "P" else base_far
+    kit.rect(cell, "Metal1", x - 0.25, level - BASE_BUS / 2, x + 0.25, base[3])
+    kit.via(cell, "Metal1", "Metal3", x - 0.25, level - BASE_BUS / 2, x + 0.25, level + BASE_BUS / 2)
+for net, level in (("INP", base_near), ("INN", base_far)):
+    kit.rect(cell, "Metal3", outer[0] - 0.25, level - BASE_BUS / 2, right_edge, level + BASE_BUS / 2)
+    kit.label(cell, "Metal3", net, right_edge - 0.5, level)
+
+# run the collectors up to buses of one length
+# OUTN takes the nearer bus, and the OUTP stubs pass under it on Metal2.
+collector_near = pair_y + COLLECTOR_OFFSET
+collector_far = collector_near + BUS + BUS_GAP
+levels = {"OUTN": collector_near, "OUTP": collector_far}
+for side, x, base, collector, _ in pair:
+    level = levels["OUTN" if side == "P" else "OUTP"]
+    kit.rect(cell, "Metal1", x - 0.4, collector[1], x + 0.4, collector[3] + 0.9)
+    kit.via(cell, "Metal1", "Metal2", x - 0.4, collector[3] + 0.2, x + 0.4, collector[3] + 0.9)
+    kit.rect(cell, "Metal2", x - STUB / 2, collector[3] + 0.2, x + STUB / 2, level + BUS / 2)
+    kit.via(cell, "Metal2", "Metal3", x - STUB / 2, level - BUS / 2, x + STUB / 2, level + BUS / 2)
+for level in levels.values():
+    kit.rect(cell, "Metal3", outer[0] - STUB / 2, level - BUS / 2, outer[1] + STUB / 2, level + BUS / 2)
+
+# place the loads side by side, OUTN left, and the level shift over them
+load = kit.device("rppd", w="4u", l="0.97u")
+shift = kit.device("rppd", w="8u", l="1.67u")
+load_y = collector_far + BUS / 2 + RESISTOR_GAP
+loads = {}
+for sign, net in ((-1, "OUTN"), (1, "OUTP")):
+    placed = kit.place(cell, load, 0, 0)
+    x0, _, x1, _ = kit.bbox(placed)
+    placed.origin = (kit.snap(sign * LOAD_X - (x0 + x1) / 2), load_y)
+    loads[net] = kit.shapes(placed, "Metal1")
+load_top = kit.bbox(placed)[3]
+placed = kit.place(cell, shift, 0, 0)
+x0, y0, x1, _ = kit.bbox(placed)
+placed.origin = (kit.snap(-(x0 + x1) / 2), kit.snap(load_top + RESISTOR_GAP - y0))
+shift_bottom, shift_top = kit.shapes(placed, "Metal1")
+
+# join SHIFT between the load tops and the shift bottom
+for net, (bottom, top) in loads.items():
+    kit.rect(cell, "Metal1", top[0], top[1], top[2], shift_bottom[3])
+kit.rect(cell, "Metal1", loads["OUTN"][1][0], shift_bottom[1], loads["OUTP"][1][2], shift_bottom[3])
+
+# drop each load to its bus, and each bus to its output at the bottom edge
+for net, sign in (("OUTN", -1), ("OUTP", 1)):
+    level = levels[net]
+    bottom = loads[net][0]
+    riser = sign * LOAD_X
+    kit.via(cell, "Metal1", "Metal2", riser - RISER / 2, bottom[1], riser + RISER / 2, bottom[3] + 0.3)
+    kit.rect(cell, "Metal2", riser - RISER / 2, level - BUS / 2, riser + RISER / 2, bottom[3] + 0.3)
+    kit.via(cell, "Metal2", "Metal3", riser - RISER / 2, level - BUS / 2, riser + RISER / 2, level + BUS / 2)
+    drop = sign * OUTPUT_X
+    kit.via(cell, "Metal3", "Metal4", drop - OUTPUT / 2 - 0.1, level - BUS / 2, drop + OUTPUT / 2 + 0.1,
+            level + BUS / 2)
+    kit.rect(cell, "Metal4", drop - OUTPUT / 2, 0, drop + OUTPUT / 2, level)
+    kit.label(cell, "Metal4", net, drop, 0.5)
+
+# draw the rails and the substrate tie
+top_rail = kit.bbox(placed)[3] + 0.5
+top_edge = top_rail + RAIL
+left_edge = -right_edge
+kit.rect(cell, "Metal1", shift_top[0], shift_top[1], shift_top[2], top_rail)
+kit.via(cell, "Metal1", "Metal2", left_edge, 0, right_edge, RAIL)
+kit.via(cell, "Metal1", "Metal2", left_edge, top_rail, right_edge, top_edge)
+kit.ptap(cell, left_edge + 0.5, (RAIL - TIE) / 2, right_edge - 0.5, (RAIL + TIE) / 2)
+kit.label(cell, "Metal2", "VCC", left_edge + RAIL / 2, top_edge - RAIL / 2)
+kit.label(cell, "Metal2", "GND", left_edge + RAIL / 2, RAIL / 2)
+
+# bring NB and VC out to the left edge
+kit.rect(cell, "Metal2", left_edge, nb_y - 0.2, nb_pads[-1][2] + 0.1, nb_y + 0.2)
+kit.rect(cell, "Metal1", left_edge, vc_y0, vc_pads[-1][2], vc_y1)
+kit.label(cell, "Metal2", "NB", left_edge + 0.2, nb_y)
+kit.label(cell, "Metal1", "VC", left_edge + 0.2, (vc_y0 + vc_y1) / 2)
+
+# move the origin to the lower left corner
+leaf = gdstk.Cell("jali_buf")
+leaf.add(gdstk.Reference(cell, (-left_edge, 0)))
+kit.write(leaf)
