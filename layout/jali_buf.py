@@ -148,14 +148,15 @@ kit.rect(cell, "Metal2", min(s[0] for s in tail_drains) - 0.2, tail_y0,
 kit.label(cell, "Metal2", "TAIL", 0, (tail_y0 + tail_y1) / 2)
 
 # run the bases down to buses of one length, both out to the right
-# INP takes the nearer bus, and the INN stubs pass under it on Metal1.
+# INP takes the nearer bus. Every stub runs on Metal1 down to the farther bus, so
+# each input crosses the other's bus twice and both see the same wiring.
 base_near = pair_y - BASE_OFFSET
 base_far = base_near - BASE_GAP
 right_edge = 2 * NPN_PITCH + EDGE_MARGIN
 outer = [x for side, x, *_ in pair if side == "P"]
 for side, x, base, collector, _ in pair:
     level = base_near if side == "P" else base_far
-    kit.rect(cell, "Metal1", x - 0.25, level - BASE_BUS / 2, x + 0.25, base[3])
+    kit.rect(cell, "Metal1", x - 0.25, base_far - BASE_BUS / 2, x + 0.25, base[3])
     kit.via(cell, "Metal1", "Metal3", x - 0.25, level - BASE_BUS / 2, x + 0.25, level + BASE_BUS / 2)
 for net, level in (("INP", base_near), ("INN", base_far)):
     kit.rect(cell, "Metal3", outer[0] - 0.25, level - BASE_BUS / 2, right_edge, level + BASE_BUS / 2)
