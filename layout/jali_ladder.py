@@ -37,7 +37,9 @@ def sizes():
             if len(words) < 2 or not words[0].upper().startswith("X"):
                 continue
             if "cap_cmim" in words or "rppd" in words:
-                params = dict(re.findall(r"(\w+)=([\d.]+)u", line))
+                params = dict(re.findall(r"(\w+)=([\d.]+)u\b", line))
+                if "w" not in params or "l" not in params:
+                    sys.exit(f"error: {words[0]} needs w and l in um: {line.strip()}")
                 found[words[0].upper()] = (float(params["w"]), float(params["l"]))
     return found
 
@@ -51,7 +53,7 @@ if size.get("XRP6") is None or size["XRP6"] != size.get("XRN6"):
     sys.exit(f"error: {SCHEMATIC} needs XRP6 and XRN6 of one size")
 print(f"read {len(size)} device sizes from {os.path.relpath(SCHEMATIC, kit.ROOT)}")
 
-# the leaf is drawn about the midline between the rows and moved up at the end
+# draw about the midline between the rows, then move the leaf up
 cell = gdstk.Cell("jali_ladder_centred")
 
 # lay out a row, a dummy at each end
