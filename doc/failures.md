@@ -12,6 +12,7 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Hold cascode VCE of 2.5 V with EN low, and 0.21 mA drawn with EN low | The divider above ran always, and with the base on VC the off device saw the whole supply. | The divider's foot is switched on VC, so with EN low the base rests at VCC and both cascodes are off. Their VCE stays at or below 1.14 V over the whole loop run at every corner. |
 | VCE spike of 1.46 V when the hold switch closed | NS was live before START rose, so the switch closed onto a sink node at 0 V. | jali_bias raises NS only while START is high. |
 | Frequency sigma of 0.68% over 30 seeds at slow_cold, against 0.5% | The pair ran at 2.5 mA/Nx, just past peak-fT density. The kit draws a 10% area mismatch for each instance whatever its Nx, and a small draw sat on the fT cliff, so t_g moved by up to 1 ps. | Four Nx=1 devices a side at 1.25 mA/Nx. Sigma fell to 0.074% at tt, pushing from 45 to 7.5 MHz/V and period modulation from 0.16 to 0.019 ps. The larger pair slowed the loop to 3.90 GHz, so L and C were scaled by 0.972. |
+| Gate bench's T_D + t_g 3.3% short of the loop's half period, and P6 overshooting VCC by 43 mV | The gate bench left the ladder's far end unloaded, and both end capacitors were sized for about 20 fF of device load. The ends bench measures 25 fF at the near end and 69 fF at the far end at tt, where the inverter's input pair sits at 1.25 mA a device. | The gate bench loads P6 and N6 with a second inverter driving its own ladder, and the buffer with the driver. The end capacitors are sized from the ends bench so each end totals the half section with 10 fF (near) and 18 fF (far) of wiring, and L and C were scaled by 1.027 to re-centre on 4.0 GHz. |
 | Hold gain read as 2.3 in the gate bench | The hold check drove the input to the standard low level, where the off device conducted in reverse. | The hold check drives the closed loop's held levels. |
 
 ## Bias and enable (jali_bias)
@@ -43,4 +44,5 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 |---|---|---|
 | Tail settling printed as 0 ns at fast_hot | The final value was averaged over a window that ended before START fell there, so it was empty and every comparison with nan was false. | The final value is the mean over the last 0.2 ns before START falls, and an empty window is an error. A test with a known time constant covers it. |
 | The hold bench oscillated with START held high | jali_bias releases NS with its own START, so forcing the inverter's START alone left no hold current. | The hold bench supplies NS from its own unit diode as well. |
+| Ends bench's operating point failed at fast_hot | With VC forced at 1.85 V from an ideal source, the operating point of the inverter, buffer and driver together did not converge at fast_hot, though each converged alone. | VC comes from a diode-connected unit fed 0.5 mA, as in the output bench, so it follows the corner. |
 | Push bench wrote no files | ngspice read `push_$supply.dat` as the variable `supply.dat`. | Three explicit runs with fixed file names. |
