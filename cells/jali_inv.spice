@@ -94,11 +94,4 @@ XMsink20 sink NS GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76
 XMsink21 sink NS GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMsink22 sink NS GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* wire loads
-* outputs 6 fF, inputs 3 fF, emitter node 5 fF
-CwOUTP OUTP GND 6f
-CwOUTN OUTN GND 6f
-CwINP INP GND 3f
-CwINN INN GND 3f
-Cwemitter emitter GND 5f
 .ends jali_inv

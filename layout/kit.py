@@ -126,8 +126,9 @@ def cuts(cell, cut, x0, y0, x1, y1, size, space, space_large, enclosure):
         space_x = space_large
         columns = int((room_x - size) // (size + space_x) + 1 + 1e-9)
     pitch_x, pitch_y = size + space_x, size + space
-    start_x = x0 + (x1 - x0 - (columns * size + (columns - 1) * space_x)) / 2
-    start_y = y0 + (y1 - y0 - (rows * size + (rows - 1) * space)) / 2
+    # snap the corner once, so every pitch stays exact
+    start_x = snap(x0 + (x1 - x0 - (columns * size + (columns - 1) * space_x)) / 2)
+    start_y = snap(y0 + (y1 - y0 - (rows * size + (rows - 1) * space)) / 2)
     for column in range(columns):
         for row in range(rows):
             left = snap(start_x + column * pitch_x)

@@ -1,0 +1,391 @@
+# jali_inv layout
+
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+# pitches
+UNIT_PITCH = 2.6        # tail and sink columns, room for a gate contact between two
+NPN_PITCH = 6.7         # input pair, substrate rings abutted
+HOLD_LEFT = 6.5         # left edge of the hold cascode rings
+HOLD_GAP = 0.5          # between the two hold cascode rings
+PAIR_GAP = 0.5          # hold cascodes to the input pair
+EDGE = 0.4              # right edge beyond the pair
+
+# rails
+GND_TOP = 3.0
+VCC_HEIGHT = 4.0
+
+# tail array rows, 10u/0.5u units
+SOURCE_Y = 4.1
+CASCODE_Y = 10.3
+TAIL_JOIN = (9.5, 9.8)                  # source drain to cascode source
+EMITTER_BAR = (16.2, 16.8)              # cascode drains, Metal1
+EMITTER_BUS = (16.2, 18.2)              # Metal2
+
+# sink array rows, 10u/0.5u units
+SINK_X = 7.2
+SINK_A_Y = 4.1
+SINK_B_Y = 12.5
+MIDDLE_BUS = (9.5, 12.1)                # row B sources, Metal2 to the dummies
+MIDDLE_PAD = 11.76
+SINK_BAR = (18.5, 19.1)                 # row B drains, Metal1
+SINK_BUS = (18.5, 21.9)                 # Metal2 and Metal3
+
+# hold switches, 100u/0.45u with 10 fingers
+SWITCH_Y = 23.3
+SWITCH_SOURCE = (22.3, 22.9)
+SWITCH_DRAIN = (34.3, 34.9)
+
+# rows of the hold cascodes and the input pair
+ROW_Y = 38.55
+INN_BUS = (32.5, 33.1)
+INP_BUS = (34.1, 34.7)
+OUTP_BUS = (42.8, 44.8)
+OUTN_BUS = (46.3, 48.3)
+LOAD_Y = 49.1
+VCC_Y = 51.1
+
+# divider and foot at the left edge
+DIVIDER_BOTTOM_X = 0.8
+DIVIDER_TOP_X = 3.2
+DIVIDER_BOTTOM_Y = 13.0
+DIVIDER_ROUTE = (2.2, 2.5)              # holdbase and holdfoot, Metal1
+FOOT_X = 3.2
+FOOT_Y = 4.1
+FOOT_DRAIN_Y = 15.3
+
+# control lines from the left edge
+NS_Y = 3.74
+NB_Y = 6.5
+VC_Y = 14.46
+
+# wire widths
+PAIR_COLLECTOR = 1.2
+PAIR_BASE = 0.6
+HOLD_COLLECTOR = 4.0
+LOAD_STUB = 3.0
+EMITTER_STRAP = 2.0
+CONTROL = 0.4
+PAD = (0.30, 0.36)      # Metal1 over a gate contact, fits between two strips
+VIA_PAD = 0.4
+
+PAIR = "PNNPPNNP"
+
+cell = gdstk.Cell("jali_inv")
+unit = kit.device("nmosHV", w="10u", l="0.5u", ng="2")
+
+
+def m1(x0, y0, x1, y1):
+    kit.rect(cell, "Metal1", x0, y0, x1, y1)
+
+
+def mos(master, x, y, rotation=0, mirror=False):
+    """Place a MOS; returns its Metal1 strips and gate fingers, left to right."""
+    placed = kit.place(cell, master, x, y, rotation, mirror)
+    return kit.shapes(placed, "Metal1"), kit.shapes(placed, "GatPoly")
+
+
+def gate_contact(x, y, top="Metal1"):
+    """Contact a poly bar at (x, y) and take it up to a metal."""
+    kit.rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    kit.rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    pad = (x - PAD[0] / 2, y - PAD[1] / 2, x + PAD[0] / 2, y + PAD[1] / 2)
+    m1(*pad)
+    if top != "Metal1":
+        kit.via(cell, "Metal1", "Metal2", *pad)
+        half = VIA_PAD / 2
+        kit.rect(cell, "Metal2", x - half, y - half, x + half, y + half)
+        if top != "Metal2":
+            kit.via(cell, "Metal2", top, x - half, y - half, x + half, y + half)
+
+
+def dummy_column(x, y0, y1, bars):
+    """Tie every strip and gate of a dummy column to GND under one Metal1 block."""
+    m1(x, y0, x + 2.06, y1)
+    for fingers, (bar0, bar1) in bars:
+        kit.rect(cell, "GatPoly", fingers[0][0], bar0, fingers[-1][2], bar1)
+        gate_contact((fingers[0][2] + fingers[-1][0]) / 2, (bar0 + bar1) / 2)
+
+
+def below(y):
+    """Poly bar under a row starting at y."""
+    return (y - 0.62, y - 0.1)
+
+
+def above(y, height=5.0):
+    """Poly bar over a row starting at y."""
+    return (y + height + 0.1, y + height + 0.62)
+
+
+# place the top row first, since it sets the width
+hold_x = HOLD_LEFT + 3.35
+hold_axis = hold_x + 8.9 + HOLD_GAP / 2
+pair_left = hold_axis + HOLD_GAP / 2 + 12.25 + PAIR_GAP
+pair_x = [pair_left + 3.35 + index * NPN_PITCH for index in range(len(PAIR))]
+pair_centre = pair_left + len(PAIR) * NPN_PITCH / 2
+width = kit.snap(pair_left + len(PAIR) * NPN_PITCH + EDGE)
+height = VCC_Y + VCC_HEIGHT
+
+# draw the rails and the substrate tie under GND
+kit.via(cell, "Metal1", "Metal3", 0, 0, width, GND_TOP)
+kit.ptap(cell, 0.5, 0.8, width - 0.5, 2.2)
+kit.via(cell, "Metal1", "Metal3", 0, VCC_Y, width, height)
+
+# tail array, a dummy column at each end
+tail_x = kit.snap(pair_centre - (11 * UNIT_PITCH + 2.06) / 2)
+source_fingers, cascode_fingers, cascode_drains = [], [], []
+for column in range(12):
+    x = tail_x + column * UNIT_PITCH
+    source, source_gate = mos(unit, x, SOURCE_Y)
+    cascode, cascode_gate = mos(unit, x, CASCODE_Y)
+    if column in (0, 11):
+        dummy_column(x, GND_TOP - 0.2, above(CASCODE_Y)[1] + 0.1,
+                     [(source_gate, below(SOURCE_Y)), (cascode_gate, above(CASCODE_Y))])
+        continue
+    source_fingers += source_gate
+    cascode_fingers += cascode_gate
+
+    # sources down to GND
+    for strip in (source[0], source[2]):
+        m1(strip[0], GND_TOP - 0.2, strip[2], SOURCE_Y)
+
+    # join each source drain to its own cascode
+    m1(source[1][0], SOURCE_Y + 5, source[1][2], TAIL_JOIN[1])
+    m1(source[0][0], TAIL_JOIN[0], source[2][2], TAIL_JOIN[1])
+    for strip in (cascode[0], cascode[2]):
+        m1(strip[0], TAIL_JOIN[0], strip[2], CASCODE_Y)
+
+    # cascode drain up to the emitter bar
+    m1(cascode[1][0], CASCODE_Y + 5, cascode[1][2], EMITTER_BAR[1])
+    cascode_drains.append(cascode[1])
+
+# merge the thick oxide over the array
+kit.rect(cell, "ThickGateOx", tail_x - 0.27, SOURCE_Y - 0.52, tail_x + 11 * UNIT_PITCH + 2.33, CASCODE_Y + 5.52)
+
+# tail gates, contacted in the middle gap
+tail_gap = tail_x + 5 * UNIT_PITCH + 2.06 + (UNIT_PITCH - 2.06) / 2
+nb_bar, vc_bar = below(SOURCE_Y), above(CASCODE_Y)
+kit.rect(cell, "GatPoly", source_fingers[0][0], nb_bar[0], source_fingers[-1][2], nb_bar[1])
+kit.rect(cell, "GatPoly", cascode_fingers[0][0], vc_bar[0], cascode_fingers[-1][2], vc_bar[1])
+gate_contact(tail_gap, sum(nb_bar) / 2, "Metal4")
+gate_contact(tail_gap, sum(vc_bar) / 2, "Metal4")
+
+# emitter bus over the cascodes
+left, right = cascode_drains[0][0], cascode_drains[-1][2]
+m1(left, EMITTER_BAR[0], right, EMITTER_BAR[1])
+kit.via(cell, "Metal1", "Metal2", left, EMITTER_BAR[0], right, EMITTER_BAR[1])
+kit.rect(cell, "Metal2", left, EMITTER_BUS[0], right, EMITTER_BUS[1])
+
+# sink array, two rows, a dummy column at each end
+sink_x = SINK_X
+sink_fingers_a, sink_fingers_b, sink_drains = [], [], []
+for column in range(13):
+    x = sink_x + column * UNIT_PITCH
+    row_a, gate_a = mos(unit, x, SINK_A_Y)
+    row_b, gate_b = mos(unit, x, SINK_B_Y)
+    if column in (0, 12):
+        top = SWITCH_SOURCE[1] if column == 12 else above(SINK_B_Y)[1] + 0.1
+        dummy_column(x, GND_TOP - 0.2, top, [(gate_a, below(SINK_A_Y)), (gate_b, above(SINK_B_Y))])
+        kit.rect(cell, "Metal2", x, GND_TOP - 0.2, x + 2.06, GND_TOP + 0.2)
+        kit.via(cell, "Metal1", "Metal2", x, GND_TOP + 0.2, x + 2.06, MIDDLE_BUS[1])
+        continue
+    sink_fingers_a += gate_a
+    sink_fingers_b += gate_b
+
+    # row A sources down to GND, row B sources down to the middle bus
+    for strip in (row_a[0], row_a[2]):
+        m1(strip[0], GND_TOP - 0.2, strip[2], SINK_A_Y)
+    for strip in (row_b[0], row_b[2]):
+        middle = (strip[0] + strip[2]) / 2
+        m1(strip[0], MIDDLE_PAD, strip[2], SINK_B_Y)
+        kit.via(cell, "Metal1", "Metal2", middle - PAD[0] / 2, MIDDLE_PAD - PAD[1] / 2,
+                middle + PAD[0] / 2, MIDDLE_PAD + PAD[1] / 2)
+
+    # drains of both rows joined and taken up to the sink bar
+    m1(row_a[1][0], SINK_A_Y + 5, row_a[1][2], SINK_B_Y)
+    m1(row_b[1][0], SINK_B_Y + 5, row_b[1][2], SINK_BAR[1])
+    sink_drains.append(row_b[1])
+
+# merge the thick oxide over the array
+kit.rect(cell, "ThickGateOx", sink_x - 0.27, SINK_A_Y - 0.52, sink_x + 12 * UNIT_PITCH + 2.33, SINK_B_Y + 5.52)
+
+# middle bus to the dummy columns
+sink_right = sink_x + 12 * UNIT_PITCH + 2.06
+kit.rect(cell, "Metal2", sink_x, MIDDLE_BUS[0], sink_right, MIDDLE_BUS[1])
+
+# sink gates, contacted in the middle gap
+sink_gap = sink_x + 5 * UNIT_PITCH + 2.06 + (UNIT_PITCH - 2.06) / 2
+ns_bar_a, ns_bar_b = below(SINK_A_Y), above(SINK_B_Y)
+kit.rect(cell, "GatPoly", sink_fingers_a[0][0], ns_bar_a[0], sink_fingers_a[-1][2], ns_bar_a[1])
+kit.rect(cell, "GatPoly", sink_fingers_b[0][0], ns_bar_b[0], sink_fingers_b[-1][2], ns_bar_b[1])
+gate_contact(sink_gap, sum(ns_bar_a) / 2, "Metal3")
+gate_contact(sink_gap, sum(ns_bar_b) / 2, "Metal3")
+kit.rect(cell, "Metal3", sink_gap - CONTROL / 2, sum(ns_bar_a) / 2, sink_gap + CONTROL / 2, sum(ns_bar_b) / 2)
+
+# sink bus
+left, right = sink_drains[0][0], sink_drains[-1][2]
+m1(left, SINK_BAR[0], right, SINK_BAR[1])
+kit.via(cell, "Metal1", "Metal2", left, SINK_BAR[0], right, SINK_BAR[1])
+kit.via(cell, "Metal2", "Metal3", sink_x + UNIT_PITCH, SINK_BUS[0], sink_right - UNIT_PITCH, SINK_BUS[1])
+
+# divider foot on VC
+foot, foot_gate = mos(kit.device("nmosHV", w="20u", l="0.45u", ng="2"), FOOT_X, FOOT_Y)
+for strip in (foot[0], foot[2]):
+    m1(strip[0], GND_TOP - 0.2, strip[2], FOOT_Y)
+foot_bar = above(FOOT_Y, 10.0)
+foot_contact = foot[2][2] + 0.48
+kit.rect(cell, "GatPoly", foot_gate[0][0], foot_bar[0], foot_contact + 0.15, foot_bar[1])
+gate_contact(foot_contact, sum(foot_bar) / 2, "Metal4")
+m1(foot[1][0], FOOT_Y + 10, foot[1][2], FOOT_DRAIN_Y)
+
+# divider resistors, the long one up the left edge
+divider_bottom = kit.place(cell, kit.device("rppd", w="1u", l="37.4u"), DIVIDER_BOTTOM_X, DIVIDER_BOTTOM_Y)
+divider_top = kit.place(cell, kit.device("rppd", w="1u", l="7.4u"), DIVIDER_TOP_X, VCC_Y - 7.6)
+foot_end, base_end = kit.shapes(divider_bottom, "Metal1")
+base_top, vcc_end = kit.shapes(divider_top, "Metal1")
+m1(vcc_end[0], vcc_end[1], vcc_end[2], VCC_Y + 0.5)
+
+# holdfoot from the foot drain to the long resistor
+m1(DIVIDER_ROUTE[0], FOOT_DRAIN_Y - 0.3, foot[1][2], FOOT_DRAIN_Y)
+m1(DIVIDER_ROUTE[0], foot_end[1], DIVIDER_ROUTE[1], FOOT_DRAIN_Y)
+m1(foot_end[0], foot_end[1], DIVIDER_ROUTE[1], foot_end[3])
+
+# hold switches, mirrored about the hold axis
+switch = kit.device("nmosHV", w="100u", l="0.45u", ng="10")
+switch_x = hold_x + 2.775 - 4.3
+hold_emitters = []
+for side, (x, rotation, mirror) in enumerate([(switch_x, 0, False), (2 * hold_axis - switch_x, 2, True)]):
+    strips, fingers = mos(switch, x, SWITCH_Y, rotation, mirror)
+    sources, drains = strips[0::2], strips[1::2]
+
+    # sources to the bottom bar, drains over the gate bar to the top bar
+    for strip in sources:
+        m1(strip[0], SWITCH_SOURCE[0], strip[2], SWITCH_Y)
+    m1(sources[0][0], SWITCH_SOURCE[0], sources[-1][2], SWITCH_SOURCE[1])
+    for strip in drains:
+        m1(strip[0], SWITCH_Y + 10, strip[2], SWITCH_DRAIN[1])
+    m1(drains[0][0], SWITCH_DRAIN[0], drains[-1][2], SWITCH_DRAIN[1])
+    hold_emitters.append((drains[0][0], drains[-1][2]))
+
+    # gate bar, contacted beyond the outer source
+    bar = above(SWITCH_Y, 10.0)
+    outer = fingers[0][0] - 0.45 if side == 0 else fingers[-1][2] + 0.45
+    kit.rect(cell, "GatPoly", min(outer - 0.15, fingers[0][0]), bar[0], max(outer + 0.15, fingers[-1][2]), bar[1])
+    if side == 0:
+        # START on XMswitchP, its sources onto the sink bus
+        gate_contact(outer, sum(bar) / 2, "Metal2")
+        start_contact = (outer, sum(bar) / 2)
+        kit.via(cell, "Metal1", "Metal2", sources[0][0], SWITCH_SOURCE[0], sources[-1][2], SWITCH_SOURCE[1])
+        kit.via(cell, "Metal2", "Metal3", sources[0][0], SINK_BUS[1], sources[-1][2], SWITCH_SOURCE[1])
+    else:
+        # XMswitchN gate and sources to GND through the end dummy of the sink
+        gate_contact(outer, sum(bar) / 2)
+        m1(sources[-1][0], SWITCH_Y + 10, sources[-1][2], sum(bar) / 2 + PAD[1] / 2)
+        m1(sources[-1][0], sum(bar) / 2 - PAD[1] / 2, outer, sum(bar) / 2 + PAD[1] / 2)
+        m1(sources[0][0], SWITCH_SOURCE[0], sink_right, SWITCH_SOURCE[1])
+
+# hold cascodes, mirrored, collectors up and bases joined
+hold = kit.device("npn13G2", Nx=4)
+hold_refs = [kit.place(cell, hold, hold_x, ROW_Y),
+             kit.place(cell, hold, 2 * hold_axis - hold_x, ROW_Y, 2, True)]
+hold_collectors = []
+for side, placed in enumerate(hold_refs):
+    emitter = kit.shapes(placed, "Metal2")[0]
+    strips = sorted(kit.shapes(placed, "Metal1"), key=lambda box: box[2] - box[0])
+    base, collector = sorted(strips[-2:], key=lambda box: box[1])
+    centre = (emitter[0] + emitter[2]) / 2
+    hold_collectors.append((centre, collector))
+
+    # emitter down to its switch drain
+    x0, x1 = max(emitter[0], hold_emitters[side][0]), min(emitter[2], hold_emitters[side][1])
+    kit.via(cell, "Metal1", "Metal2", x0, SWITCH_DRAIN[0], x1, SWITCH_DRAIN[1])
+    kit.via(cell, "Metal2", "Metal3", x0, SWITCH_DRAIN[0], x1, emitter[3])
+    if side == 0:
+        base_left = base
+    else:
+        base_right = base
+
+# holdbase from the divider to both bases
+m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, base_left[0], base_left[3])
+m1(base_left[2], base_left[1], base_right[0], base_left[3])
+m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, DIVIDER_ROUTE[1], base_end[3])
+m1(base_end[0], base_end[1], DIVIDER_ROUTE[1], base_end[3])
+m1(DIVIDER_ROUTE[0], base_top[1], base_top[2], base_top[3])
+
+# output buses, both from the left hold collector to the right edge
+bus_left = hold_collectors[0][1][0]
+for bus in (OUTP_BUS, OUTN_BUS):
+    kit.via(cell, "Metal2", "Metal3", bus_left, bus[0], width, bus[1])
+for side, (centre, collector) in enumerate(hold_collectors):
+    bus = (OUTP_BUS, OUTN_BUS)[side]
+    m1(centre - HOLD_COLLECTOR / 2, collector[1], centre + HOLD_COLLECTOR / 2, bus[1])
+    kit.via(cell, "Metal1", "Metal2", centre - HOLD_COLLECTOR / 2, bus[0], centre + HOLD_COLLECTOR / 2, bus[1])
+
+# collector loads side by side on the hold axis
+load = kit.device("rppd", w="4u", l="1.27u")
+for side, x in enumerate([hold_axis - 0.5 - 4.0, hold_axis + 0.5]):
+    placed = kit.place(cell, load, x, LOAD_Y)
+    output_end, vcc_end = kit.shapes(placed, "Metal1")
+    m1(vcc_end[0], vcc_end[1], vcc_end[2], VCC_Y + 0.5)
+    bus = (OUTP_BUS, OUTN_BUS)[side]
+    centre = x + 2.0
+    m1(centre - LOAD_STUB / 2, bus[0], centre + LOAD_STUB / 2, output_end[3])
+    kit.via(cell, "Metal1", "Metal2", centre - LOAD_STUB / 2, bus[0], centre + LOAD_STUB / 2, bus[1])
+
+# input pair, interdigitated
+npn = kit.device("npn13G2", Nx=1)
+base_y = None
+for x, side in zip(pair_x, PAIR):
+    placed = kit.place(cell, npn, x, ROW_Y)
+    strips = sorted(kit.shapes(placed, "Metal1"), key=lambda box: box[1])
+    base, collector = strips[0], strips[-1]
+    out_bus, in_bus = (OUTP_BUS, INP_BUS) if side == "P" else (OUTN_BUS, INN_BUS)
+
+    # collector up to its output bus
+    m1(x - PAIR_COLLECTOR / 2, collector[1], x + PAIR_COLLECTOR / 2, out_bus[1])
+    kit.via(cell, "Metal1", "Metal2", x - PAIR_COLLECTOR / 2, out_bus[0], x + PAIR_COLLECTOR / 2, out_bus[1])
+
+    # base down to its input bus
+    m1(x - PAIR_BASE / 2, in_bus[0], x + PAIR_BASE / 2, base[3])
+    kit.via(cell, "Metal1", "Metal2", x - PAIR_BASE / 2, in_bus[0], x + PAIR_BASE / 2, in_bus[1])
+    emitter = kit.shapes(placed, "Metal2")[0]
+
+# input buses to the right edge
+for bus in (INP_BUS, INN_BUS):
+    kit.rect(cell, "Metal2", pair_x[0] - PAIR_BASE / 2, bus[0], width, bus[1])
+
+# common emitter along the row, strapped down to the tail in the middle
+kit.via(cell, "Metal2", "Metal3", pair_x[0] - 0.925, emitter[1], pair_x[-1] + 0.925, emitter[3])
+strap = (pair_centre - EMITTER_STRAP / 2, pair_centre + EMITTER_STRAP / 2)
+kit.via(cell, "Metal3", "Metal4", strap[0], EMITTER_BUS[0], strap[1], emitter[3])
+kit.via(cell, "Metal2", "Metal3", strap[0], EMITTER_BUS[0], strap[1], EMITTER_BUS[1])
+
+# control lines from the left edge
+kit.rect(cell, "Metal3", 0, NS_Y - CONTROL / 2, sink_gap, NS_Y + CONTROL / 2)
+kit.rect(cell, "Metal4", 0, NB_Y - CONTROL / 2, tail_gap + CONTROL / 2, NB_Y + CONTROL / 2)
+kit.rect(cell, "Metal4", tail_gap - CONTROL / 2, sum(nb_bar) / 2, tail_gap + CONTROL / 2, NB_Y)
+kit.rect(cell, "Metal2", 0, VC_Y - CONTROL / 2, foot_contact, VC_Y + CONTROL / 2)
+kit.rect(cell, "Metal4", foot_contact - CONTROL / 2, sum(foot_bar) / 2, foot_contact + CONTROL / 2, sum(vc_bar) / 2)
+kit.rect(cell, "Metal4", foot_contact - CONTROL / 2, sum(vc_bar) / 2 - CONTROL / 2,
+         tail_gap, sum(vc_bar) / 2 + CONTROL / 2)
+kit.rect(cell, "Metal2", 0, start_contact[1] - CONTROL / 2, start_contact[0], start_contact[1] + CONTROL / 2)
+
+# ports
+kit.label(cell, "Metal2", "START", 0.2, start_contact[1])
+kit.label(cell, "Metal2", "VC", 0.2, VC_Y)
+kit.label(cell, "Metal4", "NB", 0.2, NB_Y)
+kit.label(cell, "Metal3", "NS", 0.2, NS_Y)
+kit.label(cell, "Metal2", "OUTP", width - 0.2, sum(OUTP_BUS) / 2)
+kit.label(cell, "Metal2", "OUTN", width - 0.2, sum(OUTN_BUS) / 2)
+kit.label(cell, "Metal2", "INP", width - 0.2, sum(INP_BUS) / 2)
+kit.label(cell, "Metal2", "INN", width - 0.2, sum(INN_BUS) / 2)
+kit.label(cell, "Metal3", "VCC", width / 2, VCC_Y + VCC_HEIGHT / 2)
+kit.label(cell, "Metal3", "GND", width / 2, GND_TOP / 2)
+
+kit.write(cell)
+print(f"area {width * height:.0f} um2")
