@@ -43,12 +43,12 @@ SWITCH_DRAIN = (34.3, 34.9)
 
 # rows of the hold cascodes and the input pair
 ROW_Y = 38.55
-INN_BUS = (32.5, 33.1)
-INP_BUS = (34.1, 34.7)
-OUTP_BUS = (42.8, 44.8)
-OUTN_BUS = (46.3, 48.3)
-LOAD_Y = 49.1
-VCC_Y = 51.1
+IN_LOW = (32.5, 33.1)                   # Metal2 tracks
+IN_HIGH = (34.1, 34.7)
+OUT_LOW = (42.8, 44.8)                  # Metal3 and Metal4 tracks
+OUT_HIGH = (47.8, 49.8)
+LOAD_Y = 50.6
+VCC_Y = 52.6
 
 # divider and foot at the left edge
 DIVIDER_BOTTOM_X = 0.8
@@ -64,6 +64,10 @@ NS_Y = 3.74
 NB_Y = 6.5
 VC_Y = 14.46
 
+# twists, both pairs of tracks swap at the middle of the pair
+OUT_JOG = 2.6
+IN_JOG = 1.2
+
 # wire widths
 PAIR_COLLECTOR = 1.2
 PAIR_BASE = 0.6
@@ -75,6 +79,8 @@ PAD = (0.30, 0.36)      # Metal1 over a gate contact, fits between two strips
 VIA_PAD = 0.4
 
 PAIR = "PNNPPNNP"
+OUT_TRACK = {("P", True): OUT_LOW, ("N", True): OUT_HIGH, ("P", False): OUT_HIGH, ("N", False): OUT_LOW}
+IN_TRACK = {("P", True): IN_HIGH, ("N", True): IN_LOW, ("P", False): IN_LOW, ("N", False): IN_HIGH}
 
 cell = gdstk.Cell("jali_inv")
 unit = kit.device("nmosHV", w="10u", l="0.5u", ng="2")
@@ -110,6 +116,13 @@ def dummy_column(x, y0, y1, bars):
     for fingers, (bar0, bar1) in bars:
         kit.rect(cell, "GatPoly", fingers[0][0], bar0, fingers[-1][2], bar1)
         gate_contact((fingers[0][2] + fingers[-1][0]) / 2, (bar0 + bar1) / 2)
+
+
+def stack(bottom, top, x0, y0, x1, y1):
+    """Run a wire on several metals, its cuts kept back from the ends so that pieces can abut."""
+    for metal in kit.METALS[kit.METALS.index(bottom):kit.METALS.index(top) + 1]:
+        kit.rect(cell, metal, x0, y0, x1, y1)
+    kit.via(cell, bottom, top, min(x0, x1) + 0.15, min(y0, y1) + 0.15, max(x0, x1) - 0.15, max(y0, y1) - 0.15)
 
 
 def below(y):
@@ -159,6 +172,8 @@ for column in range(12):
     m1(source[0][0], TAIL_JOIN[0], source[2][2], TAIL_JOIN[1])
     for strip in (cascode[0], cascode[2]):
         m1(strip[0], TAIL_JOIN[0], strip[2], CASCODE_Y)
+
+    kit.label(cell, "Metal1", f"tail{column}", (source[0][0] + source[2][2]) / 2, sum(TAIL_JOIN) / 2)
 
     # cascode drain up to the emitter bar
     m1(cascode[1][0], CASCODE_Y + 5, cascode[1][2], EMITTER_BAR[1])
@@ -317,14 +332,27 @@ m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, DIVIDER_ROUTE[1], base_end[3])
 m1(base_end[0], base_end[1], DIVIDER_ROUTE[1], base_end[3])
 m1(DIVIDER_ROUTE[0], base_top[1], base_top[2], base_top[3])
 
-# output buses, both from the left hold collector to the right edge
+# output tracks from the left hold collector to the right edge, twisted at the middle
 bus_left = hold_collectors[0][1][0]
-for bus in (OUTP_BUS, OUTN_BUS):
-    kit.via(cell, "Metal2", "Metal3", bus_left, bus[0], width, bus[1])
+middle, half = pair_centre, (OUT_LOW[1] - OUT_LOW[0]) / 2
+stack("Metal3", "Metal4", bus_left, OUT_LOW[0], middle - half, OUT_LOW[1])
+stack("Metal3", "Metal4", middle - half, OUT_LOW[0], middle + half, OUT_HIGH[1])
+stack("Metal3", "Metal4", middle + half, OUT_HIGH[0], width, OUT_HIGH[1])
+stack("Metal3", "Metal4", bus_left, OUT_HIGH[0], middle - OUT_JOG + half, OUT_HIGH[1])
+stack("Metal3", "Metal4", middle + OUT_JOG - half, OUT_LOW[0], width, OUT_LOW[1])
+
+# take OUTN over the OUTP jog on Metal5
+crossing = (OUT_LOW[1] + OUT_HIGH[0]) / 2
+kit.wire(cell, "Metal5", [(middle - OUT_JOG, sum(OUT_HIGH) / 2), (middle - OUT_JOG, crossing),
+                          (middle + OUT_JOG, crossing), (middle + OUT_JOG, sum(OUT_LOW) / 2)], 2 * half)
+for x, track in [(middle - OUT_JOG, OUT_HIGH), (middle + OUT_JOG, OUT_LOW)]:
+    kit.via(cell, "Metal4", "Metal5", x - half, track[0], x + half, track[1])
+
+# hold collectors up to their tracks
 for side, (centre, collector) in enumerate(hold_collectors):
-    bus = (OUTP_BUS, OUTN_BUS)[side]
-    m1(centre - HOLD_COLLECTOR / 2, collector[1], centre + HOLD_COLLECTOR / 2, bus[1])
-    kit.via(cell, "Metal1", "Metal2", centre - HOLD_COLLECTOR / 2, bus[0], centre + HOLD_COLLECTOR / 2, bus[1])
+    track = OUT_TRACK["PN"[side], True]
+    m1(centre - HOLD_COLLECTOR / 2, collector[1], centre + HOLD_COLLECTOR / 2, track[1])
+    kit.via(cell, "Metal1", "Metal3", centre - HOLD_COLLECTOR / 2, track[0], centre + HOLD_COLLECTOR / 2, track[1])
 
 # collector loads side by side on the hold axis
 load = kit.device("rppd", w="4u", l="1.27u")
@@ -332,32 +360,42 @@ for side, x in enumerate([hold_axis - 0.5 - 4.0, hold_axis + 0.5]):
     placed = kit.place(cell, load, x, LOAD_Y)
     output_end, vcc_end = kit.shapes(placed, "Metal1")
     m1(vcc_end[0], vcc_end[1], vcc_end[2], VCC_Y + 0.5)
-    bus = (OUTP_BUS, OUTN_BUS)[side]
+    track = OUT_TRACK["PN"[side], True]
     centre = x + 2.0
-    m1(centre - LOAD_STUB / 2, bus[0], centre + LOAD_STUB / 2, output_end[3])
-    kit.via(cell, "Metal1", "Metal2", centre - LOAD_STUB / 2, bus[0], centre + LOAD_STUB / 2, bus[1])
+    m1(centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, output_end[3])
+    kit.via(cell, "Metal1", "Metal3", centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, track[1])
 
 # input pair, interdigitated
 npn = kit.device("npn13G2", Nx=1)
-base_y = None
 for x, side in zip(pair_x, PAIR):
     placed = kit.place(cell, npn, x, ROW_Y)
     strips = sorted(kit.shapes(placed, "Metal1"), key=lambda box: box[1])
     base, collector = strips[0], strips[-1]
-    out_bus, in_bus = (OUTP_BUS, INP_BUS) if side == "P" else (OUTN_BUS, INN_BUS)
+    out_track, in_track = OUT_TRACK[side, x < middle], IN_TRACK[side, x < middle]
 
-    # collector up to its output bus
-    m1(x - PAIR_COLLECTOR / 2, collector[1], x + PAIR_COLLECTOR / 2, out_bus[1])
-    kit.via(cell, "Metal1", "Metal2", x - PAIR_COLLECTOR / 2, out_bus[0], x + PAIR_COLLECTOR / 2, out_bus[1])
+    # collector up to its output track
+    m1(x - PAIR_COLLECTOR / 2, collector[1], x + PAIR_COLLECTOR / 2, out_track[1])
+    kit.via(cell, "Metal1", "Metal3", x - PAIR_COLLECTOR / 2, out_track[0], x + PAIR_COLLECTOR / 2, out_track[1])
 
-    # base down to its input bus
-    m1(x - PAIR_BASE / 2, in_bus[0], x + PAIR_BASE / 2, base[3])
-    kit.via(cell, "Metal1", "Metal2", x - PAIR_BASE / 2, in_bus[0], x + PAIR_BASE / 2, in_bus[1])
+    # base down to its input track
+    m1(x - PAIR_BASE / 2, in_track[0], x + PAIR_BASE / 2, base[3])
+    kit.via(cell, "Metal1", "Metal2", x - PAIR_BASE / 2, in_track[0], x + PAIR_BASE / 2, in_track[1])
     emitter = kit.shapes(placed, "Metal2")[0]
 
-# input buses to the right edge
-for bus in (INP_BUS, INN_BUS):
-    kit.rect(cell, "Metal2", pair_x[0] - PAIR_BASE / 2, bus[0], width, bus[1])
+# input tracks to the right edge, twisted at the middle
+half = PAIR_BASE / 2
+kit.rect(cell, "Metal2", pair_x[0] - half, IN_HIGH[0], middle + half, IN_HIGH[1])
+kit.rect(cell, "Metal2", middle - half, IN_LOW[0], middle + half, IN_HIGH[1])
+kit.rect(cell, "Metal2", middle - half, IN_LOW[0], width, IN_LOW[1])
+kit.rect(cell, "Metal2", pair_x[0] - half, IN_LOW[0], middle - IN_JOG + half, IN_LOW[1])
+kit.rect(cell, "Metal2", middle + IN_JOG - half, IN_HIGH[0], width, IN_HIGH[1])
+
+# take INN under the INP jog on Metal1
+crossing = (IN_LOW[1] + IN_HIGH[0]) / 2
+kit.wire(cell, "Metal1", [(middle - IN_JOG, sum(IN_LOW) / 2), (middle - IN_JOG, crossing),
+                          (middle + IN_JOG, crossing), (middle + IN_JOG, sum(IN_HIGH) / 2)], 2 * half)
+for x, track in [(middle - IN_JOG, IN_LOW), (middle + IN_JOG, IN_HIGH)]:
+    kit.via(cell, "Metal1", "Metal2", x - half, track[0], x + half, track[1])
 
 # common emitter along the row, strapped down to the tail in the middle
 kit.via(cell, "Metal2", "Metal3", pair_x[0] - 0.925, emitter[1], pair_x[-1] + 0.925, emitter[3])
@@ -380,10 +418,10 @@ kit.label(cell, "Metal2", "START", 0.2, start_contact[1])
 kit.label(cell, "Metal2", "VC", 0.2, VC_Y)
 kit.label(cell, "Metal4", "NB", 0.2, NB_Y)
 kit.label(cell, "Metal3", "NS", 0.2, NS_Y)
-kit.label(cell, "Metal2", "OUTP", width - 0.2, sum(OUTP_BUS) / 2)
-kit.label(cell, "Metal2", "OUTN", width - 0.2, sum(OUTN_BUS) / 2)
-kit.label(cell, "Metal2", "INP", width - 0.2, sum(INP_BUS) / 2)
-kit.label(cell, "Metal2", "INN", width - 0.2, sum(INN_BUS) / 2)
+kit.label(cell, "Metal3", "OUTP", width - 0.2, sum(OUT_TRACK["P", False]) / 2)
+kit.label(cell, "Metal3", "OUTN", width - 0.2, sum(OUT_TRACK["N", False]) / 2)
+kit.label(cell, "Metal2", "INP", width - 0.2, sum(IN_TRACK["P", False]) / 2)
+kit.label(cell, "Metal2", "INN", width - 0.2, sum(IN_TRACK["N", False]) / 2)
 kit.label(cell, "Metal3", "VCC", width / 2, VCC_Y + VCC_HEIGHT / 2)
 kit.label(cell, "Metal3", "GND", width / 2, GND_TOP / 2)
 
