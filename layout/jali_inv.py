@@ -34,7 +34,7 @@ SINK_B_Y = 12.5
 MIDDLE_BUS = (9.5, 12.1)                # row B sources, Metal2 to the dummies
 MIDDLE_PAD = 11.76
 SINK_BAR = (18.5, 19.1)                 # row B drains, Metal1
-SINK_BUS = (18.5, 21.9)                 # Metal2 and Metal3
+SINK_BUS = (18.5, 21.9)                 # Metal2 to Metal4
 
 # hold switches, 100u/0.45u with 10 fingers
 SWITCH_Y = 23.3
@@ -71,9 +71,9 @@ IN_JOG = 1.2
 # wire widths
 PAIR_COLLECTOR = 1.2
 PAIR_BASE = 0.6
-HOLD_COLLECTOR = 4.0
+HOLD_COLLECTOR = 5.8                    # from the outer end of the collector strip
 LOAD_STUB = 3.0
-EMITTER_STRAP = 2.0
+EMITTER_STRAP = 3.0
 CONTROL = 0.4
 PAD = (0.30, 0.36)      # Metal1 over a gate contact, fits between two strips
 VIA_PAD = 0.4
@@ -246,7 +246,7 @@ kit.rect(cell, "Metal3", sink_gap - CONTROL / 2, sum(ns_bar_a) / 2, sink_gap + C
 left, right = sink_drains[0][0], sink_drains[-1][2]
 m1(left, SINK_BAR[0], right, SINK_BAR[1])
 kit.via(cell, "Metal1", "Metal2", left, SINK_BAR[0], right, SINK_BAR[1])
-kit.via(cell, "Metal2", "Metal3", sink_x + UNIT_PITCH, SINK_BUS[0], sink_right - UNIT_PITCH, SINK_BUS[1])
+stack("Metal2", "Metal4", sink_x + UNIT_PITCH, SINK_BUS[0], sink_right - UNIT_PITCH, SINK_BUS[1])
 
 # divider foot on VC
 foot, foot_gate = mos(kit.device("nmosHV", w="20u", l="0.45u", ng="2"), FOOT_X, FOOT_Y)
@@ -296,7 +296,7 @@ for side, (x, rotation, mirror) in enumerate([(switch_x, 0, False), (2 * hold_ax
         gate_contact(outer, sum(bar) / 2, "Metal2")
         start_contact = (outer, sum(bar) / 2)
         kit.via(cell, "Metal1", "Metal2", sources[0][0], SWITCH_SOURCE[0], sources[-1][2], SWITCH_SOURCE[1])
-        kit.via(cell, "Metal2", "Metal3", sources[0][0], SINK_BUS[1], sources[-1][2], SWITCH_SOURCE[1])
+        stack("Metal2", "Metal3", sources[0][0], SINK_BUS[1], sources[-1][2], SWITCH_SOURCE[1])
     else:
         # XMswitchN gate and sources to GND through the end dummy of the sink
         gate_contact(outer, sum(bar) / 2)
@@ -351,8 +351,15 @@ for x, track in [(middle - OUT_JOG, OUT_HIGH), (middle + OUT_JOG, OUT_LOW)]:
 # hold collectors up to their tracks
 for side, (centre, collector) in enumerate(hold_collectors):
     track = OUT_TRACK["PN"[side], True]
-    m1(centre - HOLD_COLLECTOR / 2, collector[1], centre + HOLD_COLLECTOR / 2, track[1])
-    kit.via(cell, "Metal1", "Metal3", centre - HOLD_COLLECTOR / 2, track[0], centre + HOLD_COLLECTOR / 2, track[1])
+    x0, x1 = (collector[0], collector[0] + HOLD_COLLECTOR) if side == 0 else (collector[2] - HOLD_COLLECTOR, collector[2])
+    if side == 0:
+        kit.via(cell, "Metal1", "Metal2", x0, collector[1], x1, track[1])
+    else:
+        # cross the OUTP track on Metal1 alone, since the off side carries no current
+        kit.via(cell, "Metal1", "Metal2", x0, collector[1], x1, OUT_LOW[0] - 0.3)
+        m1(x0, OUT_LOW[0] - 0.3, x1, OUT_LOW[1] + 0.3)
+        kit.via(cell, "Metal1", "Metal2", x0, OUT_LOW[1] + 0.3, x1, track[1])
+    kit.via(cell, "Metal2", "Metal3", x0, track[0], x1, track[1])
 
 # collector loads side by side on the hold axis
 load = kit.device("rppd", w="4u", l="1.27u")
@@ -362,8 +369,8 @@ for side, x in enumerate([hold_axis - 0.5 - 4.0, hold_axis + 0.5]):
     m1(vcc_end[0], vcc_end[1], vcc_end[2], VCC_Y + 0.5)
     track = OUT_TRACK["PN"[side], True]
     centre = x + 2.0
-    m1(centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, output_end[3])
-    kit.via(cell, "Metal1", "Metal3", centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, track[1])
+    kit.via(cell, "Metal1", "Metal2", centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, output_end[3])
+    kit.via(cell, "Metal2", "Metal3", centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, track[1])
 
 # input pair, interdigitated
 npn = kit.device("npn13G2", Nx=1)
