@@ -20,14 +20,16 @@ EDGE = 0.4              # right edge beyond the pair
 GND_TOP = 3.0
 VCC_HEIGHT = 4.0
 
-# tail array rows, 10u/0.5u units
+# tail array, 10u/0.5u units with a dummy column at each end
+TAIL_COLUMNS = 12
 SOURCE_Y = 4.1
 CASCODE_Y = 10.3
 TAIL_JOIN = (9.5, 9.8)                  # source drain to cascode source
 EMITTER_BAR = (16.2, 16.8)              # cascode drains, Metal1
 EMITTER_BUS = (16.2, 18.2)              # Metal2
 
-# sink array rows, 10u/0.5u units
+# sink array, two rows of 10u/0.5u units with a dummy column at each end
+SINK_COLUMNS = 13
 SINK_X = 7.2
 SINK_A_Y = 4.1
 SINK_B_Y = 12.5
@@ -36,7 +38,7 @@ MIDDLE_PAD = 11.76
 SINK_BAR = (18.5, 19.1)                 # row B drains, Metal1
 SINK_BUS = (18.5, 21.9)                 # Metal2 to Metal4
 
-# hold switches, 100u/0.45u with 10 fingers
+# hold switches
 SWITCH_Y = 23.3
 SWITCH_SOURCE = (22.3, 22.9)
 SWITCH_DRAIN = (34.3, 34.9)
@@ -50,7 +52,7 @@ OUT_HIGH = (47.8, 49.8)
 LOAD_Y = 50.6
 VCC_Y = 52.6
 
-# divider and foot at the left edge
+# divider and its foot at the left edge
 DIVIDER_BOTTOM_X = 0.8
 DIVIDER_TOP_X = 3.2
 DIVIDER_BOTTOM_Y = 13.0
@@ -64,7 +66,8 @@ NS_Y = 3.74
 NB_Y = 6.5
 VC_Y = 14.46
 
-# twists, both pairs of tracks swap at the middle of the pair
+# Swap both pairs of tracks at the middle of the pair, so that OUTP and OUTN
+# (and INP and INN) run beside the same neighbours for the same length.
 OUT_JOG = 2.6
 IN_JOG = 1.2
 
@@ -72,11 +75,13 @@ IN_JOG = 1.2
 PAIR_COLLECTOR = 1.2
 PAIR_BASE = 0.6
 HOLD_COLLECTOR = 5.8                    # from the outer end of the collector strip
+LOAD_WIDTH = 4.0
 LOAD_STUB = 3.0
 EMITTER_STRAP = 3.0
 CONTROL = 0.4
-PAD = (0.30, 0.36)      # Metal1 over a gate contact, fits between two strips
+PAD = (0.30, 0.36)                      # Metal1 over a gate contact, fits between two strips
 VIA_PAD = 0.4
+CONTACT_OFFSET = 0.75                   # gate contact beyond the last finger
 
 PAIR = "PNNPPNNP"
 OUT_TRACK = {("P", True): OUT_LOW, ("N", True): OUT_HIGH, ("P", False): OUT_HIGH, ("N", False): OUT_LOW}
@@ -84,6 +89,17 @@ IN_TRACK = {("P", True): IN_HIGH, ("N", True): IN_LOW, ("P", False): IN_LOW, ("N
 
 cell = gdstk.Cell("jali_inv")
 unit = kit.device("nmosHV", w="10u", l="0.5u", ng="2")
+foot_device = kit.device("nmosHV", w="20u", l="0.45u", ng="2")
+switch = kit.device("nmosHV", w="100u", l="0.45u", ng="10")
+npn = kit.device("npn13G2", Nx=1)
+hold = kit.device("npn13G2", Nx=4)
+load = kit.device("rppd", w="4u", l="1.27u")
+
+
+def extent(master):
+    """Left, right and middle x of a master's outline."""
+    (left, _), (right, _) = master.bounding_box()
+    return left, right, (left + right) / 2
 
 
 def m1(x0, y0, x1, y1):
@@ -94,6 +110,16 @@ def mos(master, x, y, rotation=0, mirror=False):
     """Place a MOS; returns its Metal1 strips and gate fingers, left to right."""
     placed = kit.place(cell, master, x, y, rotation, mirror)
     return kit.shapes(placed, "Metal1"), kit.shapes(placed, "GatPoly")
+
+
+def bar_below(bottom):
+    """Poly bar joining the finger ends under a row."""
+    return (bottom - 0.62, bottom - 0.1)
+
+
+def bar_above(top):
+    """Poly bar joining the finger ends over a row."""
+    return (top + 0.1, top + 0.62)
 
 
 def gate_contact(x, y, top="Metal1"):
@@ -112,7 +138,7 @@ def gate_contact(x, y, top="Metal1"):
 
 def dummy_column(x, y0, y1, bars):
     """Tie every strip and gate of a dummy column to GND under one Metal1 block."""
-    m1(x, y0, x + 2.06, y1)
+    m1(x, y0, x + unit_width, y1)
     for fingers, (bar0, bar1) in bars:
         kit.rect(cell, "GatPoly", fingers[0][0], bar0, fingers[-1][2], bar1)
         gate_contact((fingers[0][2] + fingers[-1][0]) / 2, (bar0 + bar1) / 2)
@@ -125,22 +151,19 @@ def stack(bottom, top, x0, y0, x1, y1):
     kit.via(cell, bottom, top, min(x0, x1) + 0.15, min(y0, y1) + 0.15, max(x0, x1) - 0.15, max(y0, y1) - 0.15)
 
 
-def below(y):
-    """Poly bar under a row starting at y."""
-    return (y - 0.62, y - 0.1)
-
-
-def above(y, height=5.0):
-    """Poly bar over a row starting at y."""
-    return (y + height + 0.1, y + height + 0.62)
-
+# read the unit sizes from the kit's cells
+unit_strips = kit.shapes(kit.place(gdstk.Cell("probe"), unit), "Metal1")
+unit_width = unit_strips[-1][2] + unit_strips[0][0]
+unit_height = unit_strips[0][3]
+npn_left, npn_right, _ = extent(npn)
+hold_left, hold_right, hold_middle = extent(hold)
 
 # place the top row first, since it sets the width
-hold_x = HOLD_LEFT + 3.35
-hold_axis = hold_x + 8.9 + HOLD_GAP / 2
-pair_left = hold_axis + HOLD_GAP / 2 + 12.25 + PAIR_GAP
-pair_x = [pair_left + 3.35 + index * NPN_PITCH for index in range(len(PAIR))]
-pair_centre = pair_left + len(PAIR) * NPN_PITCH / 2
+hold_x = HOLD_LEFT - hold_left
+hold_axis = hold_x + hold_right + HOLD_GAP / 2
+pair_left = hold_axis + HOLD_GAP / 2 + hold_right - hold_left + PAIR_GAP
+pair_x = [pair_left - npn_left + index * NPN_PITCH for index in range(len(PAIR))]
+middle = pair_left + len(PAIR) * NPN_PITCH / 2
 width = kit.snap(pair_left + len(PAIR) * NPN_PITCH + EDGE)
 height = VCC_Y + VCC_HEIGHT
 
@@ -149,196 +172,195 @@ kit.via(cell, "Metal1", "Metal3", 0, 0, width, GND_TOP)
 kit.ptap(cell, 0.5, 0.8, width - 0.5, 2.2)
 kit.via(cell, "Metal1", "Metal3", 0, VCC_Y, width, height)
 
-# tail array, a dummy column at each end
-tail_x = kit.snap(pair_centre - (11 * UNIT_PITCH + 2.06) / 2)
+# draw the tail array under the middle of the pair
+tail_x = kit.snap(middle - ((TAIL_COLUMNS - 1) * UNIT_PITCH + unit_width) / 2)
+tail_right = tail_x + (TAIL_COLUMNS - 1) * UNIT_PITCH + unit_width
 source_fingers, cascode_fingers, cascode_drains = [], [], []
-for column in range(12):
+for column in range(TAIL_COLUMNS):
     x = tail_x + column * UNIT_PITCH
     source, source_gate = mos(unit, x, SOURCE_Y)
     cascode, cascode_gate = mos(unit, x, CASCODE_Y)
-    if column in (0, 11):
-        dummy_column(x, GND_TOP - 0.2, above(CASCODE_Y)[1] + 0.1,
-                     [(source_gate, below(SOURCE_Y)), (cascode_gate, above(CASCODE_Y))])
+    if column in (0, TAIL_COLUMNS - 1):
+        dummy_column(x, GND_TOP - 0.2, bar_above(CASCODE_Y + unit_height)[1] + 0.1,
+                     [(source_gate, bar_below(SOURCE_Y)), (cascode_gate, bar_above(CASCODE_Y + unit_height))])
         continue
     source_fingers += source_gate
     cascode_fingers += cascode_gate
 
-    # sources down to GND
+    # take the sources down to GND
     for strip in (source[0], source[2]):
         m1(strip[0], GND_TOP - 0.2, strip[2], SOURCE_Y)
 
     # join each source drain to its own cascode
-    m1(source[1][0], SOURCE_Y + 5, source[1][2], TAIL_JOIN[1])
+    m1(source[1][0], SOURCE_Y + unit_height, source[1][2], TAIL_JOIN[1])
     m1(source[0][0], TAIL_JOIN[0], source[2][2], TAIL_JOIN[1])
     for strip in (cascode[0], cascode[2]):
         m1(strip[0], TAIL_JOIN[0], strip[2], CASCODE_Y)
 
-    kit.label(cell, "Metal1", f"tail{column}", (source[0][0] + source[2][2]) / 2, sum(TAIL_JOIN) / 2)
+    # Name each join as in the schematic. The ten stacks are alike, so LVS
+    # could not tell them apart, and the gate testbench probes tail1.
+    kit.label(cell, "Metal1", f"tail{column}", x + unit_width / 2, sum(TAIL_JOIN) / 2)
 
-    # cascode drain up to the emitter bar
-    m1(cascode[1][0], CASCODE_Y + 5, cascode[1][2], EMITTER_BAR[1])
+    # take the cascode drain up to the emitter bar
+    m1(cascode[1][0], CASCODE_Y + unit_height, cascode[1][2], EMITTER_BAR[1])
     cascode_drains.append(cascode[1])
 
 # merge the thick oxide over the array
-kit.rect(cell, "ThickGateOx", tail_x - 0.27, SOURCE_Y - 0.52, tail_x + 11 * UNIT_PITCH + 2.33, CASCODE_Y + 5.52)
+kit.rect(cell, "ThickGateOx", tail_x - 0.27, SOURCE_Y - 0.52, tail_right + 0.27, CASCODE_Y + unit_height + 0.52)
 
-# tail gates, contacted in the middle gap
-tail_gap = tail_x + 5 * UNIT_PITCH + 2.06 + (UNIT_PITCH - 2.06) / 2
-nb_bar, vc_bar = below(SOURCE_Y), above(CASCODE_Y)
+# contact the tail gates in the middle gap
+tail_gap = tail_x + (TAIL_COLUMNS // 2 - 1) * UNIT_PITCH + (unit_width + UNIT_PITCH) / 2
+nb_bar, vc_bar = bar_below(SOURCE_Y), bar_above(CASCODE_Y + unit_height)
 kit.rect(cell, "GatPoly", source_fingers[0][0], nb_bar[0], source_fingers[-1][2], nb_bar[1])
 kit.rect(cell, "GatPoly", cascode_fingers[0][0], vc_bar[0], cascode_fingers[-1][2], vc_bar[1])
 gate_contact(tail_gap, sum(nb_bar) / 2, "Metal4")
 gate_contact(tail_gap, sum(vc_bar) / 2, "Metal4")
 
-# emitter bus over the cascodes
+# run the emitter bus over the cascodes
 left, right = cascode_drains[0][0], cascode_drains[-1][2]
 m1(left, EMITTER_BAR[0], right, EMITTER_BAR[1])
 kit.via(cell, "Metal1", "Metal2", left, EMITTER_BAR[0], right, EMITTER_BAR[1])
 kit.rect(cell, "Metal2", left, EMITTER_BUS[0], right, EMITTER_BUS[1])
 
-# sink array, two rows, a dummy column at each end
-sink_x = SINK_X
+# draw the sink array under the hold path
+sink_right = SINK_X + (SINK_COLUMNS - 1) * UNIT_PITCH + unit_width
 sink_fingers_a, sink_fingers_b, sink_drains = [], [], []
-for column in range(13):
-    x = sink_x + column * UNIT_PITCH
+for column in range(SINK_COLUMNS):
+    x = SINK_X + column * UNIT_PITCH
     row_a, gate_a = mos(unit, x, SINK_A_Y)
     row_b, gate_b = mos(unit, x, SINK_B_Y)
-    if column in (0, 12):
-        top = SWITCH_SOURCE[1] if column == 12 else above(SINK_B_Y)[1] + 0.1
-        dummy_column(x, GND_TOP - 0.2, top, [(gate_a, below(SINK_A_Y)), (gate_b, above(SINK_B_Y))])
-        kit.rect(cell, "Metal2", x, GND_TOP - 0.2, x + 2.06, GND_TOP + 0.2)
-        kit.via(cell, "Metal1", "Metal2", x, GND_TOP + 0.2, x + 2.06, MIDDLE_BUS[1])
+    if column in (0, SINK_COLUMNS - 1):
+        top = SWITCH_SOURCE[1] if column else bar_above(SINK_B_Y + unit_height)[1] + 0.1
+        dummy_column(x, GND_TOP - 0.2, top,
+                     [(gate_a, bar_below(SINK_A_Y)), (gate_b, bar_above(SINK_B_Y + unit_height))])
+        kit.rect(cell, "Metal2", x, GND_TOP - 0.2, x + unit_width, GND_TOP + 0.2)
+        kit.via(cell, "Metal1", "Metal2", x, GND_TOP + 0.2, x + unit_width, MIDDLE_BUS[1])
         continue
     sink_fingers_a += gate_a
     sink_fingers_b += gate_b
 
-    # row A sources down to GND, row B sources down to the middle bus
+    # take row A sources to GND and row B sources to the middle bus
     for strip in (row_a[0], row_a[2]):
         m1(strip[0], GND_TOP - 0.2, strip[2], SINK_A_Y)
     for strip in (row_b[0], row_b[2]):
-        middle = (strip[0] + strip[2]) / 2
+        centre = (strip[0] + strip[2]) / 2
         m1(strip[0], MIDDLE_PAD, strip[2], SINK_B_Y)
-        kit.via(cell, "Metal1", "Metal2", middle - PAD[0] / 2, MIDDLE_PAD - PAD[1] / 2,
-                middle + PAD[0] / 2, MIDDLE_PAD + PAD[1] / 2)
+        kit.via(cell, "Metal1", "Metal2", centre - PAD[0] / 2, MIDDLE_PAD - PAD[1] / 2,
+                centre + PAD[0] / 2, MIDDLE_PAD + PAD[1] / 2)
 
-    # drains of both rows joined and taken up to the sink bar
-    m1(row_a[1][0], SINK_A_Y + 5, row_a[1][2], SINK_B_Y)
-    m1(row_b[1][0], SINK_B_Y + 5, row_b[1][2], SINK_BAR[1])
+    # join the drains of both rows and take them up to the sink bar
+    m1(row_a[1][0], SINK_A_Y + unit_height, row_a[1][2], SINK_B_Y)
+    m1(row_b[1][0], SINK_B_Y + unit_height, row_b[1][2], SINK_BAR[1])
     sink_drains.append(row_b[1])
 
 # merge the thick oxide over the array
-kit.rect(cell, "ThickGateOx", sink_x - 0.27, SINK_A_Y - 0.52, sink_x + 12 * UNIT_PITCH + 2.33, SINK_B_Y + 5.52)
+kit.rect(cell, "ThickGateOx", SINK_X - 0.27, SINK_A_Y - 0.52, sink_right + 0.27, SINK_B_Y + unit_height + 0.52)
 
-# middle bus to the dummy columns
-sink_right = sink_x + 12 * UNIT_PITCH + 2.06
-kit.rect(cell, "Metal2", sink_x, MIDDLE_BUS[0], sink_right, MIDDLE_BUS[1])
+# run the middle bus out to the dummy columns
+kit.rect(cell, "Metal2", SINK_X, MIDDLE_BUS[0], sink_right, MIDDLE_BUS[1])
 
-# sink gates, contacted in the middle gap
-sink_gap = sink_x + 5 * UNIT_PITCH + 2.06 + (UNIT_PITCH - 2.06) / 2
-ns_bar_a, ns_bar_b = below(SINK_A_Y), above(SINK_B_Y)
+# contact the sink gates in the middle gap
+sink_gap = SINK_X + (SINK_COLUMNS // 2 - 1) * UNIT_PITCH + (unit_width + UNIT_PITCH) / 2
+ns_bar_a, ns_bar_b = bar_below(SINK_A_Y), bar_above(SINK_B_Y + unit_height)
 kit.rect(cell, "GatPoly", sink_fingers_a[0][0], ns_bar_a[0], sink_fingers_a[-1][2], ns_bar_a[1])
 kit.rect(cell, "GatPoly", sink_fingers_b[0][0], ns_bar_b[0], sink_fingers_b[-1][2], ns_bar_b[1])
 gate_contact(sink_gap, sum(ns_bar_a) / 2, "Metal3")
 gate_contact(sink_gap, sum(ns_bar_b) / 2, "Metal3")
 kit.rect(cell, "Metal3", sink_gap - CONTROL / 2, sum(ns_bar_a) / 2, sink_gap + CONTROL / 2, sum(ns_bar_b) / 2)
 
-# sink bus
+# run the sink bus over the array
 left, right = sink_drains[0][0], sink_drains[-1][2]
 m1(left, SINK_BAR[0], right, SINK_BAR[1])
 kit.via(cell, "Metal1", "Metal2", left, SINK_BAR[0], right, SINK_BAR[1])
-stack("Metal2", "Metal4", sink_x + UNIT_PITCH, SINK_BUS[0], sink_right - UNIT_PITCH, SINK_BUS[1])
+stack("Metal2", "Metal4", SINK_X + UNIT_PITCH, SINK_BUS[0], sink_right - UNIT_PITCH, SINK_BUS[1])
 
-# divider foot on VC
-foot, foot_gate = mos(kit.device("nmosHV", w="20u", l="0.45u", ng="2"), FOOT_X, FOOT_Y)
+# place the divider foot on VC
+foot, foot_gate = mos(foot_device, FOOT_X, FOOT_Y)
+foot_top = foot[0][3]
 for strip in (foot[0], foot[2]):
     m1(strip[0], GND_TOP - 0.2, strip[2], FOOT_Y)
-foot_bar = above(FOOT_Y, 10.0)
-foot_contact = foot[2][2] + 0.48
+foot_bar = bar_above(foot_top)
+foot_contact = foot_gate[-1][2] + CONTACT_OFFSET
 kit.rect(cell, "GatPoly", foot_gate[0][0], foot_bar[0], foot_contact + 0.15, foot_bar[1])
 gate_contact(foot_contact, sum(foot_bar) / 2, "Metal4")
-m1(foot[1][0], FOOT_Y + 10, foot[1][2], FOOT_DRAIN_Y)
+m1(foot[1][0], foot_top, foot[1][2], FOOT_DRAIN_Y)
 
-# divider resistors, the long one up the left edge
+# place the divider resistors, the long one up the left edge
 divider_bottom = kit.place(cell, kit.device("rppd", w="1u", l="37.4u"), DIVIDER_BOTTOM_X, DIVIDER_BOTTOM_Y)
 divider_top = kit.place(cell, kit.device("rppd", w="1u", l="7.4u"), DIVIDER_TOP_X, VCC_Y - 7.6)
 foot_end, base_end = kit.shapes(divider_bottom, "Metal1")
 base_top, vcc_end = kit.shapes(divider_top, "Metal1")
 m1(vcc_end[0], vcc_end[1], vcc_end[2], VCC_Y + 0.5)
 
-# holdfoot from the foot drain to the long resistor
+# join holdfoot from the foot drain to the long resistor
 m1(DIVIDER_ROUTE[0], FOOT_DRAIN_Y - 0.3, foot[1][2], FOOT_DRAIN_Y)
 m1(DIVIDER_ROUTE[0], foot_end[1], DIVIDER_ROUTE[1], FOOT_DRAIN_Y)
 m1(foot_end[0], foot_end[1], DIVIDER_ROUTE[1], foot_end[3])
 
-# hold switches, mirrored about the hold axis
-switch = kit.device("nmosHV", w="100u", l="0.45u", ng="10")
-switch_x = hold_x + 2.775 - 4.3
+# place the hold switches mirrored under the hold cascodes
+switch_x = hold_x + hold_middle - extent(switch)[2]
 hold_emitters = []
 for side, (x, rotation, mirror) in enumerate([(switch_x, 0, False), (2 * hold_axis - switch_x, 2, True)]):
     strips, fingers = mos(switch, x, SWITCH_Y, rotation, mirror)
     sources, drains = strips[0::2], strips[1::2]
+    switch_top = strips[0][3]
 
-    # sources to the bottom bar, drains over the gate bar to the top bar
+    # join the sources below, and the drains above over the gate bar
     for strip in sources:
         m1(strip[0], SWITCH_SOURCE[0], strip[2], SWITCH_Y)
     m1(sources[0][0], SWITCH_SOURCE[0], sources[-1][2], SWITCH_SOURCE[1])
     for strip in drains:
-        m1(strip[0], SWITCH_Y + 10, strip[2], SWITCH_DRAIN[1])
+        m1(strip[0], switch_top, strip[2], SWITCH_DRAIN[1])
     m1(drains[0][0], SWITCH_DRAIN[0], drains[-1][2], SWITCH_DRAIN[1])
     hold_emitters.append((drains[0][0], drains[-1][2]))
 
-    # gate bar, contacted beyond the outer source
-    bar = above(SWITCH_Y, 10.0)
-    outer = fingers[0][0] - 0.45 if side == 0 else fingers[-1][2] + 0.45
+    # contact the gate bar beyond the outer source
+    bar = bar_above(switch_top)
+    outer = fingers[0][0] - CONTACT_OFFSET if side == 0 else fingers[-1][2] + CONTACT_OFFSET
     kit.rect(cell, "GatPoly", min(outer - 0.15, fingers[0][0]), bar[0], max(outer + 0.15, fingers[-1][2]), bar[1])
     if side == 0:
-        # START on XMswitchP, its sources onto the sink bus
-        gate_contact(outer, sum(bar) / 2, "Metal2")
+        # drive XMswitchP from START and put its sources on the sink bus
         start_contact = (outer, sum(bar) / 2)
+        gate_contact(*start_contact, "Metal2")
         kit.via(cell, "Metal1", "Metal2", sources[0][0], SWITCH_SOURCE[0], sources[-1][2], SWITCH_SOURCE[1])
         stack("Metal2", "Metal3", sources[0][0], SINK_BUS[1], sources[-1][2], SWITCH_SOURCE[1])
     else:
-        # XMswitchN gate and sources to GND through the end dummy of the sink
+        # tie the XMswitchN gate and sources to GND through the end dummy of the sink
         gate_contact(outer, sum(bar) / 2)
-        m1(sources[-1][0], SWITCH_Y + 10, sources[-1][2], sum(bar) / 2 + PAD[1] / 2)
+        m1(sources[-1][0], switch_top, sources[-1][2], sum(bar) / 2 + PAD[1] / 2)
         m1(sources[-1][0], sum(bar) / 2 - PAD[1] / 2, outer, sum(bar) / 2 + PAD[1] / 2)
         m1(sources[0][0], SWITCH_SOURCE[0], sink_right, SWITCH_SOURCE[1])
 
-# hold cascodes, mirrored, collectors up and bases joined
-hold = kit.device("npn13G2", Nx=4)
-hold_refs = [kit.place(cell, hold, hold_x, ROW_Y),
-             kit.place(cell, hold, 2 * hold_axis - hold_x, ROW_Y, 2, True)]
-hold_collectors = []
+# place the hold cascodes mirrored, collectors up
+hold_refs = [kit.place(cell, hold, hold_x, ROW_Y), kit.place(cell, hold, 2 * hold_axis - hold_x, ROW_Y, 2, True)]
+hold_bases, hold_collectors = [], []
 for side, placed in enumerate(hold_refs):
     emitter = kit.shapes(placed, "Metal2")[0]
     strips = sorted(kit.shapes(placed, "Metal1"), key=lambda box: box[2] - box[0])
     base, collector = sorted(strips[-2:], key=lambda box: box[1])
-    centre = (emitter[0] + emitter[2]) / 2
-    hold_collectors.append((centre, collector))
+    hold_bases.append(base)
+    hold_collectors.append(collector)
 
-    # emitter down to its switch drain
+    # take each emitter down to its switch drain
     x0, x1 = max(emitter[0], hold_emitters[side][0]), min(emitter[2], hold_emitters[side][1])
     kit.via(cell, "Metal1", "Metal2", x0, SWITCH_DRAIN[0], x1, SWITCH_DRAIN[1])
     kit.via(cell, "Metal2", "Metal3", x0, SWITCH_DRAIN[0], x1, emitter[3])
-    if side == 0:
-        base_left = base
-    else:
-        base_right = base
 
-# holdbase from the divider to both bases
+# join holdbase from the divider to both bases
+base_left, base_right = hold_bases
 m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, base_left[0], base_left[3])
 m1(base_left[2], base_left[1], base_right[0], base_left[3])
 m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, DIVIDER_ROUTE[1], base_end[3])
 m1(base_end[0], base_end[1], DIVIDER_ROUTE[1], base_end[3])
 m1(DIVIDER_ROUTE[0], base_top[1], base_top[2], base_top[3])
 
-# output tracks from the left hold collector to the right edge, twisted at the middle
-bus_left = hold_collectors[0][1][0]
-middle, half = pair_centre, (OUT_LOW[1] - OUT_LOW[0]) / 2
-stack("Metal3", "Metal4", bus_left, OUT_LOW[0], middle - half, OUT_LOW[1])
+# run the output tracks from the left hold collector to the right edge
+track_left = hold_collectors[0][0]
+half = (OUT_LOW[1] - OUT_LOW[0]) / 2
+stack("Metal3", "Metal4", track_left, OUT_LOW[0], middle - half, OUT_LOW[1])
 stack("Metal3", "Metal4", middle - half, OUT_LOW[0], middle + half, OUT_HIGH[1])
 stack("Metal3", "Metal4", middle + half, OUT_HIGH[0], width, OUT_HIGH[1])
-stack("Metal3", "Metal4", bus_left, OUT_HIGH[0], middle - OUT_JOG + half, OUT_HIGH[1])
+stack("Metal3", "Metal4", track_left, OUT_HIGH[0], middle - OUT_JOG + half, OUT_HIGH[1])
 stack("Metal3", "Metal4", middle + OUT_JOG - half, OUT_LOW[0], width, OUT_LOW[1])
 
 # take OUTN over the OUTP jog on Metal5
@@ -348,8 +370,8 @@ kit.wire(cell, "Metal5", [(middle - OUT_JOG, sum(OUT_HIGH) / 2), (middle - OUT_J
 for x, track in [(middle - OUT_JOG, OUT_HIGH), (middle + OUT_JOG, OUT_LOW)]:
     kit.via(cell, "Metal4", "Metal5", x - half, track[0], x + half, track[1])
 
-# hold collectors up to their tracks
-for side, (centre, collector) in enumerate(hold_collectors):
+# take the hold collectors up to their tracks
+for side, collector in enumerate(hold_collectors):
     track = OUT_TRACK["PN"[side], True]
     x0, x1 = (collector[0], collector[0] + HOLD_COLLECTOR) if side == 0 else (collector[2] - HOLD_COLLECTOR, collector[2])
     if side == 0:
@@ -361,35 +383,33 @@ for side, (centre, collector) in enumerate(hold_collectors):
         kit.via(cell, "Metal1", "Metal2", x0, OUT_LOW[1] + 0.3, x1, track[1])
     kit.via(cell, "Metal2", "Metal3", x0, track[0], x1, track[1])
 
-# collector loads side by side on the hold axis
-load = kit.device("rppd", w="4u", l="1.27u")
-for side, x in enumerate([hold_axis - 0.5 - 4.0, hold_axis + 0.5]):
+# place the collector loads side by side on the hold axis
+for side, x in enumerate([hold_axis - HOLD_GAP - LOAD_WIDTH, hold_axis + HOLD_GAP]):
     placed = kit.place(cell, load, x, LOAD_Y)
     output_end, vcc_end = kit.shapes(placed, "Metal1")
     m1(vcc_end[0], vcc_end[1], vcc_end[2], VCC_Y + 0.5)
     track = OUT_TRACK["PN"[side], True]
-    centre = x + 2.0
+    centre = x + LOAD_WIDTH / 2
     kit.via(cell, "Metal1", "Metal2", centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, output_end[3])
     kit.via(cell, "Metal2", "Metal3", centre - LOAD_STUB / 2, track[0], centre + LOAD_STUB / 2, track[1])
 
-# input pair, interdigitated
-npn = kit.device("npn13G2", Nx=1)
+# place the input pair, interdigitated
 for x, side in zip(pair_x, PAIR):
     placed = kit.place(cell, npn, x, ROW_Y)
     strips = sorted(kit.shapes(placed, "Metal1"), key=lambda box: box[1])
     base, collector = strips[0], strips[-1]
+    pair_emitter = kit.shapes(placed, "Metal2")[0]
     out_track, in_track = OUT_TRACK[side, x < middle], IN_TRACK[side, x < middle]
 
-    # collector up to its output track
+    # take the collector up to its output track
     m1(x - PAIR_COLLECTOR / 2, collector[1], x + PAIR_COLLECTOR / 2, out_track[1])
     kit.via(cell, "Metal1", "Metal3", x - PAIR_COLLECTOR / 2, out_track[0], x + PAIR_COLLECTOR / 2, out_track[1])
 
-    # base down to its input track
+    # take the base down to its input track
     m1(x - PAIR_BASE / 2, in_track[0], x + PAIR_BASE / 2, base[3])
     kit.via(cell, "Metal1", "Metal2", x - PAIR_BASE / 2, in_track[0], x + PAIR_BASE / 2, in_track[1])
-    emitter = kit.shapes(placed, "Metal2")[0]
 
-# input tracks to the right edge, twisted at the middle
+# run the input tracks to the right edge
 half = PAIR_BASE / 2
 kit.rect(cell, "Metal2", pair_x[0] - half, IN_HIGH[0], middle + half, IN_HIGH[1])
 kit.rect(cell, "Metal2", middle - half, IN_LOW[0], middle + half, IN_HIGH[1])
@@ -404,13 +424,14 @@ kit.wire(cell, "Metal1", [(middle - IN_JOG, sum(IN_LOW) / 2), (middle - IN_JOG, 
 for x, track in [(middle - IN_JOG, IN_LOW), (middle + IN_JOG, IN_HIGH)]:
     kit.via(cell, "Metal1", "Metal2", x - half, track[0], x + half, track[1])
 
-# common emitter along the row, strapped down to the tail in the middle
-kit.via(cell, "Metal2", "Metal3", pair_x[0] - 0.925, emitter[1], pair_x[-1] + 0.925, emitter[3])
-strap = (pair_centre - EMITTER_STRAP / 2, pair_centre + EMITTER_STRAP / 2)
-kit.via(cell, "Metal3", "Metal4", strap[0], EMITTER_BUS[0], strap[1], emitter[3])
+# join the emitters along the row and strap them down to the tail
+emitter_half = (pair_emitter[2] - pair_emitter[0]) / 2
+kit.via(cell, "Metal2", "Metal3", pair_x[0] - emitter_half, pair_emitter[1], pair_x[-1] + emitter_half, pair_emitter[3])
+strap = (middle - EMITTER_STRAP / 2, middle + EMITTER_STRAP / 2)
+kit.via(cell, "Metal3", "Metal4", strap[0], EMITTER_BUS[0], strap[1], pair_emitter[3])
 kit.via(cell, "Metal2", "Metal3", strap[0], EMITTER_BUS[0], strap[1], EMITTER_BUS[1])
 
-# control lines from the left edge
+# run the control lines in from the left edge
 kit.rect(cell, "Metal3", 0, NS_Y - CONTROL / 2, sink_gap, NS_Y + CONTROL / 2)
 kit.rect(cell, "Metal4", 0, NB_Y - CONTROL / 2, tail_gap + CONTROL / 2, NB_Y + CONTROL / 2)
 kit.rect(cell, "Metal4", tail_gap - CONTROL / 2, sum(nb_bar) / 2, tail_gap + CONTROL / 2, NB_Y)
@@ -420,7 +441,7 @@ kit.rect(cell, "Metal4", foot_contact - CONTROL / 2, sum(vc_bar) / 2 - CONTROL /
          tail_gap, sum(vc_bar) / 2 + CONTROL / 2)
 kit.rect(cell, "Metal2", 0, start_contact[1] - CONTROL / 2, start_contact[0], start_contact[1] + CONTROL / 2)
 
-# ports
+# label the ports
 kit.label(cell, "Metal2", "START", 0.2, start_contact[1])
 kit.label(cell, "Metal2", "VC", 0.2, VC_Y)
 kit.label(cell, "Metal4", "NB", 0.2, NB_Y)
