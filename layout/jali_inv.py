@@ -168,9 +168,9 @@ width = kit.snap(pair_left + len(PAIR) * NPN_PITCH + EDGE)
 height = VCC_Y + VCC_HEIGHT
 
 # draw the rails and the substrate tie under GND
-kit.via(cell, "Metal1", "Metal3", 0, 0, width, GND_TOP)
+kit.via(cell, "Metal1", "Metal4", 0, 0, width, GND_TOP)
 kit.ptap(cell, 0.5, 0.8, width - 0.5, 2.2)
-kit.via(cell, "Metal1", "Metal3", 0, VCC_Y, width, height)
+kit.via(cell, "Metal1", "Metal4", 0, VCC_Y, width, height)
 
 # draw the tail array under the middle of the pair
 tail_x = kit.snap(middle - ((TAIL_COLUMNS - 1) * UNIT_PITCH + unit_width) / 2)
