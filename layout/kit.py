@@ -1,6 +1,7 @@
 """Layout kit for the jali-loop core."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -110,6 +111,11 @@ def wire(cell, layer, points, width):
         rect(cell, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
+def fit(room, size, space):
+    """Cuts that fit in a row of the given room; a room of exactly one cut holds one."""
+    return int(math.floor((room - size) / (size + space) + 1e-6)) + 1
+
+
 def cuts(cell, cut, x0, y0, x1, y1, size, space, space_large, enclosure):
     """Fill a rectangle with a cut array inside the given enclosure; returns the count."""
     x0, x1 = sorted((x0, x1))
@@ -118,13 +124,13 @@ def cuts(cell, cut, x0, y0, x1, y1, size, space, space_large, enclosure):
     room_y = y1 - y0 - 2 * enclosure
     if room_x < size - 1e-9 or room_y < size - 1e-9:
         raise ValueError(f"{cut}: {x1 - x0:.3f} x {y1 - y0:.3f} um holds no cut")
-    columns = int((room_x - size) // (size + space) + 1 + 1e-9)
-    rows = int((room_y - size) // (size + space) + 1 + 1e-9)
+    columns = fit(room_x, size, space)
+    rows = fit(room_y, size, space)
     space_x = space
     # widen one direction of a large array (rules V*.b1)
     if columns > 3 and rows > 3:
         space_x = space_large
-        columns = int((room_x - size) // (size + space_x) + 1 + 1e-9)
+        columns = fit(room_x, size, space_x)
     pitch_x, pitch_y = size + space_x, size + space
     # snap the corner once, so every pitch stays exact
     start_x = snap(x0 + (x1 - x0 - (columns * size + (columns - 1) * space_x)) / 2)
