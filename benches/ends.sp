@@ -19,24 +19,24 @@ Rvc vcbias vc 1k
 * drive, its inputs held balanced, its hold off. The current into P0 less the load
 * resistor's gives the device capacitance that the near-end half section carries.
 Vnearin vcc nearin 0.14
-Vnearp vcc nearp DC 0.14 AC 0.5 180
-Vnearn vcc nearn DC 0.14 AC 0.5
+Vnearp vcc nearpsource DC 0.14 AC 0.5 180
+Vnearn vcc nearnsource DC 0.14 AC 0.5
+Rnearp nearpsource nearp 1
+Rnearn nearnsource nearn 1
 Xnear nearin nearin nearp nearn nb vc 0 0 vcc 0 jali_inv
 
 * far end
-* The far end is forced the same way into everything that hangs on P6 and N6 in the
-* loop: the inverter input with its ladder, and the buffer with the driver behind it.
-Vfarp vcc farp DC 0.14 AC 0.5 180
-Vfarn vcc farn DC 0.14 AC 0.5
+* The far end is forced the same way into the inverter input with its ladder. The
+* buffer's share is measured by the buffer input bench, since the operating point
+* of inverter, buffer and driver together failed at fast_hot though each converged
+* alone. Each drive has 1 ohm in series, measured across.
+Vfarp vcc farpsource DC 0.14 AC 0.5 180
+Vfarn vcc farnsource DC 0.14 AC 0.5
+Rfarp farpsource farp 1
+Rfarn farnsource farn 1
 Xfar farp farn p0 n0 nb vc 0 0 vcc 0 jali_inv
 RLINEP vcc p0 100
 RLINEN vcc n0 100
-Xbuf farp farn bufp bufn nb vc vcc 0 jali_buf
-Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver
-RLOADP vcc outp 50
-RLOADN vcc outn 50
-CPADP outp 0 150f
-CPADN outn 0 150f
 
 .option method=gear reltol=1e-4
 
@@ -45,13 +45,13 @@ set num_threads=1
 op
 ac lin 1 4g 4g
 
-* capacitance per side in differential drive, from the imaginary current
+* capacitance per side in differential drive, from the admittance at each node
 let omega = 2 * pi * 4e9
-let c_near = abs(imag(i(vnearp))) / (omega * 0.5)
-let c_far = abs(imag(i(vfarp))) / (omega * 0.5)
-let c_near_ff = c_near * 1e15
-let c_far_ff = c_far * 1e15
+let y_near = (v(nearpsource) - v(nearp)) / v(nearp)
+let y_far = (v(farpsource) - v(farp)) / v(farp)
+let c_near_ff = imag(y_near) / omega * 1e15
+let c_far_inv_ff = imag(y_far) / omega * 1e15
 echo "c_near_ff = $&c_near_ff"
-echo "c_far_ff = $&c_far_ff"
+echo "c_far_inv_ff = $&c_far_inv_ff"
 .endc
 .end

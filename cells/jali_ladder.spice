@@ -3,12 +3,13 @@
 .subckt jali_ladder P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 VCC GND
 
 * near-end half section
-* 64 fF, 99 fF less 25 fF of inverter output (ends bench, tt) and 10 fF of wire
-XCP0 P0 GND cap_cmim w=6.46u l=6.46u
-XCN0 N0 GND cap_cmim w=6.46u l=6.46u
+* 35 fF, 98 fF less 58 fF of drawn inverter output (ends bench, tt) and 5 fF of
+* the ladder's own wiring
+XCP0 P0 GND cap_cmim w=4.78u l=4.78u
+XCN0 N0 GND cap_cmim w=4.78u l=4.78u
 
 * inner sections
-* 192 fF, 197 fF less 5 fF of wire
+* 192 fF, 196 fF less 4 fF of drawn wiring
 XCP1 P1 GND cap_cmim w=11.27u l=11.27u
 XCN1 N1 GND cap_cmim w=11.27u l=11.27u
 XCP2 P2 GND cap_cmim w=11.27u l=11.27u
@@ -21,10 +22,8 @@ XCP5 P5 GND cap_cmim w=11.27u l=11.27u
 XCN5 N5 GND cap_cmim w=11.27u l=11.27u
 
 * far-end half section
-* 11 fF, 99 fF less 69 fF of inverter and buffer inputs (ends bench, tt) and
-* 18 fF of wire, most of it the return of P6 and N6 to the inverter
-XCP6 P6 GND cap_cmim w=2.68u l=2.68u
-XCN6 N6 GND cap_cmim w=2.68u l=2.68u
+* No capacitor. The drawn inverter and buffer inputs (85 fF, ends and bufin benches,
+* tt) and the return of P6 and N6 (15 fF) already total the 98 fF half section.
 
 * far-end terminations
 * 100 ohm at 261 ohm/sq with end resistance

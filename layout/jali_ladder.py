@@ -47,8 +47,10 @@ def sizes():
 # read the device sizes
 size = sizes()
 for node in range(NODES):
-    if f"XCP{node}" not in size or size[f"XCP{node}"] != size.get(f"XCN{node}"):
+    if size.get(f"XCP{node}") != size.get(f"XCN{node}"):
         sys.exit(f"error: {SCHEMATIC} needs XCP{node} and XCN{node} of one size, since the rows mirror")
+    if f"XCP{node}" not in size and node != NODES - 1:
+        sys.exit(f"error: {SCHEMATIC} has no XCP{node}; only the far end may go without a capacitor")
 if size.get("XRP6") is None or size["XRP6"] != size.get("XRN6"):
     sys.exit(f"error: {SCHEMATIC} needs XRP6 and XRN6 of one size")
 print(f"read {len(size)} device sizes from {os.path.relpath(SCHEMATIC, kit.ROOT)}")
@@ -57,21 +59,29 @@ print(f"read {len(size)} device sizes from {os.path.relpath(SCHEMATIC, kit.ROOT)
 cell = gdstk.Cell("jali_ladder_centred")
 
 # lay out a row, a dummy at each end
-row = [("dummy", size["XCP0"])] + [(node, size[f"XCP{node}"]) for node in range(NODES)] \
-    + [("dummy", size[f"XCP{NODES - 1}"])]
-row_height = max(length for _, (_, length) in row)
+# A far end whose device load fills its half section has no capacitor, only a
+# port slot, and the dummy takes the last capacitor's size.
+drawn = [node for node in range(NODES) if f"XCP{node}" in size]
+row = [("dummy", size["XCP0"])] + [(node, size.get(f"XCP{node}")) for node in range(NODES)] \
+    + [("dummy", size[f"XCP{drawn[-1]}"])]
+row_height = max(dimensions[1] for _, dimensions in row if dimensions)
 row_middle = CHANNEL + PLATE_MARGIN + row_height / 2
 row_left = TIE_GAP + TIE_PAD + TIE_GAP
 slots = []
 x = row_left
-for node, (width, length) in row:
+for node, dimensions in row:
+    width, length = dimensions or (STRAP + MIM_GAP, 0.0)
     slots.append((node, x, width, length))
     x += width + MIM_GAP
 row_right = x - MIM_GAP + TIE_GAP + TIE_PAD + TIE_GAP
 
 # place both rows, N mirrored under P
 plates = []
+ports_only = []
 for node, x0, width, length in slots:
+    if length == 0.0:
+        ports_only.append((node, x0 + width / 2))
+        continue
     master = kit.device("cmim", w=f"{width:g}u", l=f"{length:g}u")
     for sign in (1, -1):
         placed = kit.place(cell, master, x0, sign * row_middle - length / 2)
@@ -93,6 +103,13 @@ for node, sign, x0, width, (px0, py0, px1, py1) in plates:
     kit.via(cell, "TopMetal1", "TopMetal2", centre - STRAP / 2, py0, centre + STRAP / 2, py1)
     kit.rect(cell, "TopMetal2", centre - STRAP / 2, (py0 + py1) / 2, centre + STRAP / 2, sign * top_edge)
     kit.label(cell, "TopMetal2", f"{'P' if sign > 0 else 'N'}{node}", centre, sign * (top_edge - STRAP / 2))
+
+# run the coil ports of a node without a capacitor from its return track
+for node, centre in ports_only:
+    centres[node] = centre
+    for sign, side in ((1, "P"), (-1, "N")):
+        kit.rect(cell, "TopMetal2", centre - STRAP / 2, sign * TRACK_FAR, centre + STRAP / 2, sign * top_edge)
+        kit.label(cell, "TopMetal2", f"{side}{node}", centre, sign * (top_edge - STRAP / 2))
 
 # tie each dummy's top plate to the plane beside it
 for node, sign, x0, width, (px0, py0, px1, py1) in plates:
@@ -129,6 +146,8 @@ for sign, side in ((1, "P"), (-1, "N")):
     kit.rect(cell, "Metal1", stack - STRAP, ay0, ax1, ay1)
     kit.rect(cell, "TopMetal2", 0, near - STRAP / 2, centres[0] + STRAP / 2, near + STRAP / 2)
     for node, level in ((0, near), (far_end, far)):
+        if node in dict(ports_only):
+            continue
         kit.rect(cell, "TopMetal2", centres[node] - STRAP / 2, level, centres[node] + STRAP / 2,
                  sign * row_middle)
     kit.label(cell, "TopMetal2", f"{side}0", STRAP / 2, near)
