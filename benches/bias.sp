@@ -138,7 +138,7 @@ set vdd_nominal = "$&supply"
 compose rise_at values 1n 17n 40n 103n
 compose fall_at values 15n 30n 53n 120n
 let index = 0
-let worst_margin = 1
+let worst_margin = 1e3
 let worst_nb = 0
 let worst_vc = 0
 foreach low first after2 after10 after50
