@@ -106,11 +106,4 @@ XMhold_switch hold_drain hold_low VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4 ad=7.6
 XRhold hold_drain NS GND rppd w=1u l=6.2u
 XMhold_diode NS NS GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMoff_ns NS hold_low GND GND sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-
-* wire loads
-* NB and VC 300 fF each to every tail, NS 150 fF, START 50 fF
-CwNB NB GND 300f
-CwVC VC GND 300f
-CwNS NS GND 150f
-CwSTART START GND 50f
 .ends jali_bias
