@@ -56,6 +56,15 @@ SECTIONS = [
 OUTER = ["XCfilter", "XCkick_nb"]
 INNER = ["XCkick_vc", "XCdelay", "XCwindow", "XCkick_gate"]
 
+# tracks bottom up in each channel, the quiet bias nets apart from the logic
+TRACKS = [
+    [["IREF", "filtered", "ref_drain", "pmos_gate", "VC", "NB", "kick_nb", "kick_vc", "kick_gate"],
+     ["window", "window_low", "enable_low", "enable", "EN"]],
+    [["enable", "enable_low", "window", "window_low", "late_low", "window_stack", "delayed", "delay_low",
+      "start_stack", "START", "hold_stack", "hold_low"],
+     ["window_cap", "delay_cap", "hold_drain", "NS"]],
+]
+
 LEFT_PORTS = ["IREF", "EN"]
 RIGHT_PORTS = ["NB", "VC", "NS", "START"]
 WIDE = {"NB": 1.0, "VC": 1.0}   # settled by kick charge, so kept wide
@@ -68,6 +77,7 @@ RAIL_GAP = 1.0         # GND strap to the VCC rail
 CHANNEL_GAP = 0.8      # row to its nearest track
 TRACK = 0.3
 TRACK_SPACE = 0.3
+GUARD = 1.5            # between track groups
 STUB = 0.3             # one via landing
 STACK_LANDING = 0.5
 LANDING_DEPTH = 0.35   # strip via into the active from its channel end
@@ -93,7 +103,7 @@ CAP_GAP = 2.0          # between capacitors in a column
 CAP_MARGIN = 1.2       # keeps a gutter pad's TopMetal1 1.64 um off the top plate
 PAD = 2.0              # TopMetal2 straps and pads, its minimum width
 PAD_GAP = 2.0
-VERTICAL_PITCH = 0.6   # Metal4 risers from the gutter pads to the tracks
+VERTICAL_PITCH = 1.0   # Metal4 risers from the gutter pads to the tracks
 
 
 # read the schematic
@@ -391,17 +401,16 @@ def channel_nets(members):
 
 nets_in = [channel_nets(members) for members in channels]
 for index, nets in enumerate(nets_in):
-    order = sorted(nets, key=lambda net: min(nets[net]))
-    nets_in[index] = {net: nets[net] for net in order}
+    planned_nets = [net for group in TRACKS[index] for net in group]
+    unplanned = [net for net in nets if net not in planned_nets]
+    unused = [net for net in planned_nets if net not in nets]
+    if unplanned or unused:
+        sys.exit(f"error: channel {index} has no track for {unplanned} and tracks with no terminal {unused}")
 spines = [net for net in nets_in[0] if net in nets_in[1]]
 
 
 def width_of(net):
     return WIDE.get(net, TRACK)
-
-
-def channel_height(nets):
-    return sum(width_of(net) for net in nets) + TRACK_SPACE * (len(nets) - 1)
 
 
 # stack the rows and channels bottom up
@@ -412,11 +421,14 @@ tracks = [{}, {}]
 
 
 def lay_tracks(index, bottom):
-    y = bottom
-    for net in nets_in[index]:
-        tracks[index][net] = y + width_of(net) / 2
-        y += width_of(net) + TRACK_SPACE
-    return y - TRACK_SPACE
+    y = bottom - GUARD
+    for group in TRACKS[index]:
+        y += GUARD - TRACK_SPACE
+        for net in group:
+            y += TRACK_SPACE
+            tracks[index][net] = y + width_of(net) / 2
+            y += width_of(net)
+    return y
 
 
 top = lay_tracks(0, n_lower.y + n_lower.depth + CHANNEL_GAP)
@@ -610,4 +622,4 @@ for index, members in enumerate(channels):
 kit.write(cell)
 (x0, y0), (x1, y1) = cell.bounding_box()
 print(f"{len(rows)} rows, {sum(len(row.terminals) for row in rows)} terminals, "
-      f"{sum(len(nets) for nets in nets_in)} tracks, {len(spines)} spines, area {(x1 - x0) * (y1 - y0):.0f} um2")
+      f"{sum(len(nets) for nets in tracks)} tracks, {len(spines)} spines, area {(x1 - x0) * (y1 - y0):.0f} um2")
