@@ -58,7 +58,8 @@ INNER = ["XCkick_vc", "XCdelay", "XCwindow", "XCkick_gate"]
 
 # tracks bottom up in each channel, the quiet bias nets apart from the logic
 TRACKS = [
-    [["IREF", "filtered", "ref_drain", "pmos_gate", "VC", "NB", "kick_nb", "kick_vc", "kick_gate"],
+    [["IREF"],
+     ["filtered", "ref_drain", "pmos_gate", "VC", "NB", "kick_nb", "kick_vc", "kick_gate"],
      ["window", "window_low", "enable_low", "enable", "EN"]],
     [["enable", "enable_low", "window", "window_low", "late_low", "window_stack", "delayed", "delay_low",
       "start_stack", "START", "hold_stack", "hold_low"],
