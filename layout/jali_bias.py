@@ -12,8 +12,8 @@ import kit  # noqa: E402
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "jali_bias.spice")
 SUBCKT = "jali_bias"
 
-# rows bottom up, each a list of groups as the circuit reads
-# ("unit", source, cascode) is the NB replica drawn as a tail unit; ("joined", ...) shares one gate bar.
+# sections bottom up, each an NMOS and a PMOS row of groups as the circuit reads
+# ("unit", source, cascode) is the NB replica drawn as a tail unit, and ("joined", ...) shares one gate bar.
 SECTIONS = [
     {
         "nmos": [
@@ -80,7 +80,7 @@ TRACK = 0.3
 TRACK_SPACE = 0.3
 GUARD = 1.5            # between track groups
 STUB = 0.3             # one via landing
-STACK_LANDING = 0.5
+STACK_LANDING = 0.5    # Metal2 and Metal3 in a stack, for their minimum area
 LANDING_DEPTH = 0.35   # strip via into the active from its channel end
 GATE_OFFSET = 0.7      # gate contact beside the last strip
 ITEM_GAP = 0.8
@@ -204,7 +204,6 @@ class Row:
         self.x = 0.0
 
     def landing(self, net, x, y):
-        # stretch a stack's inner landings to their minimum area
         half = STACK_LANDING / 2 if self.metal != "Metal2" else STUB / 2
         kit.via(self.cell, "Metal1", self.metal, x - STUB / 2, y - half, x + STUB / 2, y + half)
         self.terminals.append((net, x, y))
@@ -226,8 +225,7 @@ class Row:
     def mos(self, names):
         """Place MOS side by side, channel ends in line; one gate bar if there are several."""
         d = self.direction
-        heights = [devices[name]["w"] / devices[name]["ng"] for name in names]
-        reach = max(heights)
+        reach = max(devices[name]["w"] / devices[name]["ng"] for name in names)
         fingers = []
         for name in names:
             device = devices[name]
@@ -284,7 +282,9 @@ class Row:
             sys.exit(f"error: {source_name} and {cascode_name} must be one tail unit size")
         if source_nodes[2] != "GND" or source_nodes[0] != cascode_nodes[2]:
             sys.exit(f"error: {cascode_name} must sit on the drain of {source_name}, whose source is GND")
-        nb, vc, top = source_nodes[1], cascode_nodes[1], cascode_nodes[0]
+        nb, vc = source_nodes[1], cascode_nodes[1]
+        if cascode_nodes[0] != nb:
+            sys.exit(f"error: {cascode_name} must be diode connected to {nb}")
         height = devices[source_name]["w"] / devices[source_name]["ng"]
         cascode_y = height + ROW_GAP
         vc_pad = None
@@ -306,11 +306,12 @@ class Row:
 
             # gate bars: NB under the source, VC over the cascode
             x_mid = (middle[0] + middle[2]) / 2
-            bottom = min(f[1] for f in kit.shapes(source, "GatPoly"))
-            fingers = kit.shapes(cascode, "GatPoly")
-            upper = max(f[3] for f in fingers)
-            for fingers_of, end, sign in ((kit.shapes(source, "GatPoly"), bottom, -1), (fingers, upper, 1)):
-                kit.rect(self.cell, "GatPoly", fingers_of[0][0], end + sign * BAR[0], fingers_of[-1][2],
+            source_fingers = kit.shapes(source, "GatPoly")
+            cascode_fingers = kit.shapes(cascode, "GatPoly")
+            bottom = min(f[1] for f in source_fingers)
+            upper = max(f[3] for f in cascode_fingers)
+            for fingers, end, sign in ((source_fingers, bottom, -1), (cascode_fingers, upper, 1)):
+                kit.rect(self.cell, "GatPoly", fingers[0][0], end + sign * BAR[0], fingers[-1][2],
                          end + sign * BAR[1])
                 y = end + sign * (CONTACT[0] + CONTACT[1]) / 2
                 kit.rect(self.cell, "Cont", x_mid - 0.08, y - 0.08, x_mid + 0.08, y + 0.08)
@@ -328,8 +329,6 @@ class Row:
                 self.landing(nb, x_mid, nb_y)
                 kit.via(self.cell, "Metal1", "Metal2", x_mid - STUB / 2, c_middle[3] - LANDING_DEPTH - STUB / 2,
                         x_mid + STUB / 2, c_middle[3] - LANDING_DEPTH + STUB / 2)
-                if top != nb:
-                    sys.exit(f"error: {cascode_name} must be diode connected to {nb}")
                 vc_pad = (x_mid, vc_y)
             self.x = box_of(kit.shapes(source, "Activ"))[2] + UNIT_GAP
 
@@ -376,7 +375,6 @@ def build_row(section, kind, direction):
                 if devices[device]["kind"] not in (kind, "rppd"):
                     sys.exit(f"error: {device} is placed in the {kind} row")
     row.place(SECTIONS[section][kind])
-    row.section = section
     rows.append(row)
     return row
 
@@ -416,8 +414,7 @@ def width_of(net):
 
 # stack the rows and channels bottom up
 caps = {name: devices[name] for name in OUTER + INNER}
-level = RAIL + SUPPLY_GAP
-n_lower.y = level
+n_lower.y = RAIL + SUPPLY_GAP
 tracks = [{}, {}]
 
 
@@ -566,12 +563,11 @@ for name in OUTER + INNER:
     outer = name in OUTER
     edge = top_plate[2] if outer else top_plate[0]
     strap = (edge - PAD, top_plate[1], edge) if outer else (edge, top_plate[1], edge + PAD)
+    kit.via(cell, "TopMetal1", "TopMetal2", strap[0], top_plate[1], strap[2], top_plate[3])
     if plus == "VCC":
-        kit.via(cell, "TopMetal1", "TopMetal2", strap[0], top_plate[1], strap[2], top_plate[3])
         kit.rect(cell, "TopMetal2", strap[0], top_plate[1], strap[2], height - RAIL / 2)
         kit.via(cell, "Metal2", "TopMetal2", strap[0], height - RAIL + 0.5, strap[2], height - 0.5)
     else:
-        kit.via(cell, "TopMetal1", "TopMetal2", strap[0], top_plate[1], strap[2], top_plate[3])
         pad0 = pad_x["outer" if outer else "inner"]
         pad1 = pad0 + (outer_pad if outer else inner_pad)
         kit.rect(cell, "TopMetal2", min(strap[0], pad0), middle - PAD / 2, max(strap[2], pad1), middle + PAD / 2)
