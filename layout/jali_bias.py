@@ -18,21 +18,21 @@ SECTIONS = [
     {
         "nmos": [
             ["XRfilter"],
-            ["XMreference", "XMmirror", "XMref_switch"],
-            ["XMenable_low_n", "XMenable_n"],
+            ["XMreference", "XMmirror", "XMfilter_dummy", "XMref_switch"],
             [("unit", "XMdiode_source", "XMdiode_cascode")],
             ["XRcascode"],
-            ["XMoff_nb", "XMoff_vc"],
+            ["XMcascode_diode"],
+            ["XMoff_nb", "XMoff_vc", "XMoff_foot"],
             ["XMkick_gate_reset", "XMkick_gate_share", "XMkick_gate_dummy", "XMkick_nb_share_n"],
         ],
         "pmos": [
-            ["XMenable_low_p", "XMenable_p"],
-            ["XMpmos_release", ("joined", "XMpmos_diode", "XMpmos_tail")],
+            ["XMpmos_release", ("joined", "XMpmos_nb", "XMpmos_diode", "XMpmos_vc")],
             ["XMkick_nb_reset", "XMkick_nb_share_p", "XMkick_vc_reset", "XMkick_vc_share"],
         ],
     },
     {
         "nmos": [
+            ["XMenable_low_n", "XMenable_n", "XMrecharge_n"],
             ["XRwindow"],
             ["XMwindow_reset", "XMlate_low_n", "XMwindow_low_n1", "XMwindow_low_n2", "XMwindow_n"],
             ["XRdelay"],
@@ -43,6 +43,7 @@ SECTIONS = [
             ["XMhold_diode", "XMoff_ns"],
         ],
         "pmos": [
+            ["XMenable_low_p", "XMenable_p", "XMrecharge_p"],
             ["XMlate_low_p", "XMwindow_low_p1", "XMwindow_low_p2", "XMwindow_p"],
             ["XMdelay_low_p", "XMdelayed_p"],
             ["XMstart_p1", "XMstart_p2"],
@@ -59,10 +60,10 @@ INNER = ["XCkick_vc", "XCdelay", "XCwindow", "XCkick_gate"]
 # tracks bottom up in each channel, the quiet bias nets apart from the logic
 TRACKS = [
     [["IREF"],
-     ["filtered", "ref_drain", "pmos_gate", "VC", "NB", "kick_nb", "kick_vc", "kick_gate"],
-     ["window", "window_low", "enable_low", "enable", "EN"]],
-    [["enable", "enable_low", "window", "window_low", "late_low", "window_stack", "delayed", "delay_low",
-      "start_stack", "START", "hold_stack", "hold_low"],
+     ["filtered", "ref_drain", "pmos_gate", "VC", "vc_foot", "NB", "kick_nb", "kick_vc", "kick_gate"],
+     ["window", "window_low", "recharge", "enable_low", "enable"]],
+    [["EN", "enable_low", "enable", "recharge", "window", "window_low", "late_low", "window_stack", "delayed",
+      "delay_low", "start_stack", "START", "hold_stack", "hold_low"],
      ["window_cap", "delay_cap", "hold_drain", "NS"]],
 ]
 
