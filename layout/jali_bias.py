@@ -57,12 +57,14 @@ SECTIONS = [
 OUTER = ["XCfilter", "XCkick_nb"]
 INNER = ["XCkick_vc", "XCdelay", "XCwindow", "XCkick_gate"]
 
-# tracks bottom up in each channel, the quiet bias nets apart from the logic
+# tracks bottom up in each channel, in groups a guard space apart
+# The kick nodes and the window pair swing opposite ways at enable, so they are kept apart.
 TRACKS = [
     [["IREF"],
-     ["filtered", "ref_drain", "pmos_gate", "VC", "vc_foot", "NB", "kick_nb", "kick_vc", "kick_gate"],
-     ["window", "window_low", "recharge", "enable_low", "enable"]],
-    [["EN", "enable_low", "enable", "recharge", "window", "window_low", "late_low", "window_stack", "delayed",
+     ["filtered", "ref_drain", "pmos_gate", "VC", "vc_foot", "NB", "kick_nb", "kick_vc"],
+     ["kick_gate"],
+     ["window", "enable", "recharge", "enable_low", "window_low"]],
+    [["EN", "enable", "window", "recharge", "enable_low", "window_low", "late_low", "window_stack", "delayed",
       "delay_low", "start_stack", "START", "hold_stack", "hold_low"],
      ["window_cap", "delay_cap", "hold_drain", "NS"]],
 ]
@@ -93,7 +95,7 @@ ROW_GAP = 1.2          # replica source to its cascode
 SPINE = 2.0            # supply spines
 SPINE_GAP = 1.0
 SIGNAL_SPINE = 0.4
-SIGNAL_PITCH = 1.0
+SIGNAL_PITCH = 1.2
 EDGE = 1.0
 
 # gate bar, contact and pad about a finger end, as the kit's contact rules want
@@ -406,7 +408,7 @@ for index, nets in enumerate(nets_in):
     unused = [net for net in planned_nets if net not in nets]
     if unplanned or unused:
         sys.exit(f"error: channel {index} has no track for {unplanned} and tracks with no terminal {unused}")
-spines = [net for net in nets_in[0] if net in nets_in[1]]
+spines = [net for group in TRACKS[0] for net in group if net in nets_in[1]]
 
 
 def width_of(net):
