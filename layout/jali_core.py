@@ -43,6 +43,19 @@ def ports(reference):
     return found
 
 
+def mean_y(cell, names, edge):
+    """Mean height of the named port labels nearest one edge of a leaf."""
+    (x0, _), (x1, _) = cell.bounding_box()
+    heights = []
+    for name in names:
+        places = [label.origin for label in cell.labels if label.text == name and label.texttype == 25]
+        if not places:
+            sys.exit(f"error: {cell.name} has no port {name}")
+        place = min(places, key=lambda xy: abs(xy[0] - (x1 if edge == "right" else x0)))
+        heights.append(place[1])
+    return sum(heights) / len(heights)
+
+
 def main():
     core = gdstk.Cell("jali_core")
     leaves = {name: leaf(name) for name in ("jali_bias", "jali_inv", "jali_buf", "jali_ladder")}
@@ -65,7 +78,13 @@ def main():
     origin["jali_buf"] = (x + column_width - size["jali_buf"][2], bottom)
     origin["jali_inv"] = (x + column_width - size["jali_inv"][2], bottom + size["jali_buf"][3] + GAP)
     x += column_width + GAP
-    origin["jali_ladder"] = (x, (height - size["jali_ladder"][3]) / 2)
+
+    # line the ladder's near-end ports up with the inverter's outputs
+    inverter_y = mean_y(leaves["jali_inv"], ("OUTP", "OUTN", "INP", "INN"), "right") - size["jali_inv"][1]
+    ladder_y = mean_y(leaves["jali_ladder"], ("P0", "N0", "P6", "N6"), "left") - size["jali_ladder"][1]
+    low = origin["jali_inv"][1] + inverter_y - ladder_y
+    low = min(max(low, 0.0), height - size["jali_ladder"][3])
+    origin["jali_ladder"] = (x, low)
 
     references = {}
     for name, cell in leaves.items():
@@ -75,16 +94,15 @@ def main():
 
     # measure the joins that stay wire estimates
     labels = {name: ports(reference) for name, reference in references.items()}
-    print("joins between leaves, Manhattan length from the first port to each other one:")
+    print("joins between leaves, shortest Manhattan length from the first port to each other one:")
     for net, members in JOINS.items():
+        for leaf_name, port in members:
+            if port not in labels[leaf_name]:
+                sys.exit(f"error: {leaf_name} has no port {port}")
         first_leaf, first_port = members[0]
-        if first_port not in labels[first_leaf]:
-            sys.exit(f"error: {first_leaf} has no port {first_port}")
-        xa, ya = labels[first_leaf][first_port][0]
         for other_leaf, other_port in members[1:]:
-            if other_port not in labels[other_leaf]:
-                sys.exit(f"error: {other_leaf} has no port {other_port}")
-            length = min(abs(xb - xa) + abs(yb - ya) for xb, yb in labels[other_leaf][other_port])
+            length = min(abs(xb - xa) + abs(yb - ya) for xa, ya in labels[first_leaf][first_port]
+                         for xb, yb in labels[other_leaf][other_port])
             print(f"  {net}: {first_leaf}.{first_port} to {other_leaf}.{other_port} {length:.1f} um")
 
     # write the hierarchy as it stands
