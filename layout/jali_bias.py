@@ -58,14 +58,20 @@ OUTER = ["XCfilter", "XCkick_nb"]
 INNER = ["XCkick_vc", "XCdelay", "XCwindow", "XCkick_gate"]
 
 # tracks bottom up in each channel, in groups a guard space apart
-# The kick nodes and the window pair swing opposite ways at enable, so they are kept apart.
+# The window pair drives the large share switches, so each track keeps a guard space to stay light.
+# The kick gate node swings against the other kick nodes, so it is kept apart too.
 TRACKS = [
     [["IREF"],
      ["filtered", "ref_drain", "pmos_gate", "VC", "vc_foot", "NB", "kick_nb", "kick_vc"],
      ["kick_gate"],
-     ["window", "enable", "recharge", "enable_low", "window_low"]],
-    [["EN", "enable", "window", "recharge", "enable_low", "window_low", "late_low", "window_stack", "delayed",
-      "delay_low", "start_stack", "START", "hold_stack", "hold_low"],
+     ["window"],
+     ["enable", "recharge", "enable_low"],
+     ["window_low"]],
+    [["EN", "enable"],
+     ["window"],
+     ["recharge", "enable_low"],
+     ["window_low"],
+     ["late_low", "window_stack", "delayed", "delay_low", "start_stack", "START", "hold_stack", "hold_low"],
      ["window_cap", "delay_cap", "hold_drain", "NS"]],
 ]
 
@@ -81,7 +87,7 @@ RAIL_GAP = 1.0         # GND strap to the VCC rail
 CHANNEL_GAP = 0.8      # row to its nearest track
 TRACK = 0.3
 TRACK_SPACE = 0.3
-GUARD = 1.5            # between track groups
+GUARD = 1.0            # between track groups
 STUB = 0.3             # one via landing
 STACK_LANDING = 0.5    # Metal2 and Metal3 in a stack, for their minimum area
 LANDING_DEPTH = 0.35   # strip via into the active from its channel end
