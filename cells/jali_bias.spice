@@ -22,18 +22,19 @@ XMrecharge_n recharge enable_low GND GND sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p
 XMrecharge_p recharge enable_low VCC VCC sg13_hv_pmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * copy the reference
-* 1:2, so 0.2 mA drives the gate of both mirror outputs
-XMmirror ref_drain filtered GND GND sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* 1:4, so 0.4 mA pulls the mirror gate back within about 1 ns when its kick
+* misses at the supply ends
+XMmirror ref_drain filtered GND GND sg13_hv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * The copy gives up channel charge to the filter when its drain rises at
 * enable. This device takes about the same charge back as EN rises, so the
 * tails do not drift for 50 ns afterwards.
-XMfilter_dummy enable_low filtered enable_low GND sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMref_switch pmos_gate enable ref_drain GND sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMfilter_dummy enable_low filtered enable_low GND sg13_hv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMref_switch pmos_gate enable ref_drain GND sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * mirror into NB and VC
 * NB and VC have their own outputs, so ripple current injected into VC does
 * not flow into the NB replica, and the NB output keeps about 1 V of headroom.
-XMpmos_diode pmos_gate pmos_gate VCC VCC sg13_hv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMpmos_diode pmos_gate pmos_gate VCC VCC sg13_hv_pmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 XMpmos_nb NB pmos_gate VCC VCC sg13_hv_pmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
 XMpmos_vc VC pmos_gate VCC VCC sg13_hv_pmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
 XMpmos_release pmos_gate enable VCC VCC sg13_hv_pmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
@@ -72,24 +73,29 @@ XMwindow_p window window_low VCC VCC sg13_hv_pmos w=8u l=0.45u ng=1 ad=2.72p as=
 * the window, so each node starts near its final value. They are cut off
 * afterwards, so no rail couples in. Each reset completes within 2 ns of EN
 * falling, so a short EN-low time starts the same way as a long one.
-XCkick_gate VCC kick_gate cap_cmim w=17.3u l=17.3u
+XCkick_gate VCC kick_gate cap_cmim w=18.8u l=18.8u
 XMkick_gate_reset kick_gate enable_low GND GND sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMkick_gate_share pmos_gate window kick_gate GND sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMkick_gate_share pmos_gate window kick_gate GND sg13_hv_nmos w=24u l=0.45u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
 * cancel the share switch's channel charge when the window closes
-XMkick_gate_dummy pmos_gate window_low pmos_gate GND sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMkick_gate_dummy pmos_gate window_low pmos_gate GND sg13_hv_nmos w=12u l=0.45u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
 XCkick_nb kick_nb GND cap_cmim w=24.5u l=24.5u
-XMkick_nb_reset kick_nb recharge VCC VCC sg13_hv_pmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMkick_nb_reset kick_nb recharge VCC VCC sg13_hv_pmos w=32u l=0.45u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 XMkick_nb_share_n NB window kick_nb GND sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMkick_nb_share_p NB window_low kick_nb VCC sg13_hv_pmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-* 1.6 pF is balanced between overshoot at fast_hot and 0 C and shortfall at 85 C
-XCkick_vc kick_vc GND cap_cmim w=32.7u l=32.7u
+* 2.4 pF is balanced between overshoot at fast_hot and 0 C and shortfall at 85 C.
+XCkick_vc kick_vc GND cap_cmim w=40u l=40u
 XMkick_vc_reset kick_vc recharge VCC VCC sg13_hv_pmos w=48u l=0.45u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
-XMkick_vc_share VC window_low kick_vc VCC sg13_hv_pmos w=48u l=0.45u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
+* Keep this switch at 16 um. A faster VC rise turns the hold cascode base
+* divider on before the hold current pulls P0 down, and the hold cascode VCE
+* then reaches 1.38 V at typical and 0 C.
+XMkick_vc_share VC window_low kick_vc VCC sg13_hv_pmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * delay START
-* 10 kohm and 0.57 pF release START 4.2 to 7.0 ns after EN, about 1 ns after NB and VC settle
-XRdelay enable delay_cap GND rppd w=0.5u l=19.2u
-XCdelay delay_cap GND cap_cmim w=19.5u l=19.5u
+* A 40 uA mirror output charges 0.11 pF, so the delay follows the bias rather
+* than rppd and MIM, and START falls 5.4 to 7.1 ns after EN, at least 1.4 ns
+* after NB and VC settle.
+XMdelay_source delay_cap pmos_gate VCC VCC sg13_hv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XCdelay delay_cap GND cap_cmim w=8.56u l=8.56u
 XMdelay_reset delay_cap enable_low GND GND sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * threshold the delay
