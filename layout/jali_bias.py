@@ -35,7 +35,6 @@ SECTIONS = [
             ["XMenable_low_n", "XMenable_n", "XMrecharge_n"],
             ["XRwindow"],
             ["XMwindow_reset", "XMlate_low_n", "XMwindow_low_n1", "XMwindow_low_n2", "XMwindow_n"],
-            ["XRdelay"],
             ["XMdelay_reset", "XMdelay_low_n", "XMdelayed_n"],
             ["XMstart_n1", "XMstart_n2"],
             ["XMhold_low_n1", "XMhold_low_n2"],
@@ -45,7 +44,7 @@ SECTIONS = [
         "pmos": [
             ["XMenable_low_p", "XMenable_p", "XMrecharge_p"],
             ["XMlate_low_p", "XMwindow_low_p1", "XMwindow_low_p2", "XMwindow_p"],
-            ["XMdelay_low_p", "XMdelayed_p"],
+            ["XMdelay_source", "XMdelay_low_p", "XMdelayed_p"],
             ["XMstart_p1", "XMstart_p2"],
             ["XMhold_low_p1", "XMhold_low_p2"],
             ["XMhold_switch"],
@@ -55,11 +54,12 @@ SECTIONS = [
 
 # capacitor columns bottom up, outer one at the left edge
 OUTER = ["XCfilter", "XCkick_nb"]
-INNER = ["XCkick_vc", "XCdelay", "XCwindow", "XCkick_gate"]
+INNER = ["XCkick_vc", "XCwindow", "XCdelay", "XCkick_gate"]
 
 # tracks bottom up in each channel, in groups a guard space apart
-# The window pair drives the large share switches, so each track keeps a guard space to stay light.
-# The kick gate node swings against the other kick nodes, so it is kept apart too.
+# The window pair drives the large share switches and the START delay charges only 0.11 pF, so
+# those tracks keep a guard space to stay light. The kick gate node swings against the other kick
+# nodes, so it is kept apart too.
 TRACKS = [
     [["IREF"],
      ["filtered", "ref_drain", "pmos_gate", "VC", "vc_foot", "NB", "kick_nb", "kick_vc"],
@@ -72,7 +72,8 @@ TRACKS = [
      ["recharge", "enable_low"],
      ["window_low"],
      ["late_low", "window_stack", "delayed", "delay_low", "start_stack", "START", "hold_stack", "hold_low"],
-     ["window_cap", "delay_cap", "hold_drain", "NS"]],
+     ["delay_cap"],
+     ["pmos_gate", "window_cap", "hold_drain", "NS"]],
 ]
 
 LEFT_PORTS = ["IREF", "EN"]
@@ -414,7 +415,7 @@ for index, nets in enumerate(nets_in):
     unused = [net for net in planned_nets if net not in nets]
     if unplanned or unused:
         sys.exit(f"error: channel {index} has no track for {unplanned} and tracks with no terminal {unused}")
-spines = [net for group in TRACKS[0] for net in group if net in nets_in[1]]
+spines = [(index, net) for index, group in enumerate(TRACKS[0]) for net in group if net in nets_in[1]]
 
 
 def width_of(net):
@@ -487,7 +488,14 @@ for row in rows:
     row.terminals = [(net, kit.snap(mos_x0 + x), kit.snap(row.y + y)) for net, x, y in row.terminals]
 
 # draw the rails, straps and ties
-right_edge = mos_x1 + SPINE_GAP + SIGNAL_PITCH * len(spines) + EDGE
+spine_x = {}
+x = mos_x1 + SPINE_GAP + SIGNAL_SPINE / 2
+for number, (group, net) in enumerate(spines):
+    if number and group != spines[number - 1][0]:
+        x += GUARD
+    spine_x[net] = x
+    x += SIGNAL_PITCH
+right_edge = x - SIGNAL_PITCH + SIGNAL_SPINE / 2 + SPINE_GAP + EDGE
 kit.via(cell, "Metal1", "Metal2", 0, 0, right_edge, RAIL)
 kit.via(cell, "Metal1", "Metal2", 0, height - RAIL, right_edge, height)
 kit.ptap(cell, mos_x0, (RAIL - TIE) / 2, mos_x1, (RAIL + TIE) / 2)
@@ -520,8 +528,7 @@ for index, members in enumerate(channels):
 
 # join the channels through spines at the right
 reach = {}
-for index, net in enumerate(spines):
-    x = mos_x1 + SPINE_GAP + index * SIGNAL_PITCH + SIGNAL_SPINE / 2
+for net, x in spine_x.items():
     y0, y1 = tracks[0][net], tracks[1][net]
     kit.rect(cell, "Metal2", x - SIGNAL_SPINE / 2, y0 - TRACK / 2, x + SIGNAL_SPINE / 2, y1 + TRACK / 2)
     for y in (y0, y1):
