@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join("signoff", "jali_loop.toml")
 SCRATCH = os.path.join("signoff", "scratch_crossings.toml")
 REPORT = os.path.join("doc", "crossings.md")
+LOGS = os.path.join("build", "crossings")
 BENCHES = ["loop", "gate", "ladder", "output", "bias"]
 
 # figures tabulated for each bench; None takes every figure that the bench prints
@@ -20,7 +21,8 @@ FIGURES = {
     "gate": ["inverts", "tg_ps", "td_ladder_ps", "half_period_ps", "vce_max_v", "vbc_max_v", "hold_gain"],
     "ladder": ["td_differential_ps", "td_common_ps", "coupling_ratio"],
     "output": ["swing_mv", "buf_tail_ma", "drv_tail_ma", "vce_max_v", "vbc_max_v"],
-    "bias": None,
+    "bias": ["tail_ma", "tail_ma_2v375", "tail_ma_2v625", "tail_pct_per_v", "tail_ripple_pct", "nb_settle_ns",
+             "vc_settle_ns", "start_delay_ns", "release_margin_ns", "ibias_on_ma", "filter_pole_mhz"],
 }
 
 # name, what it crosses, process, res, cap, hbt, vdd, temp
@@ -94,34 +96,56 @@ def write_scratch():
         handle.write("\n".join(parts))
 
 
-def parse(line, prefix):
-    """Figures of one result line, or the text of its error."""
-    body = line[len(prefix):].strip()
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
+
+
+def figures_of(folder):
+    """Every figure that a run printed as 'name = number' on a line of its own."""
     figures = {}
-    for item in body.split(", "):
-        match = re.fullmatch(r"([A-Za-z0-9_]+)=([-+0-9.eE]+|nan|inf)", item.strip())
-        if not match:
-            return {}, body
-        figures[match.group(1)] = float(match.group(2))
-    return figures, ""
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                match = re.fullmatch(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*", line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
-def simulate(bench):
-    """Run one bench at every crossing; returns {case: (figures, error text)}.
+def simulate(bench, reuse=False):
+    """Run one bench at every crossing, or read its last runs; returns {case: (figures, error text)}.
 
-    One signoff sim a bench, since each empties its own run folder first.
+    One signoff sim a bench, since each empties its own run folder first. Its summary
+    line for a case tells whether the run passed; the figures come from the run's logs.
     """
-    command = ["signoff", "sim", SCRATCH, bench, "--samples", "0"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = os.path.join(ROOT, LOGS, bench + ".log")
+    if reuse:
+        with open(log) as handle:
+            output = handle.read()
+    else:
+        command = ["signoff", "sim", SCRATCH, bench, "--samples", "0"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        os.makedirs(os.path.dirname(log), exist_ok=True)
+        with open(log, "w") as handle:
+            handle.write(output)
+    runs = os.path.join(ROOT, "build", "signoff", f"scratch_crossings.sim.{bench}", "spec", bench)
     results = {}
     for case in CASES:
         prefix = f"{bench} {case[0]}:"
-        lines = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
+        lines = [line for line in output.splitlines() if line.startswith(prefix)]
         if len(lines) != 1:
-            tail = (result.stdout + result.stderr).strip().splitlines()[-2:]
+            tail = output.strip().splitlines()[-2:]
             results[case[0]] = ({}, f"{len(lines)} result lines ({'; '.join(tail)})")
-        else:
-            results[case[0]] = parse(lines[0], prefix)
+            continue
+        summary = lines[0][len(prefix):].strip()
+        if "rror" in summary or "=" not in summary.split(",")[0]:
+            results[case[0]] = ({}, summary)
+            continue
+        figures = figures_of(os.path.join(runs, case[0]))
+        results[case[0]] = (figures, "" if figures else f"no figures in the run folder of {case[0]}")
     return results
 
 
@@ -187,7 +211,10 @@ def report(results, source):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reuse", nargs="*", default=[], choices=BENCHES,
+                        help="benches whose last logs in build/crossings are read instead of run again")
+    arguments = parser.parse_args(argv)
 
     # write the crossing configuration
     write_scratch()
@@ -199,7 +226,7 @@ def main(argv=None):
     results = {}
     for bench in BENCHES:
         print(f"== {bench} at {len(CASES)} crossings", flush=True)
-        for case, (figures, error) in simulate(bench).items():
+        for case, (figures, error) in simulate(bench, bench in arguments.reuse).items():
             results[(bench, case)] = (figures, error)
             print(f"{bench} {case}: {error or ', '.join(f'{k}={v:.4g}' for k, v in figures.items())}", flush=True)
 
