@@ -59,10 +59,11 @@ INNER = ["XCkick_vc", "XCwindow", "XCdelay", "XCkick_gate"]
 # tracks bottom up in each channel, in groups a guard space apart
 # The window pair drives the large share switches and the START delay charges only 0.11 pF, so
 # those tracks keep a guard space to stay light. The kick gate node swings against the other kick
-# nodes, so it is kept apart too.
+# nodes, and the mirror gate carries supply ripple, so each is kept apart too.
 TRACKS = [
     [["IREF"],
-     ["filtered", "ref_drain", "pmos_gate", "VC", "vc_foot", "NB", "kick_nb", "kick_vc"],
+     ["filtered", "ref_drain", "pmos_gate"],
+     ["VC", "vc_foot", "NB", "kick_nb", "kick_vc"],
      ["kick_gate"],
      ["window"],
      ["enable", "recharge", "enable_low"],
