@@ -57,8 +57,8 @@ OUTER = ["XCfilter", "XCkick_nb"]
 INNER = ["XCkick_vc", "XCwindow", "XCdelay", "XCkick_gate"]
 
 # tracks bottom up in each channel, in groups a guard space apart
-# The window pair drives the large share switches and the START delay charges only 0.11 pF, so
-# those tracks keep a guard space to stay light. The kick gate node swings against the other kick
+# The window pair drives the large share switches and the START delay node is a small capacitor,
+# so those tracks keep a guard space to stay light. The kick gate node swings against the other kick
 # nodes, and the mirror gate carries supply ripple, so each is kept apart too.
 TRACKS = [
     [["IREF"],
