@@ -341,6 +341,8 @@ for side, placed in enumerate(hold_refs):
     hold_bases.append(base)
     hold_collectors.append(collector)
 
+    kit.label(cell, "Metal2", ("hold", "spare")[side], (emitter[0] + emitter[2]) / 2, (emitter[1] + emitter[3]) / 2)
+
     # take each emitter down to its switch drain
     x0, x1 = max(emitter[0], hold_emitters[side][0]), min(emitter[2], hold_emitters[side][1])
     kit.via(cell, "Metal1", "Metal2", x0, SWITCH_DRAIN[0], x1, SWITCH_DRAIN[1])
@@ -348,6 +350,7 @@ for side, placed in enumerate(hold_refs):
 
 # join holdbase from the divider to both bases
 base_left, base_right = hold_bases
+kit.label(cell, "Metal1", "holdbase", (base_left[0] + base_left[2]) / 2, (base_left[1] + base_left[3]) / 2)
 m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, base_left[0], base_left[3])
 m1(base_left[2], base_left[1], base_right[0], base_left[3])
 m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, DIVIDER_ROUTE[1], base_end[3])
@@ -426,6 +429,7 @@ for x, track in [(middle - IN_JOG, IN_LOW), (middle + IN_JOG, IN_HIGH)]:
 
 # join the emitters along the row and strap them down to the tail
 emitter_half = (pair_emitter[2] - pair_emitter[0]) / 2
+kit.label(cell, "Metal2", "emitter", pair_x[0], (pair_emitter[1] + pair_emitter[3]) / 2)
 kit.via(cell, "Metal2", "Metal3", pair_x[0] - emitter_half, pair_emitter[1], pair_x[-1] + emitter_half, pair_emitter[3])
 strap = (middle - EMITTER_STRAP / 2, middle + EMITTER_STRAP / 2)
 kit.via(cell, "Metal3", "Metal4", strap[0], EMITTER_BUS[0], strap[1], pair_emitter[3])

@@ -25,6 +25,9 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Overshoot after the kick, recovering over 2 to 3 ns | Too much charge on the mirror gate and VC. | Kicks sized slightly low, so the branch current closes the gap, and a half-size dummy switch cancels channel charge when the window closes. |
 | Tail current drifting for about 50 ns after enable | The reference leg's gate charge stepped the filtered node. | Filter capacitor raised to 4 pF with 12 kohm (same pole), copy device halved. |
 | Mirror gate kicked when the hold ended | NS was a second PMOS mirror output with a series switch. | NS comes from a switched resistor into its own unit diode. |
+| After a 2 ns EN-low restart, NB and VC settled 0.4 to 1.0 ns after START had released | The kick and delay capacitors were reset through 2 um and 4 um switches, which left them part-charged after a short EN-low time, and settling was only measured after the first enable. | Every reset completes within 2 ns of EN falling (larger reset switches on a buffer of their own), the START delay is charged from a 40 uA mirror output so it follows the bias, and the enable bench measures settling after every EN rise against the value just before the next EN fall. The least release margin is 1.4 to 2.7 ns (enable bench, extracted core). |
+| Tails moving 14%/V with VCC at tt and 20%/V at slow_cold, driver tail 12% low at slow_cold and 85 C with 329 mV of swing | One 80/1 um PMOS output fed VC and, through 1.2 kohm, NB. At 0.5 mA it ran near its saturation edge with about 0.45 V of headroom. | NB and VC have their own mirror outputs from a 0.4 mA mirror input, and VC is set by a unit diode and 1.2 kohm. The tails move 8 to 10%/V, and the swing at slow_cold and 85 C is 373 mV. The tail ripple at 100 MHz is still 0.6 to 1.3% peak to peak against the 0.5% budget. |
+| Hold cascode VCE of 1.38 V at typical and 0 C after the VC kick was enlarged | A faster VC rise turned the hold cascode's base divider on before the hold current pulled P0 down. | The VC kick switch stays at 16 um. The largest VCE is 1.21 V over the crossings. |
 | START took 1.5 ns to return after EN fell | The EN inverters were loaded by the kick drivers. | Separate, larger buffers. START now returns in 0.6 to 0.72 ns. |
 | NS short of 0.5 mA | An 8 um PMOS switch dropped 0.25 V. | 40 um switch and 1.7 kohm. |
 
@@ -46,3 +49,14 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | The hold bench oscillated with START held high | jali_bias releases NS with its own START, so forcing the inverter's START alone left no hold current. | The hold bench supplies NS from its own unit diode as well. |
 | Ends bench's operating point failed at fast_hot | With VC forced at 1.85 V from an ideal source, the operating point of the inverter, buffer and driver together did not converge at fast_hot, though each converged alone. | VC comes from a diode-connected unit fed 0.5 mA, as in the output bench, so it follows the corner. |
 | Push bench wrote no files | ngspice read `push_$supply.dat` as the variable `supply.dat`. | Three explicit runs with fixed file names. |
+
+## Layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 202 Via2 spacing errors in the first jali_inv drawing | Each cut of an array was snapped to the grid on its own, so some pitches came out at 0.215 um. | `layout/kit.py` snaps the array's corner once and keeps every pitch exact. |
+| Three jali_inv gates left unconnected, found by lvs | A 0.29 um pad holds exactly one cut, and float rounding made the cut count zero without an error. | The cut count allows for rounding, so a room of exactly one cut holds one. |
+| The gate bench stopped with no vector v(xinv.tail1) on the extracted inverter | The ten tail stacks are alike, so the extraction named their middle nodes at random. | The tail nodes are labelled in the drawing, as the schematic names them. |
+| Output wiring of 26.5 fF a side on jali_inv against the 6 fF estimate, and the loop 1.2% slow | The output tracks span the pair and the hold cascodes side by side, and carry 7.1 fF between OUTP and OUTN. | The near-end capacitor was cut to 35 fF and the far-end capacitor removed, from the ends and bufin benches on the extracted leaves. |
+| Far-end device load and wiring above the 98 fF half section | The inverter and buffer inputs carry 85 fF at tt and the P6 and N6 returns 15 fF. | The far end has no capacitor. The ladder script draws a port slot in its place. |
+| NB and VC overshooting after the kick on the extracted bias block | The schematic's 300 fF wire loads on NB and VC, which the kick sizes had been tuned against, are gone once drawn. | The joins to the inverter and buffer stay as estimates in jali_core (9 and 8 fF). The overshoot is left, because it costs only about 0.6 ns of release margin. It gives the driver a forward VBC of up to 0.56 V for about 1 ns during enable at fast_hot and 0 C. |
