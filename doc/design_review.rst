@@ -5,9 +5,12 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below is a fault that they showed with a
 failing case. The plan carries every fix, and no limit of the specification was
 changed. The fifth column names the bench figure, row or test that covers the case,
-and the last gives its result in the CI run of ``make test`` on 2026-12-23 (commit
-3c3d02f, schematic with estimated wire loads). Finding 9 came from a second reading
-of the plan. Cases marked pending are listed in ``signoff/pending`` until the part
+and the last gives its result. Findings 1 to 9 give the CI run of ``make test`` on
+2026-12-23 (commit 3c3d02f, schematic with estimated wire loads). Findings 9 to 16
+give the CI run of ``make test`` on 2026-12-24 (commit 2d1887c, with jali_inv,
+jali_buf, jali_bias and jali_ladder extracted), and the crossings where named.
+Finding 9 came from a second reading of the plan, findings 10 to 15 from the
+review of the first landing, and finding 16 from the drawn bias block. Cases marked pending are listed in ``signoff/pending`` until the part
 they need is built.
 
 .. list-table::
@@ -92,10 +95,68 @@ they need is built.
    * - 9
      - high
      - No bench used the extracted core, so rows could pass on the schematic alone.
-       With 25 fF of wiring per section and side, the slow corner's 3.67 GHz
-       becomes 3.49 GHz on the drawn core while the schematic still passes.
-     - A configuration of kind analog for jali_core, whose loop, push and ripple
-       benches use the extracted netlist with the schematic driver and coils,
-       holding the specification's rows.
-     - Pending: the drawn core and its extracted re-simulation.
+     - Every locked row of the macro runs on the extracted jali_inv, jali_buf,
+       jali_bias and jali_ladder, and a configuration of kind analog holds the
+       drawn core to drc, lvs and its function row.
+     - ``signoff/jali_loop.toml`` with each leaf's ``layout``, and
+       ``signoff/jali_core.toml``.
+     - Every row met on the extracted core but the model's. jali_core passes drc,
+       lvs, its function row at every corner and its layout fault.
+   * - 10
+     - medium-high
+     - The gate bench left the ladder's far end unloaded, 3.3% from the loop, and
+       both end capacitors were sized for about 20 fF of device load where the far
+       end carries about 60 fF.
+     - The gate bench loads the far end with a second inverter on its own ladder
+       and the buffer with the driver. The ends and bufin benches measure each
+       end, the near-end MIM is 35 fF and the far end has none, and L and C were
+       re-centred on 4.0 GHz.
+     - Gate bench ``half_period_ps`` against ``loop.freq_ghz``, and
+       ``doc/crossings.md``.
+     - 3.988 GHz at tt. The gate bench lies 1.13%, 0.66% and 0.78% short of the
+       loop at tt, slow_cold and fast_hot, over the 1% target at tt, so it stays in
+       ``signoff/pending`` with its attempts.
+   * - 11
+     - medium
+     - After a 2 ns EN-low, NB and VC settled after START had released.
+     - Every reset completes within 2 ns of EN falling, and START is timed from a
+       mirror output. Settling is measured after every EN rise.
+     - Row ``release_margin`` (``enable.release_margin_ns``).
+     - 1.86, 2.67 and 1.39 ns at tt, slow_cold and fast_hot.
+   * - 12
+     - medium
+     - The tails followed VCC at 14 to 20%/V, and the swing fell to 329 mV at
+       slow_cold and 85 C.
+     - NB and VC have their own mirror outputs from a 0.4 mA mirror input.
+     - Rows ``swing_temperature_ends`` and ``vce_temperature_ends``; bias bench
+       ``tail_pct_per_v`` at the crossings.
+     - 373 mV at slow_cold and 85 C, VCE at most 1.16 V. Tails move 8 to 10%/V.
+       Tail ripple stays 0.6 to 0.9% against its 0.5% budget, and period
+       modulation is at most 0.051 ps.
+   * - 13
+     - low
+     - The worst VCE is the hold cascode's, which the documents placed elsewhere.
+     - The documents take the worst from the CI run and the crossings.
+     - ``doc/crossings.md``, the README's level table.
+     - 1.16 V at the sign-off corners, 1.21 V at slow and cold on 2.625 V.
+   * - 14
+     - low
+     - Push and ripple took every zero crossing with no check of the mode.
+     - Each refuses a run whose cycles in its window are not all at the fundamental
+       with full swing.
+     - pytest cases on 12 GHz and half-swing waveforms, in both orders.
+     - Passed.
+   * - 15
+     - low
+     - The swing follows IREF, and no IREF range is given to the user.
+     - Sweep IREF at each corner.
+     - Pending (``iref_range``).
      - Not built yet, listed in ``signoff/pending``.
+   * - 16
+     - low
+     - On the drawn bias block, NB and VC overshoot after the kick, because the
+       wire loads that the kick was tuned against are gone. The driver then sees a
+       forward VBC of up to 0.56 V for about 1 ns during enable at fast_hot and 0 C.
+     - None yet. VCE stays within its row and the settled VBC is at most 0.35 V.
+     - ``loop.vbc_max_v``, printed at every corner.
+     - 0.42, 0.37 and 0.46 V at tt, slow_cold and fast_hot.

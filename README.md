@@ -10,27 +10,55 @@ jali-loop is a 4 GHz delay-line oscillator hard macro for IHP SG13G2. It times t
    jali_bias: IREF filter, switched mirror --> NB, VC to every tail; START and NS to the hold on P0
 ```
 
-Each side of the ladder is a 100 ohm line of six sections, 1.37 nH coils with k = 0.4 (1.92 nH differential) and 187 fF cap_cmim capacitors, for 19.2 ps a section. The gate adds only about 5 ps, because its pair runs at half the peak-fT density. While EN is high and START is still high, a hold sink of 22 units pulls OUTP down so the loop rests in one defined state. START falls about 5 ns after EN rises and the released edge circulates at the fundamental.
+Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k = 0.4 (1.97 nH differential) and 192 fF cap_cmim capacitors, for 19.7 ps a section. The near end carries 35 fF of MIM beside 58 fF of drawn inverter output, and the far end carries no MIM, because the inverter and buffer inputs (85 fF at tt) and the return of P6 and N6 (15 fF) already fill its half section. The gate adds only about 4 ps, because its pair runs at half the peak-fT density. While EN is high and START is still high, a hold sink of 22 units pulls OUTP down so the loop rests in one defined state. START falls 6 to 7 ns after EN rises, at least 1.4 ns after NB and VC have settled, and the released edge circulates at the fundamental.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-23 on commit 3c3d02f in a clean clone, on the schematic with estimated wire loads. No figure is from an extracted layout or from the model yet, because neither exists. The specification holds its rows to the extracted core, so these rows stay open in `signoff/pending` until the core is drawn.
+Every extracted figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit 2d1887c in a clean clone with an empty HOME. jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from the GDS that the same run built, with the joins between leaves as estimates in `jali_core.spice` and the driver and coils on the schematic. The schematic column is the CI run of the first landing (commit 3c3d02f, schematic with estimated wire loads), before the repairs below, and is given for comparison only. The final design was not run again on the schematic.
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| Frequency (GHz) | 3.5 to 4.5 | 4.010 (4.009 at 0 C, 4.017 at 85 C) | 3.826 (3.836 at 85 C) | 4.237 (4.224 at 0 C) | schematic |
-| Frequency sigma over mean, 30 seeds | at most 0.5% | 0.074% | | | schematic |
-| Supply pushing (MHz/V) | at most 80 | 7.5 | 6.5 | 25.9 | schematic |
-| Period modulation at 100 MHz (ps) | at most 0.3 | 0.019 | 0.021 | 0.042 | schematic |
-| Peak differential output swing (mV) | at least 300 | 385 | 370 | 379 | schematic |
-| Time to 90% of swing after EN (ns) | at most 20 | 4.99 | 5.95 | 4.32 | schematic |
-| Power, enabled (mW) | at most 60 | 39.3 | | | schematic |
-| Largest HBT VCE (V) | at most 1.5 | 1.10 | 1.14 | 1.04 | schematic |
-| Good cycles from 20 to 40 ns | at least 70 | 80 | 77 | 84 | schematic |
-| Model frequency error | at most 2% | not built | | | model |
-| Phase noise at 1 MHz (stretch) | at most -95 dBc/Hz | not built | | | model |
+| Row | Limit | tt | slow_cold | fast_hot | Schematic, first landing (tt / slow_cold / fast_hot) | Source |
+|---|---|---|---|---|---|---|
+| Frequency (GHz) | 3.5 to 4.5 | 3.988 (3.985 at 0 C, 4.000 at 85 C) | 3.817 (3.827 at 85 C) | 4.207 (4.183 at 0 C) | 4.010 / 3.826 / 4.237 | extracted |
+| Frequency sigma over mean, 30 seeds | at most 0.5% | 0.17% | | | 0.074% | extracted |
+| Supply pushing (MHz/V) | at most 80 | 7.1 | 4.5 | 22.4 | 7.5 / 6.5 / 25.9 | extracted |
+| Period modulation at 100 MHz (ps) | at most 0.3 | 0.026 | 0.025 | 0.051 | 0.019 / 0.021 / 0.042 | extracted |
+| Peak differential output swing (mV) | at least 300 | 395 | 390 | 392 | 385 / 370 / 379 | extracted, driver on schematic |
+| Time to 90% of swing after EN (ns) | at most 20 | 6.76 | 7.33 | 6.47 | 4.99 / 5.95 / 4.32 | extracted |
+| Power, enabled (mW) | at most 60 | 42.3 | | | 39.3 | extracted |
+| Largest HBT VCE (V) | at most 1.5 | 1.12 | 1.14 | 1.05 | 1.10 / 1.14 / 1.04 | extracted |
+| Good cycles from 20 to 40 ns | at least 70 | 80 | 76 | 84 | 80 / 77 / 84 | extracted |
+| Model frequency error | at most 2% | not built | | | | model |
+| Phase noise at 1 MHz (stretch) | at most -95 dBc/Hz | not built | | | | model |
 
-The project's own rows, from the design review, also pass at every corner: every restart after EN low for 2, 10 and 50 ns launches the same first edge with its first three periods in range, the loop holds still with START held high (below 0.71 mV peak to peak), and jali_inv inverts.
+The project's own rows also pass at every corner in the same run:
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| restart_polarity, restart_periods (EN low for 2, 10 and 50 ns) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| release_margin: NB and VC settled before START falls, every enable (ns) | at least 0 | 1.86 | 2.67 | 1.39 |
+| hold_still: output with START held high (mV peak to peak) | at most 30 | 1.9 | 1.8 | 2.1 |
+| swing_temperature_ends at 0 and 85 C (mV) | at least 300 | 399, 383 | 390, 373 | 407, 392 |
+| vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.15, 1.04 | 1.14, 1.04 | 1.16, 1.05 |
+| inverter_sign | 1 | 1 | 1 | 1 |
+
+The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. The run took 18 minutes on 8 cores for both configurations. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
+
+Still open, and listed in `signoff/pending`: the model and its agreement row, the model fault, the rule script, the datasheet, the IREF range, and the agreement of the gate bench with the loop. T_D + t_g from the gate bench lies 1.13% short of the loop's half period at tt (0.66% at slow_cold, 0.78% at fast_hot, up to 1.87% at the crossings), against a target of 1%.
+
+## Layout
+
+`make layout` runs one gdstk script a leaf under `layout/`, which places the kit's PCells (exported flat by KLayout through `layout/pcell.py`) and draws their wiring, and then `layout/jali_core.py`, which places the four leaves in the core's floorplan. GDS goes to `build/gds/` and is never committed. The leaves' areas are from the CI run above.
+
+| Leaf | Size (um) | Area (um2) | Drawn matching |
+|---|---|---|---|
+| jali_inv | 86.0 x 56.6 | 4868 | pair P N N P P N N P with crossed output tracks, hold path mirrored, tail and sink arrays with dummies |
+| jali_buf | 27.0 x 47.1 | 1271 | pair P N N P, loads side by side, tail array with dummies |
+| jali_bias | 191.9 x 103.4 | 19847 | reference and copy side by side, mirror diode between the NB and VC outputs, NB replica as a tail unit with dummies |
+| jali_ladder | 118.3 x 61.9 | 7327 | P row over a mirrored N row with dummies, coil ports on TopMetal2 at the top and bottom edges |
+
+The core is 400 x 106 um (42,300 um2) with bias, inverter over buffer, and ladder from left to right. The leaves abut in the floorplan, but the wires between them are not drawn. They stay as estimates in `jali_core.spice` at 0.1 fF/um, each with its length from the floorplan. The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`, which also made it.
+
+![jali_core](doc/jali_core.png)
 
 ## Pins
 
@@ -44,20 +72,20 @@ The project's own rows, from the design review, also pass at every corner: every
 
 ## Levels
 
-The table gives each HBT's collector-emitter and base-collector voltage over the whole loop run at tt, from EN low through start-up to 45 ns. VCE min is taken over the oscillation from 20 ns. It was made by `python3 tools/levels.py` on the loop run of the signoff run named above.
+The table gives each HBT's collector-emitter and base-collector voltage over the whole loop run at tt, from EN low through start-up to 45 ns, on the extracted core. VCE min is taken over the oscillation from 20 ns. It was made by `python3 tools/levels.py` on the loop run of the CI run named above.
 
 | HBT | VCE max (V) | VCE min (V) | VBC max (V) |
 |---|---|---|---|
-| jali_inv input pair, INP side | 0.93 | 0.57 | 0.33 |
-| jali_inv input pair, INN side | 0.93 | 0.57 | 0.33 |
-| jali_inv hold cascode on OUTP | 1.10 | 0.68 | 0.24 |
-| jali_inv matched off cascode on OUTN | 0.40 | 0.08 | 0.01 |
-| jali_buf pair, INP side | 0.97 | 0.55 | 0.33 |
-| jali_buf pair, INN side | 0.82 | 0.55 | 0.33 |
-| jali_driver pair, INP side | 1.03 | 0.61 | 0.27 |
-| jali_driver pair, INN side | 1.02 | 0.61 | 0.27 |
+| jali_inv input pair, INP side | 0.94 | 0.55 | 0.35 |
+| jali_inv input pair, INN side | 0.92 | 0.55 | 0.35 |
+| jali_inv hold cascode on OUTP | 1.09 | 0.66 | 0.24 |
+| jali_inv matched off cascode on OUTN | 0.41 | 0.07 | 0.01 |
+| jali_buf pair, INP side | 1.05 | 0.55 | 0.34 |
+| jali_buf pair, INN side | 0.82 | 0.55 | 0.34 |
+| jali_driver pair, INP side | 1.11 | 0.60 | 0.28 |
+| jali_driver pair, INN side | 1.03 | 0.60 | 0.42 |
 
-Note that the design bound of 0.3 V forward VBC at fast_hot is exceeded by 10 mV at the peaks of the edges (0.31 V on the inverter and buffer pairs), because the ladder's far end overshoots VCC by about 30 mV. The settled levels there are below 0.3 V. The specification sets no VBC limit, and the largest VCE is 1.14 V at slow_cold against the 1.5 V limit.
+Note that the forward VBC exceeds the design bound of 0.3 V. The settled levels reach 0.34 to 0.35 V on the inverter and buffer pairs, because the ladder's far end overshoots VCC. The driver's INN side reaches 0.42 V at tt and up to 0.56 V at fast_hot and 0 C for about 1 ns during enable, when NB and VC overshoot after the kick. The specification sets no VBC limit. The largest VCE is 1.16 V at the sign-off corners and 1.21 V at the crossings, against the 1.5 V limit.
 
 ## Running it
 
@@ -68,7 +96,7 @@ bash .ci/run      # installs the Python packages, then runs make test
 make sim          # the loop bench at typical, printing its figures
 ```
 
-`make test` runs the unit tests of the measurement code and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It takes about 10 minutes on 8 cores. `make tables` regenerates `doc/hbt_tables.md` from the kit model.
+`make test` runs the unit tests of the measurement code, builds the layout, and then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It took 18 minutes on 8 cores in the CI run named above. `make tables` regenerates `doc/hbt_tables.md` from the kit model, and `make crossings` runs the loop bench and the gate, ladder, output and bias benches at twelve crossing corners, outside CI, and writes `doc/crossings.md`.
 
 `signoff` is the project's sign-off tool and must be installed. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row not met yet and every part not built yet.
 
@@ -76,23 +104,26 @@ make sim          # the loop bench at typical, printing its figures
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: jali_inv, jali_ladder, jali_coils, jali_buf, jali_driver, jali_bias, and the levels above, jali_core and jali_top |
-| `benches/` | ngspice decks: loop, push, ripple, enable, hold and gate, and the cell benches ladder, output and bias |
-| `tools/` | measurement code that turns a run's waveforms into figures, the level table and the HBT tables |
-| `tests/` | unit tests of the measurement code on synthetic waveforms in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | HBT tables, the design review and the design failures |
+| `cells/` | one SPICE subcircuit a block: jali_inv, jali_ladder, jali_coils, jali_buf, jali_driver, jali_bias, and the levels above, jali_core (with the joins between leaves) and jali_top |
+| `layout/` | the layout kit, one gdstk script a drawn leaf, and the core's floorplan |
+| `benches/` | ngspice decks: loop, push, ripple, enable, hold and gate, and the cell benches ladder, output, bias, ends and bufin |
+| `tools/` | measurement code that turns a run's waveforms into figures, the level table, the HBT tables, the crossings script and the layout picture |
+| `tests/` | unit tests of the measurement code on synthetic waveforms in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the macro's and the drawn core's configurations, their locked limits and the pending list |
+| `doc/` | HBT tables, the crossings table, the core's picture, the design review and the design failures |
 
 ## Benches
 
 | Bench | Run | Figures |
 |---|---|---|
 | loop | EN rises at 1 ns, 45 ns in all | good_cycles, freq_ghz, swing_mv, t90_ns, vce_max_v, vbc_max_v, power_mw |
-| push | three runs at 2.375, 2.5 and 2.625 V, 25 ns each | mhz_per_v, the larger segment slope |
-| ripple | 20 mV at 100 MHz at the VCC pin through 1 ohm and 1 nH, the source raised by its own drop | pm_pp_ps, pin_mean_v, pin_ripple_mv, tail_ripple_pp_pct (driver tail, from its loads) |
-| enable | EN low for 2, 10 and 50 ns between runs | same_polarity, first_periods_ok, start_delay_ns, tail_settle_ns |
+| push | three runs at 2.375, 2.5 and 2.625 V, 25 ns each, each refused unless every cycle of its second half is at the fundamental with full swing | mhz_per_v, the larger segment slope |
+| ripple | 20 mV at 100 MHz at the VCC pin through 1 ohm and 1 nH, the source raised by its own drop, refused unless every cycle from 20 ns is at the fundamental with full swing | pm_pp_ps, pin_mean_v, pin_ripple_mv, tail_ripple_pp_pct (driver tail, from its loads) |
+| enable | EN low for 2, 10 and 50 ns between runs | same_polarity, first_periods_ok, start_delay_ns, tail_settle_ns and release_margin_ns over every enable |
 | hold | START and NS held on from the bench for 25 ns | hold_pp_mv |
-| gate | jali_inv driving the ladder, fed through 100 ohm | inverts, tg_ps, td_ladder_ps, hold_gain |
+| gate | jali_inv driving the ladder, fed through 100 ohm, its far end loaded by a second inverter with its own ladder and by the buffer and driver | inverts, tg_ps, td_ladder_ps, half_period_ps, hold_gain |
+| ends, bufin | the line's ends forced at their mid level with a differential AC drive at 4 GHz | c_near_ff, c_far_inv_ff, c_buf_ff, the device and leaf wiring capacitance of each end |
+| bias | EN low for 2, 10 and 50 ns, runs at both supply ends, 100 MHz ripple | settling and release margin after every enable, tail current at 2.375 and 2.625 V and its slope, tail ripple |
 
 Every bench feeds EN through 50 ohm with 100 ps edges, takes IREF from a 100 uA source on VCC with 1 Mohm and 1 pF across it, and loads each output with 50 ohm to VCC and 150 fF of pad. Power counts the supply current of the macro, its output loads and the IREF source.
 
@@ -100,17 +131,17 @@ The ripple bench's operating point, which sizes the source's DC, converged only 
 
 ## Other printed figures
 
-These figures of the same run have no row of their own. They are printed at every corner for the design review.
+These figures of the same CI run have no row of their own. They are printed at every corner for the design review. The ladder, output, bias, ends and bufin benches have no row, so signoff does not run them; their figures are in `doc/crossings.md`.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| NB and VC settled within 2% after EN (ns) | 2.24 | 3.68 | 2.06 |
-| START delay after EN (ns) | 4.84 | 5.80 | 4.17 |
-| Largest forward VBC (V) | 0.33 | 0.34 | 0.31 |
-| Driver tail ripple at 100 MHz, peak to peak | 0.87% | 1.37% | 0.76% |
-| Pin mean (V) and ripple amplitude (mV) in the ripple bench | 2.4999, 20.0 | 2.3749, 20.0 | 2.6249, 20.0 |
-| Gate delay t_g, gate bench (ps) | 4.56 | 5.45 | 3.63 |
-| Ladder delay T_D, gate bench (ps) | 116.1 | 121.4 | 110.6 |
-| Inverter gain at the held point, gate bench | 0.014 | 0.016 | 0.017 |
+| NB and VC settled within 2% after EN, worst enable (ns) | 4.77 | 4.54 | 4.94 |
+| START delay after EN (ns) | 6.63 | 7.21 | 6.33 |
+| Largest forward VBC (V) | 0.42 | 0.37 | 0.46 |
+| Driver tail ripple at 100 MHz, peak to peak | 0.70% | 0.94% | 0.60% |
+| Pin mean (V) and ripple amplitude (mV) in the ripple bench | 2.500, 20.0 | 2.375, 20.0 | 2.625, 20.0 |
+| Gate delay t_g, gate bench (ps) | 4.33 | 5.12 | 3.62 |
+| Ladder delay T_D, gate bench (ps) | 119.6 | 125.0 | 114.3 |
+| Inverter gain at the held point, gate bench | 0.012 | 0.013 | 0.016 |
 
-The tail ripple is above the 0.5% peak-to-peak budget of the design, because the PMOS mirror in jali_bias has little headroom at slow_cold. Period modulation still stays below a seventh of its limit, because the gate delay is only 4 to 5 ps of the 125 ps half period, so the tail current moves the frequency very little.
+The tail ripple is above the 0.5% peak-to-peak budget of the design. Most of it is capacitive, through the mirror's gate-to-drain capacitance and VC's 0.4 V of headroom, and bypass capacitors that would remove it slow the settling past any reasonable START delay. Period modulation still stays below a fifth of its limit, because the gate delay is only 4 to 5 ps of the 125 ps half period. The tails now move 8 to 10%/V with VCC (bias bench at the crossings), against 14 to 20%/V before the repair.
