@@ -14,7 +14,7 @@ Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k 
 
 ## Results
 
-Every extracted figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit 2d1887c in a clean clone with an empty HOME. jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from the GDS that the same run built, with the joins between leaves as estimates in `jali_core.spice` and the driver and coils on the schematic. The schematic column is the CI run of the first landing (commit 3c3d02f, schematic with estimated wire loads), before the repairs below, and is given for comparison only. The final design was not run again on the schematic.
+Every extracted figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit 2d1887c in a clean clone with an empty HOME. CI was run again on commit 8f01a92, which labels the inverter's probed inner nets and redraws its planted fault, with the same figures (3.988 GHz at tt). That run passed: SIGNOFF OPEN for jali_loop, with only the model's row open, and SIGNOFF PASS for jali_core. jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from the GDS that the same run built, with the joins between leaves as estimates in `jali_core.spice` and the driver and coils on the schematic. The schematic column is the CI run of the first landing (commit 3c3d02f, schematic with estimated wire loads), before the repairs below, and is given for comparison only. The final design was not run again on the schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Schematic, first landing (tt / slow_cold / fast_hot) | Source |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The project's own rows also pass at every corner in the same run:
 | vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.15, 1.04 | 1.14, 1.04 | 1.16, 1.05 |
 | inverter_sign | 1 | 1 | 1 | 1 |
 
-The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. The run took 18 minutes on 8 cores for both configurations. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
+The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. CI took 17 to 18 minutes on 8 cores for both configurations. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
 
 Still open, and listed in `signoff/pending`: the model and its agreement row, the model fault, the rule script, the datasheet, the IREF range, and the agreement of the gate bench with the loop. T_D + t_g from the gate bench lies 1.13% short of the loop's half period at tt (0.66% at slow_cold, 0.78% at fast_hot, up to 1.87% at the crossings), against a target of 1%.
 
