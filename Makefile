@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder
 
-.PHONY: all tables sim layout crossings unit signoff test clean
+.PHONY: all tables sim layout crossings unit rules signoff test clean
 
 all: test
 
@@ -31,6 +31,11 @@ crossings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# LU.b and wide-line spacing on the drawn GDS
+rules: layout
+	$(PYTHON) tools/rules.py build/gds/jali_inv.gds build/gds/jali_buf.gds build/gds/jali_bias.gds \
+	  build/gds/jali_ladder.gds build/gds/jali_core.gds
+
 # every configuration, whole
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
@@ -40,7 +45,7 @@ signoff: layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: unit rules signoff
 
 clean:
 	rm -rf build
