@@ -77,7 +77,7 @@ def test_latchup_without_a_tie_fails(tmp_path):
     ("TM2.bR", "TopMetal2", 6.0, 60.0, 4.9, 1),
 ])
 def test_spacing_either_side_of_the_rule(tmp_path, rule, layer, width, run, space, violations):
-    neighbour = 2.0 if layer == "TopMetal2" else 0.5
+    neighbour = 2.0 if layer == "TopMetal2" else 0.2
     cell = layouts.line_pair(layer, width, space, run, neighbour)
     assert spacing(tmp_path, cell, rule) == (pytest.approx(space), violations)
 

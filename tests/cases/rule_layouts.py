@@ -105,7 +105,7 @@ def without_tie():
 
 # wide-line spacing
 
-def line_pair(layer, width, space, run, neighbour=0.5, name="pair"):
+def line_pair(layer, width, space, run, neighbour=0.2, name="pair"):
     """A line of the given width and a neighbour above it, both as long as the run."""
     cell = gdstk.Cell(name)
     box(cell, METAL[layer], 0.0, 0.0, run, width)
@@ -117,7 +117,7 @@ def offset_pair(layer, width, space, overlap, name="offset"):
     """A wide line and a neighbour that runs beside it over only the given overlap."""
     cell = gdstk.Cell(name)
     box(cell, METAL[layer], 0.0, 0.0, 5.0, width)
-    box(cell, METAL[layer], 5.0 - overlap, width + space, 10.0 - overlap, width + space + 0.5)
+    box(cell, METAL[layer], 5.0 - overlap, width + space, 10.0 - overlap, width + space + 0.2)
     return cell
 
 
