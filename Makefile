@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder
 
-.PHONY: all tables sim layout crossings unit signoff test clean
+.PHONY: all tables sim layout crossings plots unit signoff test clean
 
 all: test
 
@@ -26,6 +26,10 @@ layout:
 # crossing corners, once and outside CI, into doc/crossings.md
 crossings: layout
 	$(PYTHON) tools/crossings.py
+
+# datasheet curves into doc/, from signoff sim runs
+plots: layout
+	$(PYTHON) tools/plots.py
 
 # measurement code
 unit:

@@ -28,6 +28,29 @@ def test_loop_figures_of_a_known_oscillation(tmp_path, capsys):
     assert values["power_mw"] == pytest.approx(50.0)
 
 
+@pytest.mark.parametrize("vdd, current", [(2.5, 0.02), (2.375, 0.04)])
+def test_loop_energy_of_a_constant_current(tmp_path, capsys, vdd, current):
+    synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves(vdd=vdd, current=current))
+    code, values = run(capsys, "loop", tmp_path)
+    assert code == 0
+    # V I t over the start-up time alone, not from time 0
+    assert values["energy_pj"] == pytest.approx(vdd * current * values["t90_ns"] * 1e3, rel=1e-4)
+    assert 9.6 * vdd * current * 1e3 <= values["energy_pj"] <= 9.85 * vdd * current * 1e3
+
+
+def test_loop_energy_with_a_garbled_current_fails(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves())
+    lines = (tmp_path / "loop.dat").read_text().splitlines()
+    header = lines[0].split()
+    row = lines[2000].split()
+    row[header.index("isupply")] = "0.02.1"
+    lines[2000] = " ".join(row)
+    (tmp_path / "loop.dat").write_text("\n".join(lines) + "\n")
+    code, values = run(capsys, "loop", tmp_path)
+    assert code != 0
+    assert values == {}
+
+
 def test_loop_figures_count_no_cycle_below_the_swing(tmp_path, capsys):
     synthetic.write_wrdata(tmp_path / "loop.dat", synthetic.loop_waves(amplitude=0.2))
     code, values = run(capsys, "loop", tmp_path)

@@ -64,6 +64,27 @@ def test_mean_power_of_a_known_product():
     assert measure.mean_power(time, np.full(101, 2.5), np.full(101, 0.016), 0, 10e-9) == pytest.approx(0.04)
 
 
+def test_energy_of_a_ramp_between_samples():
+    # 2.5 V and 1 mA/ns from 0: 2.5 * (4^2 - 1^2) / 2 * 1e-12 J between 1 and 4 ns
+    time = np.linspace(0, 10e-9, 11)
+    current = time * 1e6
+    energy = measure.energy(time, np.full(11, 2.5), current, 1.3e-9, 4.6e-9)
+    assert energy == pytest.approx(2.5 * (4.6**2 - 1.3**2) / 2 * 1e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (2e-9, 11e-9), (5e-9, 2e-9)])
+def test_energy_outside_the_run_fails(window):
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.energy(time, np.full(11, 2.5), np.full(11, 0.02), *window)
+
+
+def test_tone_terms_give_the_phase():
+    time = np.linspace(0, 50e-9, 5000)
+    values = 1.0 + 0.3 * np.sin(2 * np.pi * 100e6 * time) - 0.4 * np.cos(2 * np.pi * 100e6 * time)
+    assert measure.tone_terms(time, values, 100e6) == pytest.approx((1.0, 0.3, -0.4), abs=1e-9)
+
+
 def test_time_to_fraction_skips_an_early_full_cycle():
     start = np.arange(10) * 1.0
     peak = np.array([0.1, 0.4, 0.1, 0.2, 0.35, 0.38, 0.4, 0.4, 0.4, 0.4])

@@ -40,6 +40,12 @@ def loop_figures(folder):
     vbc, vbc_name = measure.worst(waves, "vbc_", t_from=t_enable)
     power = measure.mean_power(time, column(waves, "v(vcc)"), column(waves, "isupply"), *WINDOW)
 
+    # start-up energy, EN at half supply to 90% of swing
+    # isupply is the bench source's whole current, so this counts the two 50 ohm loads and the
+    # IREF source with the macro. The deck writes no current of the macro's own VCC pin, so no
+    # core-only energy is printed.
+    energy = measure.energy(time, column(waves, "v(vcc)"), column(waves, "isupply"), t_enable, t_enable + t90)
+
     return [
         ("good_cycles", measure.good_cycles(table, *WINDOW, F_MIN, F_MAX, PEAK_MIN)),
         ("freq_ghz", measure.mean_frequency(table, *WINDOW) / 1e9),
@@ -49,6 +55,7 @@ def loop_figures(folder):
         ("vce_max_v", vce),
         ("vbc_max_v", vbc),
         ("power_mw", power * 1e3),
+        ("energy_pj", energy * 1e12),
     ], [f"worst VCE at {vce_name}", f"worst VBC at {vbc_name}"]
 
 

@@ -168,6 +168,15 @@ def mean_power(time, voltage, current, t_from, t_to):
     return float(np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def energy(time, voltage, current, t_from, t_to):
+    """Integral of supply voltage times the current drawn from t_from to t_to, ends interpolated."""
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise MeasureError(f"energy window {t_from * 1e9:g} to {t_to * 1e9:g} ns lies outside the run")
+    points = np.concatenate(([t_from], time[(time > t_from) & (time < t_to)], [t_to]))
+    power = np.interp(points, time, voltage * current)
+    return float(np.trapezoid(power, points))
+
+
 def worst(waves, prefix, t_from=-math.inf):
     """Largest value, and its vector name, over every vector whose name starts with prefix."""
     names = sorted(name for name in waves if name.startswith(prefix))
@@ -181,16 +190,21 @@ def worst(waves, prefix, t_from=-math.inf):
 
 # modulation
 
-def fit_tone(times, values, frequency):
-    """Least-squares fit of offset plus a sine at a known frequency; returns (offset, amplitude)."""
+def tone_terms(times, values, frequency):
+    """Least-squares fit of offset + a sin(wt) + b cos(wt) at a known frequency; returns (offset, a, b)."""
     times = np.asarray(times, dtype=float)
     if times.size < 4:
         raise MeasureError("too few points to fit a tone")
     omega = 2.0 * math.pi * frequency
     basis = np.column_stack([np.ones_like(times), np.sin(omega * times), np.cos(omega * times)])
     coefficients, *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
-    offset, sine, cosine = coefficients
-    return float(offset), float(math.hypot(sine, cosine))
+    return tuple(float(value) for value in coefficients)
+
+
+def fit_tone(times, values, frequency):
+    """Offset and amplitude of a tone at a known frequency, by least squares."""
+    offset, sine, cosine = tone_terms(times, values, frequency)
+    return offset, math.hypot(sine, cosine)
 
 
 def period_modulation(table, t_from, t_to, frequency):
