@@ -8,7 +8,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import matplotlib
 
@@ -40,15 +39,8 @@ def commit():
     return git("rev-parse", "--short", "HEAD") + ("+modified" if changed else "")
 
 
-def corner_temperatures():
-    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
-        include = tomllib.load(handle)["include"]
-    with open(os.path.join(ROOT, include), "rb") as handle:
-        return {corner["name"]: corner["temp"] for corner in tomllib.load(handle)["corner"]}
-
-
 def simulate(bench, corner, temperatures=()):
-    """Run one bench at one corner and return its run folders, the corner's own first."""
+    """Run one bench at one corner and return its run folders."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if temperatures:
         command += ["--at", "temp=" + ",".join(str(value) for value in temperatures)]
@@ -57,6 +49,8 @@ def simulate(bench, corner, temperatures=()):
         sys.exit(f"error: {bench} at {corner} failed, so no curve is drawn")
     folder = os.path.join(RUNS, f"jali_loop.sim.{bench}", "spec", bench)
     names = sorted(name for name in os.listdir(folder) if name == corner or name.startswith(corner + "_temp_"))
+    if not names:
+        sys.exit(f"error: {bench} at {corner} left no run folder in {folder}")
     return [os.path.join(folder, name) for name in names]
 
 
@@ -74,18 +68,17 @@ def run_temperature(folder):
 
 def collect():
     data = {"commit": commit(), "frequency": {}, "push": {}}
-    own = corner_temperatures()
 
     # loop bench at three temperatures a corner
+    # --at replaces the rows' own points, so the corner's own temperature is named too.
     for corner in CORNERS:
-        others = [value for value in TEMPERATURES if value != own[corner]]
-        for folder in simulate("loop", corner, others):
+        for folder in simulate("loop", corner, TEMPERATURES):
             values = printed(folder)
             temperature = run_temperature(folder)
             data["frequency"].setdefault(corner, []).append((temperature, values["freq_ghz"]))
             print(f"loop {corner} {temperature:g} C: {values['freq_ghz']:.4f} GHz, "
                   f"t90 {values['t90_ns']:.2f} ns, energy {values['energy_pj']:.1f} pJ")
-            if corner == "tt" and temperature == own["tt"]:
+            if corner == "tt" and temperature == 27:
                 waves = measure.read_wrdata(os.path.join(folder, "loop.dat"))
                 keep = column(waves, "time") <= STARTUP_SPAN_NS * 1e-9
                 data["startup"] = {
@@ -96,6 +89,9 @@ def collect():
                     "t90_ns": values["t90_ns"],
                     "energy_pj": values["energy_pj"],
                 }
+
+    if "startup" not in data:
+        sys.exit("error: no loop run at tt and 27 C for the start-up curve")
 
     # push bench at each corner
     for corner in CORNERS:
