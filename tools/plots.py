@@ -168,7 +168,7 @@ def draw_frequency_temperature(data, run):
 
 
 def draw_frequency_supply(data, run):
-    figure, axes = plt.subplots(figsize=(7, 4))
+    figure, axes = plt.subplots(figsize=(7, 4.6))
     for corner in CORNERS:
         push = data["push"][corner]
         supply, frequency = np.array(push["points"]).T
@@ -184,7 +184,7 @@ def draw_frequency_supply(data, run):
     axes.set_xlabel("supply VCC (V)")
     axes.set_ylabel("frequency change from 2.5 V (MHz)")
     axes.set_title(f"Frequency against supply: push bench, tt, slow_cold and fast_hot, {run}", fontsize=10)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="upper center", bbox_to_anchor=(0.5, -0.15), ncol=2)
     figure.tight_layout()
     save(figure, "frequency_supply.png")
 

@@ -1,0 +1,158 @@
+# jali-loop datasheet
+
+jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 3.6 to 5.1 ps to each half period of about 125 ps (gate bench, CI run on commit 8f01a92), so the frequency moves little with the supply. The frequency is not trimmed.
+
+When you raise EN, a hold sink first pulls the loop into one defined state. When START falls a few nanoseconds later, the held edge is released and circulates at the fundamental, and the output has full swing from the first released cycle. Every start therefore begins with the same edge, after any EN-low time of 2 ns or more.
+
+## Block diagram
+
+```
+   EN  IREF
+    |   |
+ +--v---v-----+
+ | jali_bias  |--> NB, VC to every tail, NS and START to the hold on P0
+ +------------+
+
+     +--> jali_inv --P0/N0--> jali_ladder (6 x C) --P6/N6--+--> jali_buf --BUFP/BUFN--> jali_driver --> OUTP, OUTN
+     |    (inverts)           jali_coils (6 x L, k = 0.4)  |                             (open collector)
+     +-----------------------------------------------------+
+```
+
+The drawn core, jali_core, contains jali_bias, jali_inv, jali_buf and the ladder capacitors (jali_ladder). The coils (jali_coils) lie outside the core, and the output driver (jali_driver) is still a schematic placed beside it.
+
+## Pins
+
+The macro (jali_top) has six pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VCC | supply | 2.375 to 2.625 V |
+| GND | ground | substrate, tails and the ladder return |
+| EN | input | CMOS level between GND and VCC. High runs the loop. Low turns every tail off, and the macro then draws only IREF |
+| IREF | input | 100 uA sunk by the macro from a source on VCC, present whether EN is high or low |
+| OUTP, OUTN | output | open collectors, each into 50 ohm to VCC outside the macro. OUTP rises with P6 |
+
+The drawn core (jali_core) has the ports below, which you connect to the coils and to the driver. Positions are label origins in the core's own coordinates (origin at the lower-left corner, 400.2 x 105.7 um).
+
+| Port | Function | Layer | Position (um) |
+|---|---|---|---|
+| EN | enable input | Metal3 | left edge, (0.5, 71.3) |
+| IREF | reference current input | Metal3 | left edge, (0.5, 29.8) |
+| VCC, GND | supply, one pair a leaf | Metal2 or Metal3 | top and bottom of each leaf |
+| P0 to P6 | P side of the ladder, near end (P0) to far end (P6) | TopMetal2 | top edge, x = 296.4 to 369.2, y = 104.7 |
+| N0 to N6 | N side of the ladder | TopMetal2 | lower edge of the ladder, x = 296.4 to 369.2, y = 44.7 |
+| BUFP, BUFN | buffer outputs to the driver inputs | Metal4 | bottom edge, (271.4, 0.5) and (261.4, 0.5) |
+| NB, VC | tail and cascode bias for the driver | Metal3 | right edge of jali_bias, (191.4, 35.8) and (191.4, 33.9) |
+
+P0, N0, P6 and N6 are also labelled at the ladder's left edge (x = 282.9), where they face the inverter.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VCC | 2.375 | 2.5 | 2.625 | V |
+| Temperature | 0 | 27 | 85 | C |
+| IREF, sunk by the macro | | 100 | | uA |
+| EN low level | | 0 | | V |
+| EN high level | | VCC | | V |
+| EN low time for a full restart | 2 | | | ns |
+| Output load, each side to VCC | | 50 | | ohm |
+
+The range of IREF over which every figure below still holds has not been swept yet, and it will be added to this table from the IREF sweep.
+
+EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drives it between GND and VCC with 100 ps edges through 50 ohm, and only those levels are verified. The enable bench lowers EN for 2, 10 and 50 ns between runs. After each of them the loop restarts with the same first edge, and its first three periods lie within 3.5 to 4.5 GHz at every corner, so 2 ns is the shortest EN-low time known to give a full restart.
+
+## Electrical characteristics
+
+The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit 8f01a92, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
+
+jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from their drawn GDS, with the joins between leaves as wire estimates. The output driver and the coils are schematics in every run, so each figure depends on the driver's schematic, and the output swing is measured directly at its collectors. No figure here comes from the schematic of the whole macro.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Frequency | every corner, 0 to 85 C | 3.817 | 3.988 | 4.207 | GHz | CI 8f01a92 |
+| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.17 | | % | CI 8f01a92 |
+| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 4.5 | 7.1 | 22.4 | MHz/V | CI 8f01a92 |
+| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.025 | 0.026 | 0.051 | ps | CI 8f01a92 |
+| Peak differential output swing | every corner, 0 to 85 C | 373 | 395 | 407 | mV | CI 8f01a92 |
+| Time to 90% of swing after EN | every corner | 6.47 | 6.76 | 7.33 | ns | CI 8f01a92 |
+| Power, enabled | tt, with the output loads and the IREF source | | 42.3 | | mW | CI 8f01a92 |
+| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.12 | 1.16 | V | CI 8f01a92 |
+| Start-up energy, EN to 90% of swing | every corner, 0 to 85 C | 408 | 451 | 503 | pJ | make plots dfba58e |
+
+The power and the start-up energy count the whole current of the bench's supply source, which also feeds the two 50 ohm loads and the IREF source. About half of the running current flows through the loads, because the driver's 8 mA tail is drawn through them.
+
+## Start-up
+
+With EN low, the macro draws only IREF. When EN rises, jali_bias settles NB and VC within 2% in 4.5 to 4.9 ns, and START falls 6.3 to 7.2 ns after EN, at least 1.4 ns after NB and VC have settled (enable bench, CI run on commit 8f01a92). Until then the hold sink keeps the loop still and draws its current on top of the tails. The supply current is then about 30 mA against 16.9 mA once the loop runs, with a peak of 38.6 mA 2 ns after EN (loop bench at tt and 27 C, commit dfba58e). Most of the start-up energy is therefore spent in the hold.
+
+The table gives the time to 90% of the final swing and the energy drawn from the supply between EN crossing half of VCC and that instant. It comes from `make plots` on commit dfba58e, each corner at its own supply.
+
+| Corner | Supply (V) | t90 at 0 / 27 / 85 C (ns) | Energy at 0 / 27 / 85 C (pJ) |
+|---|---|---|---|
+| tt | 2.5 | 6.60 / 6.76 / 7.09 | 452 / 451 / 447 |
+| slow_cold | 2.375 | 7.33 / 7.50 / 8.09 | 408 / 409 / 414 |
+| fast_hot | 2.625 | 6.01 / 6.16 / 6.47 | 503 / 501 / 495 |
+
+A burst of length T therefore costs the start-up energy plus the enabled power times T, counted from the 90% instant. At tt a 100 ns burst costs about 0.45 nJ + 4.2 nJ.
+
+![Start-up from EN](startup.png)
+
+The start-up curve is the loop bench at tt and 27 C (`make plots`, commit dfba58e). The output rests at the held level until START falls, and the first released cycle already has full swing.
+
+## Curves
+
+Every curve is drawn by `tools/plots.py` (`make plots`) on the extracted leaves, and its title names the bench, the corners and the commit of the run.
+
+![Frequency against temperature](frequency_temperature.png)
+
+The loop bench at 0, 27 and 85 C for each corner. The frequency rises by 0.3 to 0.6% from 0 to 85 C and stays inside the specification's 3.5 to 4.5 GHz at all nine points.
+
+![Frequency against supply](frequency_supply.png)
+
+The push bench runs the loop at 2.375, 2.5 and 2.625 V for each corner, at the corner's own temperature. Each curve is drawn as its change from the frequency at 2.5 V, and the dashed lines are the specification's pushing limit of 80 MHz/V through that point. The frequency falls slightly as VCC rises, and fast_hot is the steepest corner at 22.4 MHz/V.
+
+![Period sequence under supply ripple](ripple_periods.png)
+
+The ripple bench puts 20 mV at 100 MHz on the VCC pin, fed through 1 ohm and 1 nH, at tt. Each point is one period of the differential output from 20 ns on, and the line is the least-squares fit at 100 MHz, 0.026 ps peak to peak.
+
+![jali_core layout](jali_core.png)
+
+The core's picture was drawn by `tools/layout_png.py` from the GDS of commit 06df066. The floorplan and the leaves' outlines have not changed since, and later commits moved only tracks inside jali_bias and labels inside jali_inv.
+
+## Integration
+
+### Coils
+
+The project draws no coils. Every bench uses the lumped model in `cells/jali_coils.spice`, and your coils must match it: 1.41 nH a side in each section, coupling k = 0.4 between the P and N coil of the same section, and Q = 10 at 4 GHz (4.96 ohm in series). The N coil of each pair runs from its far node back to its near node, so differential current adds flux and each side sees (1 + k)L = 1.97 nH. The loop runs on this differential inductance, so the frequency follows both L and k.
+
+Reach the P coils from the core's top edge and the N coils from the ladder's lower edge, on TopMetal2. The space below the ladder, right of jali_buf, is free. Wiring capacitance on the ladder nodes adds to the 192 fF section capacitors, and 1 fF on every node lowers the frequency by about 0.25%.
+
+### Output driver and loads
+
+jali_driver is not part of the drawn core. Place it beside the core, near BUFP and BUFN at the bottom edge, and feed it NB and VC from the core. The benches assume about 40 um from the buffer to the driver (4 fF a side) and about 100 um from the driver's collectors to the pads (15 fF a side). Load each output with 50 ohm to VCC, and keep the pad near the 150 fF that every bench uses. The loads take the driver's tail current, so return them to the same VCC as the macro.
+
+### Joins inside the core
+
+The four leaves abut in the floorplan of `layout/jali_core.py`, but the wires between them are not drawn yet, and the leaves' VCC and GND are separate labels. The benches carry each join as an estimate at 0.1 fF/um. When you draw them, keep each net near its estimate, because P0, N0, P6 and N6 load the ends of the line.
+
+| Net | From | To | Estimate |
+|---|---|---|---|
+| P0, N0 | jali_inv outputs | ladder near end | 3 fF a side |
+| P6, N6 | ladder far end | jali_inv and jali_buf inputs | 8 fF a side |
+| NB | jali_bias | jali_inv, jali_buf | 9 fF |
+| VC | jali_bias | jali_inv, jali_buf | 8 fF |
+| NS | jali_bias | jali_inv | 4 fF |
+| START | jali_bias | jali_inv | 1 fF |
+
+### Supply and decoupling
+
+The supply current steps from 0.1 mA to about 30 mA when EN rises and falls to about 17 mA once the loop runs (loop bench at tt). Place decoupling next to the core so that this step does not pull VCC below 2.375 V. Period modulation is verified only up to 20 mV of ripple at 100 MHz on the VCC pin, so keep the pin's ripple near that frequency within this amplitude.
+
+### Reference current
+
+The reference device holds IREF near 1.1 V, so the source must deliver 100 uA with the rest of VCC across it. The benches use a 100 uA source on VCC with 1 Mohm and 1 pF across it. Capacitance across the source couples VCC ripple into the tails, so keep it near that value.
+
+### Logic
+
+The macro contains no clocked logic. Its only gates are the static CMOS stages in jali_bias that buffer EN and time START, so no logic bench, logic flow or logic fault applies to it.
