@@ -1,0 +1,224 @@
+"""Loop model known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+import loop
+import noise
+from ladder import Ladder
+from netlist import ModelError, Section, read_coils, read_ladder, subcircuits, value
+
+L_SECTION = 1.0e-9
+C_SECTION = 100e-15
+COUPLING = 0.4
+
+
+def lossless(sections=6, inductance=L_SECTION, capacitance=C_SECTION, termination=None):
+    """Constant-k ladder with half sections at both ends, matched at the far end."""
+    chain = [Section(inductance, inductance, 0.0, 1, 0.0, 0.0) for _ in range(sections)]
+    nodes = [capacitance / 2] + [capacitance] * (sections - 1) + [capacitance / 2]
+    if termination is None:
+        termination = math.sqrt(inductance / capacitance)
+    return Ladder(chain, nodes, far_conductance=1.0 / termination)
+
+
+def coils_text(reverse_n=False):
+    lines = [".subckt jali_coils P0 P1 P2 N0 N1 N2", ".param lcoil=1n kcoil=0.4"]
+    for index in (1, 2):
+        lines.append(f"LP{index} P{index - 1} pc{index} {{lcoil}}")
+        lines.append(f"RP{index} pc{index} P{index} 0.001")
+        if reverse_n:
+            lines.append(f"LN{index} N{index - 1} nc{index} {{lcoil}}")
+            lines.append(f"RN{index} nc{index} N{index} 0.001")
+        else:
+            lines.append(f"LN{index} N{index} nc{index} {{lcoil}}")
+            lines.append(f"RN{index} nc{index} N{index - 1} 0.001")
+        lines.append(f"K{index} LP{index} LN{index} {{kcoil}}")
+    lines.append(".ends jali_coils")
+    return "\n".join(lines)
+
+
+def parse_coils(text):
+    ports, lines = subcircuits(text)["JALI_COILS"]
+    return read_coils(ports, lines)
+
+
+def low_delay(ladder, omega=1e7):
+    return ladder.phase_lag(omega) / omega
+
+
+# ladder
+
+def test_lossless_ladder_delay_at_low_frequency():
+    ladder = lossless()
+    assert low_delay(ladder) == pytest.approx(6 * math.sqrt(L_SECTION * C_SECTION), rel=0.01)
+
+
+def test_lossless_ladder_cuts_off_at_two_over_root_lc():
+    ladder = lossless()
+    cutoff = 2 / math.sqrt(L_SECTION * C_SECTION)
+    assert ladder.cutoff() == pytest.approx(cutoff, rel=1e-9)
+    assert abs(ladder.transfer(np.array([0.5 * cutoff]))[0]) > 0.7
+    assert abs(ladder.transfer(np.array([1.5 * cutoff]))[0]) < 0.01
+
+
+def test_delay_follows_section_count_not_half_or_double():
+    assert low_delay(lossless(sections=3)) == pytest.approx(0.5 * low_delay(lossless(sections=6)), rel=0.01)
+
+
+def test_coupling_sign_changes_delay_by_root_ratio():
+    aiding = parse_coils(coils_text())
+    opposing = parse_coils(coils_text(reverse_n=True))
+    assert aiding[0].sense == 1 and opposing[0].sense == -1
+
+    def matched(sections):
+        inductance = sections[0].series_impedance(1.0).imag
+        nodes = [C_SECTION / 2, C_SECTION, C_SECTION / 2]
+        return Ladder(sections, nodes, far_conductance=math.sqrt(C_SECTION / inductance))
+
+    ratio = low_delay(matched(aiding)) / low_delay(matched(opposing))
+    assert ratio == pytest.approx(math.sqrt((1 + COUPLING) / (1 - COUPLING)), rel=0.01)
+
+
+def test_common_mode_sees_the_other_coupling():
+    section = parse_coils(coils_text())[0]
+    assert section.series_impedance(1.0, "differential").imag == pytest.approx(1.4e-9)
+    assert section.series_impedance(1.0, "common").imag == pytest.approx(0.6e-9)
+
+
+# phase condition
+
+def test_inverting_loop_closes_at_half_period_of_delay():
+    ladder = lossless()
+    delay = low_delay(ladder)
+    frequency = loop.solve_frequency(ladder, 0.0)
+    # a lossless matched ladder is nearly dispersion-free well below cutoff
+    assert frequency == pytest.approx(1 / (2 * delay), rel=0.05)
+
+
+def test_swapped_gate_sign_is_caught():
+    ladder = lossless(inductance=2e-9, capacitance=200e-15)
+    inverting = loop.solve_frequency(ladder, 5e-12, sign=-1)
+    straight = loop.solve_frequency(ladder, 5e-12, sign=+1)
+    assert loop.error_pct(straight, inverting) > 2
+
+
+def test_error_of_factor_two_is_caught_both_ways():
+    assert loop.error_pct(8e9, 4e9) == pytest.approx(100.0)
+    assert loop.error_pct(2e9, 4e9) == pytest.approx(50.0)
+    assert loop.error_pct(4.02e9, 4e9) == pytest.approx(0.5)
+
+
+def test_error_needs_positive_frequencies():
+    with pytest.raises(ModelError):
+        loop.error_pct(4e9, 0.0)
+
+
+def test_gate_lag_of_an_inverter():
+    v_in = 1.0 + 0j
+    v_out = -0.8 * np.exp(-1j * 0.1)
+    assert loop.gate_lag(v_in, v_out) == pytest.approx(0.1)
+    assert loop.gate_lag(v_in, -v_out) == pytest.approx(0.1 - math.pi)
+
+
+def test_harmonics_round_trip():
+    frequency = 4e9
+    time = np.linspace(0, 5e-9, 20001)
+    wave = 0.3 + 0.2 * np.cos(2 * math.pi * frequency * time - 0.5) + 0.05 * np.cos(6 * math.pi * frequency * time + 1)
+    found = loop.harmonics(time, wave, frequency, 5, 1.3e-9, 8)
+    assert found[0] == pytest.approx(0.3, abs=1e-4)
+    assert abs(found[1]) == pytest.approx(0.2, rel=1e-3) and np.angle(found[1]) == pytest.approx(-0.5, abs=1e-3)
+    assert abs(found[3]) == pytest.approx(0.05, rel=1e-3) and np.angle(found[3]) == pytest.approx(1.0, abs=1e-3)
+    assert np.max(np.abs(loop.synthesize(found, frequency, time) - wave)) < 1e-4
+
+
+def test_harmonics_need_the_whole_window():
+    time = np.linspace(0, 2e-9, 1001)
+    with pytest.raises(ModelError):
+        loop.harmonics(time, np.sin(time), 4e9, 3, 1e-9, 8)
+
+
+# phase noise
+
+def test_phase_noise_known_answer():
+    # 1 mV over 10 mV/ps is 0.1 ps an edge; 2e-26 s2 a period at 4 GHz gives 8e-17 s
+    # diffusion and 16e18 * 8e-17 / 1e12 = 1.28e-9 /Hz at 1 MHz
+    assert noise.phase_noise_dbc(1e-3, 1e10, 4e9, 1e6) == pytest.approx(10 * math.log10(1.28e-9), abs=0.01)
+
+
+def test_phase_noise_doubles_with_noise_and_falls_with_offset():
+    base = noise.phase_noise_dbc(1e-3, 1e10, 4e9, 1e6)
+    assert noise.phase_noise_dbc(2e-3, 1e10, 4e9, 1e6) - base == pytest.approx(6.02, abs=0.01)
+    assert noise.phase_noise_dbc(1e-3, 1e10, 4e9, 2e6) - base == pytest.approx(-6.02, abs=0.01)
+
+
+def test_phase_noise_refuses_a_zero_slew():
+    with pytest.raises(ModelError):
+        noise.phase_noise_dbc(1e-3, 0.0, 4e9, 1e6)
+
+
+# netlists
+
+def test_values_with_suffixes():
+    assert value("1.41n") == pytest.approx(1.41e-9)
+    assert value("4.78u") == pytest.approx(4.78e-6)
+    assert value("2meg") == pytest.approx(2e6)
+    assert value("3.39387e-15") == pytest.approx(3.39387e-15)
+    assert value("{lcoil}", {"lcoil": 2e-9}) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("text", ["1..4n", "abc", "", "n1"])
+def test_garbled_value_fails(text):
+    with pytest.raises(ModelError):
+        value(text, None, "test")
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(ModelError, match="kcoil"):
+        parse_coils(coils_text().replace(".param lcoil=1n kcoil=0.4", ".param lcoil=1n"))
+
+
+def test_missing_coupling_fails():
+    with pytest.raises(ModelError, match="couplings"):
+        parse_coils(coils_text().replace("K2 LP2 LN2 {kcoil}", ""))
+
+
+def test_broken_winding_fails():
+    with pytest.raises(ModelError, match="series paths"):
+        parse_coils(coils_text().replace("RP1 pc1 P1 0.001", "RP1 pc1 P9 0.001"))
+
+
+def test_ladder_capacitors_and_wiring():
+    text = "\n".join([
+        ".subckt jali_ladder P0 P1 N0 N1 VCC GND",
+        "X0 P1 GND cap_cmim l=11.27u w=11.27u",
+        "X1 N1 GND cap_cmim l=11.27u w=11.27u",
+        "X2 GND GND cap_cmim l=4.78u w=4.78u",
+        "X3 P1 VCC GND rppd l=1.27u w=4u b=0",
+        "Cw0 GND P1 3f",
+        "Cw1 P1 N1 1f",
+        "Cw2 P0 P1 0.5f",
+        ".ends jali_ladder"])
+    ports, lines = subcircuits(text)["JALI_LADDER"]
+    mim, wiring, terminations = read_ladder(ports, lines)
+    assert mim["P1"] == [(pytest.approx(11.27e-6), pytest.approx(11.27e-6))]
+    assert mim["P0"] == []
+    assert wiring["P1"] == pytest.approx(3e-15 + 2e-15 + 0.5e-15)
+    assert wiring["N1"] == pytest.approx(2e-15)
+    assert terminations == {"P1": (pytest.approx(4e-6), pytest.approx(1.27e-6))}
+
+
+def test_ladder_capacitor_without_size_fails():
+    text = ".subckt jali_ladder P0 N0 VCC GND\nX0 P0 GND cap_cmim l=11.27u\n.ends"
+    ports, lines = subcircuits(text)["JALI_LADDER"]
+    with pytest.raises(ModelError, match="without w and l"):
+        read_ladder(ports, lines)
+
+
+def test_unknown_device_in_ladder_fails():
+    text = ".subckt jali_ladder P0 N0 VCC GND\nX0 P0 GND npn13G2 Nx=1\n.ends"
+    ports, lines = subcircuits(text)["JALI_LADDER"]
+    with pytest.raises(ModelError):
+        read_ladder(ports, lines)
