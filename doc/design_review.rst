@@ -5,13 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below is a fault that they showed with a
 failing case. The plan carries every fix, and no limit of the specification was
 changed. The fifth column names the bench figure, row or test that covers the case,
-and the last gives its result. Findings 1 to 9 give the CI run of ``make test`` on
-2026-12-23 (commit 3c3d02f, schematic with estimated wire loads). Findings 9 to 16
-give the CI run of ``make test`` on 2026-12-24 (commit 2d1887c, with jali_inv,
-jali_buf, jali_bias and jali_ladder extracted), and the crossings where named.
-Finding 9 came from a second reading of the plan, findings 10 to 15 from the
-review of the first landing, and finding 16 from the drawn bias block. Cases marked pending are listed in ``signoff/pending`` until the part
-they need is built.
+and the last gives its result in the CI run of ``make test`` on 2026-12-24 (commit
+CIRUN, with jali_inv, jali_buf, jali_bias and jali_ladder extracted), and the
+crossings or outside runs where named. Finding 9 came from a second reading of the
+plan, findings 10 to 15 from the review of the first landing, and finding 16 from
+the drawn bias block.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +32,8 @@ they need is built.
      - ``enable.tail_settle_ns`` (printed at every corner), ``loop.vce_max_v``
        (row ``vce``, from EN low to the end of the run), bias bench
        ``nb_settle_ns`` and ``vc_settle_ns``.
-     - NB and VC within 2% in 2.2, 3.7 and 2.1 ns at tt, slow_cold and fast_hot. VCE at most 1.14 V.
+     - NB and VC within 2% in 4.77, 4.54 and 4.94 ns at tt, slow_cold and fast_hot
+       after the worst enable. VCE at most 1.14 V.
    * - 2
      - high
      - The buffer's base at VCC with its low output 0.3 V shift and 300 mV swing
@@ -42,15 +41,18 @@ they need is built.
      - Buffer at 2 mA, 200 mV per side, 0.1 V shift. Driver input at VCC - 0.1 V,
        400 mV per side, Nx of 4 or more.
      - ``loop.vbc_max_v`` at every corner, and the level table in the README.
-     - 0.33, 0.34 and 0.31 V at tt, slow_cold and fast_hot, 10 mV over the bound at fast_hot at the edge peaks only.
+     - 0.42, 0.37 and 0.46 V at tt, slow_cold and fast_hot. The settled levels reach
+       0.35 V, and the rest is the driver during enable (finding 16).
    * - 3
      - high
      - The model left out the far-end device capacitance, about 3 ps, which moves
        f by about 2.3%.
      - The model's ladder carries the end capacitances from the operating point,
        and t_g is measured with the real loads.
-     - Row ``model_agreement`` (pending until the model is built).
-     - Not built yet, listed in ``signoff/pending``.
+     - Row ``model_agreement`` (``model.freq_err_pct``), whose ladder carries the
+       far-end inputs' admittance from the gate run at the corner.
+     - 0.31%, 0.21% and 0.58% at tt, slow_cold and fast_hot, with 60 to 66 fF of
+       far-end inputs.
    * - 4
      - medium-high
      - A hold current just over the tail leaves a loop gain of 1.1 to 1.2 at the
@@ -59,7 +61,8 @@ they need is built.
        off device on N0.
      - Row ``hold_still`` (``hold.hold_pp_mv`` with START held high), rows
        ``restart_polarity`` and ``restart_periods`` (EN low for 2, 10 and 50 ns).
-     - Met at every corner. Held loop still within 0.71 mV, gain at the held point 0.014 to 0.017.
+     - Met at every corner. Held output 1.8 to 2.1 mV peak to peak, gain at the
+       held point 0.012 to 0.016 (gate bench).
    * - 5
      - medium
      - The worst VCE is at slow_cold, where the driver's off device reached 1.31 to
@@ -75,7 +78,8 @@ they need is built.
        peak-to-peak tail ripple budget.
      - Row ``period_modulation`` (``ripple.pm_pp_ps``), with
        ``ripple.tail_ripple_pp_pct`` printed beside it.
-     - Period modulation 0.019 to 0.042 ps. Tail ripple 0.76 to 1.37%, over its 0.5% budget, which the small gate delay absorbs.
+     - Period modulation 0.025 to 0.051 ps. Tail ripple 0.60 to 0.94%, over its 0.5%
+       budget, which the small gate delay absorbs.
    * - 7
      - medium
      - The inversion was written twice, in the gate and in a crossed loop, which
@@ -112,10 +116,12 @@ they need is built.
        end, the near-end MIM is 35 fF and the far end has none, and L and C were
        re-centred on 4.0 GHz.
      - Gate bench ``half_period_ps`` against ``loop.freq_ghz``, and
-       ``doc/crossings.md``.
+       ``doc/crossings.md``. Row ``model_agreement``, whose gate runs load the far
+       end the same way.
      - 3.988 GHz at tt. The gate bench lies 1.13%, 0.66% and 0.78% short of the
        loop at tt, slow_cold and fast_hot, over the 1% target at tt, so it stays in
-       ``signoff/pending`` with its attempts.
+       ``signoff/pending`` with its attempts. The model, which drives the gate with
+       the far-end waveform, lies within 0.6% and accounts for the difference.
    * - 11
      - medium
      - After a 2 ns EN-low, NB and VC settled after START had released.

@@ -321,11 +321,13 @@ def main():
     settled = close_loop(env, folder, "gate", vdd, run, sections, capacitance, termination,
                          MAX_PASSES, TOLERANCE)
 
-    # run both supply ends on the settled drive, so pushing is not the remainder of the settling
+    # run both supply ends from the settled drive with one pass each, so the far-end swing
+    # follows the supply while the remainder of the settling is the same at both ends
     found = {}
     for end in SUPPLY_ENDS:
         run, supply = supply_end_run(env, folder, end, settled)
-        found[supply] = close_loop(env, folder, "supply", supply, run, sections, capacitance, termination, 0, 0.0)
+        tag = f"supply_{supply:.3f}".replace(".", "p")
+        found[supply] = close_loop(env, folder, tag, supply, run, sections, capacitance, termination, 1, 0.0)
 
     model = settled
 

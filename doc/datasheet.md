@@ -1,6 +1,6 @@
 # jali-loop datasheet
 
-jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 3.6 to 5.1 ps to each half period of about 125 ps (gate bench, CI run on commit 8f01a92), so the frequency moves little with the supply. The frequency is not trimmed.
+jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 6 to 7 ps of fundamental lag to each half period of about 125 ps (loop model, CI run on commit CIRUN), so the frequency moves little with the supply. The frequency is not trimmed.
 
 When you raise EN, a hold sink first pulls the loop into one defined state. When START falls a few nanoseconds later, the held edge is released and circulates at the fundamental, and the output has full swing from the first released cycle. Every start therefore begins with the same edge, after any EN-low time of 2 ns or more.
 
@@ -64,21 +64,23 @@ EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drive
 
 ## Electrical characteristics
 
-The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit 8f01a92, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
+The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit CIRUN, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
 
 jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from their drawn GDS, with the joins between leaves as wire estimates. The output driver and the coils are schematics in every run, so each figure depends on the driver's schematic, and the output swing is measured directly at its collectors. No figure here comes from the schematic of the whole macro.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency | every corner, 0 to 85 C | 3.817 | 3.988 | 4.207 | GHz | CI 8f01a92 |
-| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.17 | | % | CI 8f01a92 |
-| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 4.5 | 7.1 | 22.4 | MHz/V | CI 8f01a92 |
-| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.025 | 0.026 | 0.051 | ps | CI 8f01a92 |
-| Peak differential output swing | every corner, 0 to 85 C | 373 | 395 | 407 | mV | CI 8f01a92 |
-| Time to 90% of swing after EN | every corner | 6.47 | 6.76 | 7.33 | ns | CI 8f01a92 |
-| Power, enabled | tt, with the output loads and the IREF source | | 42.3 | | mW | CI 8f01a92 |
-| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.12 | 1.16 | V | CI 8f01a92 |
+| Frequency | every corner, 0 to 85 C | 3.817 | 3.988 | 4.207 | GHz | CI CIRUN |
+| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.17 | | % | CI CIRUN |
+| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 4.5 | 7.1 | 22.4 | MHz/V | CI CIRUN |
+| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.025 | 0.026 | 0.051 | ps | CI CIRUN |
+| Peak differential output swing | every corner, 0 to 85 C | 373 | 395 | 407 | mV | CI CIRUN |
+| Time to 90% of swing after EN | every corner | 6.47 | 6.76 | 7.33 | ns | CI CIRUN |
+| Power, enabled | tt, with the output loads and the IREF source | | 42.3 | | mW | CI CIRUN |
+| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.12 | 1.16 | V | CI CIRUN |
 | Start-up energy, EN to 90% of swing | every corner, 0 to 85 C | 408 | 451 | 503 | pJ | make plots dfba58e |
+| Model frequency error against the loop | every corner | 0.21 | 0.31 | 0.58 | % | model, CI CIRUN |
+| Phase noise at 1 MHz offset, estimate | every corner | -97.5 | -96.7 | -95.2 | dBc/Hz | model, CI CIRUN |
 
 The power and the start-up energy count the whole current of the bench's supply source, which also feeds the two 50 ohm loads and the IREF source. About half of the running current flows through the loads, because the driver's 8 mA tail is drawn through them.
 
@@ -100,6 +102,10 @@ A burst of length T therefore costs the start-up energy plus the enabled power t
 
 The start-up curve is the loop bench at tt and 27 C (`make plots`, commit dfba58e). The output rests at the held level until START falls, and the first released cycle already has full swing.
 
+## Phase noise
+
+The phase noise is an estimate from the loop model, since ngspice has no periodic noise analysis. A `.noise` run holds the gate at its switching point with its real loads, and the far end's integrated noise over the slope of the far-end waveform gives the timing error of one edge, which diffuses over the periods. The estimate is -96.7 dBc/Hz at 1 MHz offset at tt, -97.5 at slow_cold and -95.2 at fast_hot (CI run on commit CIRUN), against the specification's stretch figure of -95 dBc/Hz. It leaves out flicker noise and its upconversion, the noise's change over the period, supply and IREF noise, and the buffer and driver, so the true phase noise can be higher. `doc/model.md` gives the method.
+
 ## Curves
 
 Every curve is drawn by `tools/plots.py` (`make plots`) on the extracted leaves, and its title names the bench, the corners and the commit of the run.
@@ -118,7 +124,7 @@ The ripple bench puts 20 mV at 100 MHz on the VCC pin, fed through 1 ohm and 1 n
 
 ![jali_core layout](jali_core.png)
 
-The core's picture was drawn by `tools/layout_png.py` from the GDS of commit 06df066. The floorplan and the leaves' outlines have not changed since, and later commits moved only tracks inside jali_bias and labels inside jali_inv.
+The core's picture was drawn by `tools/layout_png.py` from the GDS that `make layout` builds on commit b589420, whose leaves are the ones of the CI run.
 
 ## Integration
 

@@ -20,19 +20,19 @@ Each side of the ladder is a chain of ABCD matrices: a shunt admittance at each 
 | Series impedance per side, common mode | the same with -s M | as above |
 | Node capacitance | the kit's cap_cmim at each drawn size, plus Magic's wiring capacitance, plus the joins between leaves | the extracted `jali_ladder` that signoff hands the bench, the cap_cmim and rppd values from a 1 GHz AC run of the kit devices at the corner, and `jali_line_joins` in `cells/jali_core.spice` |
 | Far-end termination | the rppd of P6 and N6 at the corner | the same AC run |
-| Far-end inputs | the inverter's and buffer's input admittance at the fundamental, as a conductance and a capacitance | the gate run below, from the currents into the inputs through 1 ohm |
+| Far-end inputs | the inverter's and buffer's input admittance at the fundamental, as a conductance and a capacitance | the gate run below, from the gate's current through its source resistor and the buffer's through 1 ohm |
 
 Capacitance between two line nodes of one side is counted at both nodes as if to ground. Capacitance between the P and N node of one section counts twice, as it does in differential drive. The near end's shunt does not enter H, because the gate run drives the real ladder and so carries it.
 
 ## Gate
 
-The gate's lag comes from a transient run of jali_inv at the corner, with the real bias block (EN rising at 0.2 ns, START falling within 7.1 ns), its own extracted ladder with the coils, and at the far end of that ladder a second inverter on a ladder of its own and the buffer with the driver. Its inputs are driven through 1 ohm by the far-end waveform that the model predicts: the near-end harmonics of the previous run, to the ninth, passed through H(k f) in differential and common mode. The first run is driven by a 30 ps trapezoid through the ladder, the second by the far end of the gate's own transistor ladder, and each further pass by the model's own far end at the frequency just solved. Passes stop when f moves less than 0.1%.
+The gate's lag comes from a transient run of jali_inv at the corner, with the real bias block (EN rising at 0.2 ns, START falling within 7.1 ns), its own extracted ladder with the coils, and at the far end of that ladder a second inverter on a ladder of its own and the buffer with the driver. Its inputs are driven by the far-end waveform that the model predicts: the near-end harmonics of the previous run, to the ninth, passed through H(k f) in differential and common mode. The drive fades in from VCC over the first nanosecond and reaches the inputs through 50 ohm, raised by its drop across that resistor from the gate's input admittance in the last pass. Where the operating point at EN low fails, 30 and then 100 ohm are tried. The first run is driven by a 30 ps trapezoid through the ladder, the second by the far end of the gate's own transistor ladder, and each further pass by the model's own far end at the frequency just solved. Passes stop when f moves less than 0.1%.
 
 The fundamental of the gate's differential output against that of its input gives t_g. A limiting gate switches when its input crosses zero, and the ladder's dispersion shifts the third harmonic of the far-end waveform against its fundamental, so t_g under the loop's own waveform differs from the delay measured with clean ramps. This is why the gate bench, which drives 25 ps ramps and measures crossings, lies about 1% short of the loop (see the design failures).
 
 ## Supply pushing
 
-Both supply ends, 2.375 and 2.625 V, run the gate on the drive settled at the corner's supply, and the model solves f again at each. Pushing is the magnitude of the frequency change over the 0.25 V span. Taking both ends from the same drive keeps the remainder of the settling out of the slope.
+Both supply ends, 2.375 and 2.625 V, run the gate on the drive settled at the corner's supply and then once more on the far end that this run implies, so the far-end swing follows the supply. The model solves f again at each. Where a supply end's operating point fails, the run steps 5 mV inside the range, and the bench prints the supplies used. Pushing is the magnitude of the frequency change over the 0.25 V span. Both ends take the same passes from the same drive, so the remainder of the settling drops out of the slope.
 
 ## Phase-noise estimate
 
