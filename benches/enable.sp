@@ -11,7 +11,8 @@ VEN en_drive 0 PWL(0 0 1n 0 1.1n {vdd} 15n {vdd} 15.1n 0 17n 0 17.1n {vdd} 30n {
 REN en_drive en 50
 
 * reference current from a source on VCC
-IREF vcc iref 100u
+.param iref=100u
+IREF vcc iref {iref}
 RIREF vcc iref 1meg
 CIREF vcc iref 1p
 

@@ -19,7 +19,8 @@ IHOLD vcc ns 500u
 XMHOLD ns ns 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * reference current from a source on VCC
-IREF vcc iref 100u
+.param iref=100u
+IREF vcc iref {iref}
 RIREF vcc iref 1meg
 CIREF vcc iref 1p
 

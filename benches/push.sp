@@ -10,7 +10,8 @@ VEN en_drive 0 PULSE(0 {vdd} 1n 100p 100p 1u 2u)
 REN en_drive en 50
 
 * reference current from a source on VCC
-IREF vcc iref 100u
+.param iref=100u
+IREF vcc iref {iref}
 RIREF vcc iref 1meg
 CIREF vcc iref 1p
 

@@ -15,7 +15,8 @@ VENOP en_drive en_pulse DC {vdd}
 REN en_drive en 50
 
 * reference current from a source on VCC
-IREF vcc iref 100u
+.param iref=100u
+IREF vcc iref {iref}
 RIREF vcc iref 1meg
 CIREF vcc iref 1p
 
