@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder
 
-.PHONY: all tables sim layout crossings unit signoff test clean
+.PHONY: all tables sim layout crossings iref mismatch unit signoff test clean
 
 all: test
 
@@ -26,6 +26,25 @@ layout:
 # crossing corners, once and outside CI, into doc/crossings.md
 crossings: layout
 	$(PYTHON) tools/crossings.py
+
+# IREF sweep, outside CI, into doc/iref_range.md
+IREF_VALUES := 80u 130u
+
+iref: layout
+	$(PYTHON) tools/iref_sweep.py $(IREF_VALUES)
+	$(PYTHON) tools/iref_range.py build/iref --output doc/iref_range.md
+
+# loop bench mismatch at the slow and fast corners, outside CI
+MISMATCH_CORNERS := slow_cold fast_hot
+
+mismatch: layout
+	@mkdir -p build/mismatch
+	@for corner in $(MISMATCH_CORNERS); do \
+	  echo "== signoff sim loop at $$corner, 30 samples"; \
+	  signoff sim signoff/jali_loop.toml loop --corner $$corner --samples 30 --out build/mismatch/$$corner \
+	    > build/mismatch/$$corner.log 2>&1 || { tail -5 build/mismatch/$$corner.log; exit 1; }; \
+	  grep '^row frequency_sigma' build/mismatch/$$corner.log || { echo "no frequency_sigma row at $$corner"; exit 1; }; \
+	done
 
 # measurement code
 unit:
