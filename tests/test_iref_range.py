@@ -70,6 +70,8 @@ def test_verdict_cells_give_the_figure_or_the_failing_corner():
     error = ("error", "1 of 3 runs gave no value: at fast_hot, the post of bench push exited with 1: "
                       "error: push: not at the fundamental with full swing: 0 of 52 cycles")
     assert iref_range.verdict_cell("pushing", error) == "no value at fast_hot: not at the fundamental with full swing"
+    timeout = ("error", "1 of 3 runs gave no value: at slow_cold, ngspice had not finished after 30 minutes; see run.log")
+    assert iref_range.verdict_cell("period_modulation", timeout) == "no value at slow_cold: ngspice had not finished after 30 minutes"
     assert iref_range.verdict_cell("model_agreement", ("fail", "no bench")) == "not built"
 
 
@@ -95,3 +97,21 @@ def test_garbled_values_fail(tmp_path):
 def test_a_current_without_its_unit_is_refused():
     with pytest.raises(RangeError):
         iref_range.microamps("100")
+
+
+def test_voided_row_shows_the_figures_that_its_runs_printed(tmp_path):
+    print("pushing voided by fast_hot, printed at tt and slow_cold")
+    items = [("pushing", "error", "1 of 3 runs gave no value: at fast_hot, the post of bench push exited with 1: "
+                                  "error: push: not at the fundamental with full swing: 12 below 300 mV peak; see post.log")]
+    write_run(tmp_path / "80u", items, [])
+    for corner, figure in (("tt", 17.61), ("slow_cold", 9.155)):
+        point = tmp_path / "80u" / "signoff" / "spec" / "push" / corner
+        point.mkdir(parents=True)
+        (point / "post.log").write_text(f"mhz_per_v = {figure}\nfreq_ghz_at_2p375v = 4.015\n")
+    text = iref_range.render({"80u": iref_range.read_run(tmp_path / "80u")}, iref_range.spec_rows())
+    corner_lines = {line.split(" | ")[1]: line.split(" | ") for line in text.splitlines() if line.startswith("| 80 uA | ")}
+    column = 2 + iref_range.NEAR_EDGES.index("pushing")
+    assert corner_lines["tt"][column] == "17.61*"
+    assert corner_lines["slow_cold"][column] == "9.155*"
+    assert corner_lines["fast_hot"][column] == ""
+    assert "no value at fast_hot: not at the fundamental with full swing" in text

@@ -56,7 +56,21 @@ def read_run(folder):
 
     commit_path = folder / "commit"
     commit = commit_path.read_text().strip() if commit_path.exists() else "unknown"
-    return {"verdicts": verdicts, "figures": figures, "commit": commit, "verdict": report.get("verdict", "")}
+    return {"verdicts": verdicts, "figures": figures, "commit": commit, "verdict": report.get("verdict", ""), "folder": folder}
+
+
+def printed_figures(folder, row, corner):
+    """A row's figures at one corner as its runs printed them, for a row that signoff voided."""
+    bench, name = row["figure"].split(".")
+    temperatures = row.get("at", {}).get("temp")
+    points = [f"{corner}_temp_{temperature}" for temperature in temperatures] if temperatures else [corner]
+    found = []
+    for point in points:
+        for log in ("post.log", "run.log"):
+            path = folder / "signoff" / "spec" / bench / point / log
+            if path.exists():
+                found += [float(value) for value in re.findall(rf"(?m)^{name} = (\S+)$", path.read_text())]
+    return found
 
 
 def margin(row, value):
@@ -89,9 +103,11 @@ def verdict_cell(name, verdict):
     figure = re.match(r"(-?[\d.eE+-]+) ?([^(]*?) \((?:at least|at most)[^)]*\) at ([^;]+)", text)
     if figure:
         return f"{word}, {shown(float(figure[1]), figure[2].strip())} at {figure[3].strip()}"
-    failure = re.search(r"at (\w+), .*?error: \w+: ([^:]+)", text)
+    failure = re.search(r"gave no value: at ([^,]+), (.*?)(?:; see |$)", text)
     if failure:
-        return f"{word} at {failure[1]}: {failure[2].strip()}"
+        cause = re.search(r"error: \w+: ([^:]+)", failure[2])
+        reason = re.sub(r" \(.*\)$", "", (cause[1] if cause else failure[2]).strip())
+        return f"{word} at {failure[1]}: {reason}"
     return f"{word}: {text[:60]}"
 
 
@@ -136,15 +152,16 @@ def render(runs, rows):
         "# IREF range",
         "",
         "The reference current IREF sets every tail of the macro through the mirror in jali_bias, so the output swing "
-        "and the supply power both scale with it. The specification gives IREF as 100 uA. The tables below hold every "
-        "row of the macro's configuration at other values of IREF, judged by `signoff run` on the extracted core at the "
-        "three sign-off corners. Each value is a whole run of the spec check, including the 30-sample mismatch row at "
-        "typical, because `--only` selects checks and not rows. The row model_agreement has no bench yet, so it fails "
-        "in every run and is left out of the verdict.",
+        "and the supply power both follow it. The macro is designed for 100 uA. This page gives the range of IREF over "
+        "which every row still holds on the extracted core at the three sign-off corners, as judged by signoff.",
         "",
-        "You make the runs and this page with `make iref`, which runs "
-        "`signoff run signoff/scratch_iref.toml -D iref=VALUE --only spec` once a value and then "
-        "`python3 tools/iref_range.py build/iref`. The lock and fault checks are not run.",
+        "Each value of IREF is one `signoff run signoff/scratch_iref.toml -D iref=VALUE --only spec`. The scratch "
+        "configuration is the macro's own, with the loop, push, ripple, enable and hold benches copied to "
+        "`build/iref/VALUE/` and their `.param iref` set to that value. `make iref` writes both, runs every value listed "
+        "in the Makefile, and then writes this page with `python3 tools/iref_range.py build/iref --output doc/iref_range.md`. "
+        "Note that `--only` selects whole checks, so every run includes the 30-sample mismatch row at typical, and that "
+        "the lock and fault checks are left out. The row model_agreement has no bench yet, so it fails in every run and "
+        "is left out of the verdicts below.",
         "",
         "## Range",
         "",
@@ -171,15 +188,25 @@ def render(runs, rows):
 
     lines += ["", "## Figures at each corner", "",
               "Each cell gives the figure nearest the row's limit at that corner, temperature ends included. "
-              "A row that gave no value at one corner has no figures in that run.", "",
+              "A figure marked * belongs to a row that signoff voided because a run at another corner gave no value, "
+              "and is read from the run's own log. An empty cell is a run that gave no value, and a dash a corner "
+              "at which the row is not judged.", "",
               "| IREF | Corner | " + " | ".join(f"{name} ({limit_text(rows[name])} {rows[name].get('unit', '')})" for name in NEAR_EDGES) + " |",
               "|---|---|" + "---|" * len(NEAR_EDGES)]
     for value in values:
         for corner in CORNERS:
             cells = []
             for name in NEAR_EDGES:
+                if corner not in rows[name].get("corners", CORNERS):
+                    cells.append("-")
+                    continue
                 entries = runs[value]["figures"].get(name, {}).get(corner)
-                cells.append(number(nearest(rows[name], entries)[0]) if entries else "")
+                voided = runs[value]["verdicts"].get(name, ("", ""))[0] == "error"
+                if entries:
+                    cells.append(number(nearest(rows[name], entries)[0]))
+                    continue
+                printed = printed_figures(runs[value]["folder"], rows[name], corner) if voided else []
+                cells.append(number(min(printed, key=lambda figure: margin(rows[name], figure))) + "*" if printed else "")
             lines.append(f"| {microamps_text(value)} | {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
