@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder
 
-.PHONY: all tables sim layout crossings plots unit rules signoff test clean
+.PHONY: all tables sim layout crossings plots iref mismatch unit rules signoff test clean
 
 all: test
 
@@ -27,9 +27,7 @@ layout:
 crossings: layout
 	$(PYTHON) tools/crossings.py
 
-# datasheet curves into doc/, from signoff sim runs
-plots: layout
-	$(PYTHON) tools/plots.py
+.PHONY: all tables sim layout crossings plots iref mismatch unit rules signoff test clean
 
 # measurement code
 unit:
