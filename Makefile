@@ -27,7 +27,28 @@ layout:
 crossings: layout
 	$(PYTHON) tools/crossings.py
 
-.PHONY: all tables sim layout crossings plots iref mismatch unit rules signoff test clean
+# datasheet curves into doc/, from signoff sim runs
+plots: layout
+	$(PYTHON) tools/plots.py
+
+# IREF sweep, outside CI, into doc/iref_range.md
+IREF_VALUES := 80u 130u
+
+iref: layout
+	$(PYTHON) tools/iref_sweep.py $(IREF_VALUES)
+	$(PYTHON) tools/iref_range.py build/iref --output doc/iref_range.md
+
+# loop bench mismatch at the slow and fast corners, outside CI
+MISMATCH_CORNERS := slow_cold fast_hot
+
+mismatch: layout
+	@mkdir -p build/mismatch
+	@for corner in $(MISMATCH_CORNERS); do \
+	  echo "== signoff sim loop at $$corner, 30 samples"; \
+	  signoff sim signoff/jali_loop.toml loop --corner $$corner --samples 30 --out build/mismatch/$$corner \
+	    > build/mismatch/$$corner.log 2>&1 || { tail -5 build/mismatch/$$corner.log; exit 1; }; \
+	  grep '^row frequency_sigma' build/mismatch/$$corner.log || { echo "no frequency_sigma row at $$corner"; exit 1; }; \
+	done
 
 # measurement code
 unit:
