@@ -24,7 +24,9 @@ from netlist import (ModelError, find_subcircuit, included_files, read_coils, re
 SUPPLY_ENDS = (2.375, 2.625)
 HARMONICS = 9
 PERIODS = 10
-T_FROM = 8.7e-9
+T_RUNNING = 1.6e-9
+T_REST = 8.7e-9
+START = {"running": True}
 EDGE = 30e-12
 OFFSET = 1e6
 NGSPICE_SECONDS = 1800
@@ -134,8 +136,10 @@ def gate_run(env, folder, name, supply, frequency, drive_diff, drive_common, sou
     """
     conductance, farads = source_load
     orders = np.arange(len(drive_diff))
-    t_from = T_FROM
-    for resistance in SOURCE_OHMS:
+    tries = [(True, SOURCE_OHMS[0])] if START["running"] else []
+    tries += [(False, resistance) for resistance in SOURCE_OHMS]
+    for index, (running, resistance) in enumerate(tries):
+        t_from = T_RUNNING if running else T_REST
         raise_by = 1 + resistance * (conductance + 1j * 2 * math.pi * frequency * orders * farads)
         raise_by[0] = 1.0
         drive_p = (drive_common + 0.5 * drive_diff) * raise_by
@@ -143,12 +147,16 @@ def gate_run(env, folder, name, supply, frequency, drive_diff, drive_common, sou
         try:
             ngspice(folder, name, decks.gate(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT, supply,
                                              frequency, drive_p, drive_n, t_from + (PERIODS + 0.5) / frequency,
-                                             t_from - 0.1e-9, f"{name}.dat", resistance))
+                                             t_from - 0.1e-9, f"{name}.dat", resistance, running))
             break
         except ModelError as error:
-            if "operating point" not in str(error) or resistance == SOURCE_OHMS[-1]:
+            if "operating point" not in str(error) or index == len(tries) - 1:
                 raise
-            say(f"{name}: operating point failed with {resistance:g} ohm at the inputs")
+            if running:
+                START["running"] = False
+                say(f"{name}: operating point with the bias on failed, so every run starts from EN low")
+            else:
+                say(f"{name}: operating point failed with {resistance:g} ohm at the inputs")
     waves = figures.measure.read_wrdata(Path(folder) / f"{name}.dat")
     time = waves["time"]
 

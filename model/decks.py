@@ -13,8 +13,9 @@ def head(title, header, netlist, root):
 def bias(vdd, running=False):
     """Supply, enable and the bias block as in the core.
 
-    EN rises at 0.2 ns as in the loop bench, and START falls within 7.1 ns. A run that
-    needs an operating point with the tails on holds EN high instead.
+    EN is held high, so the run starts with the tails on and START low. Where that
+    operating point fails, EN rises at 0.2 ns as in the loop bench, and START falls
+    within 7.1 ns.
     """
     if running:
         enable = (f"* enable held high\nVEN en_drive 0 {vdd}\n"
@@ -67,7 +68,8 @@ def harmonic_source(name, node, coefficients, frequency, resistance):
             + f"R{name} {node}src {node} {resistance:g}\n")
 
 
-def gate(header, netlist, root, vdd, frequency, drive_p, drive_n, t_stop, t_from, data, resistance):
+def gate(header, netlist, root, vdd, frequency, drive_p, drive_n, t_stop, t_from, data, resistance,
+         running=False):
     """The loop's gate with its real bias and loads, its inputs driven by harmonic sums.
 
     The gate's own ladder ends in a second inverter on a ladder of its own and in the
@@ -75,7 +77,7 @@ def gate(header, netlist, root, vdd, frequency, drive_p, drive_n, t_stop, t_from
     gate's input admittance, and the buffer's current through 1 ohm its own.
     """
     nodes = "v(vcc) v(inp) v(inn) v(inpsrc) v(innsrc) v(p0) v(n0) v(p6) v(n6) v(bufinp) v(bufinn)"
-    return (head("jali-loop model gate run", header, netlist, root) + bias(vdd)
+    return (head("jali-loop model gate run", header, netlist, root) + bias(vdd, running)
             + "* far-end waveform from the model\n"
             + harmonic_source("INP", "inp", drive_p, frequency, resistance)
             + harmonic_source("INN", "inn", drive_n, frequency, resistance) + "\n"

@@ -70,5 +70,5 @@ The figures below come from the `model` bench run with `signoff sim` on the extr
 | Gate delay of 0.45 ps under a sine drive against 6.3 ps in the loop, and a model frequency 4.8% high | A limiting gate switches when its input crosses zero. The ladder delays the far end's third harmonic by more than three times the fundamental's lag, which moves the crossing against the fundamental, so the gate's fundamental lag depends on the waveform's shape and not on its slope alone. | The gate is driven by the far-end waveform that the model predicts, to the ninth harmonic, and the passes repeat until the frequency moves less than 0.1%. The model then lies within 0.05% of the loop at tt. |
 | The gate bench's T_D + t_g 1.13% short of the loop's half period at tt | The gate bench times single edges from a settled line with 25 ps ramps (t_g 4.33 ps, T_D 119.6 ps). In the loop the gate sees the far-end waveform (fundamental lag 6.34 ps) and the ladder runs periodically (phase delay 119.09 ps at 3.986 GHz). Input ramps of 50 ps moved t_g by only 0.1 ps. | None in the gate bench, which still lies short and is listed in `signoff/pending`. The model's terms account for the difference: 119.09 + 6.34 ps is within 0.05% of the loop's half period. |
 | Far-end load of 28 fF from the first AC run, against 63 fF in the loop | The AC deck held EN at a PWL source that is 0 at the operating point, so every tail was off. | The far-end inputs' admittance is taken at the fundamental from the gate run itself, through 1 ohm in series with each input. |
-| Operating point with the tails on failed at fast_hot | The operating point of both inverters with a buffer and driver and the bias on does not converge at 85 C with the fast HBTs, as the ends bench also found. A transient operating point (optran) left the harmonic sources flat. | The gate runs start from EN low as the loop bench does and are judged from 8.7 ns, after START has fallen. The noise run, which needs the tails on, leaves out the buffers and drivers. |
+| Operating point with the tails on failed at fast_hot | The operating point of both inverters with a buffer and driver and the bias on does not converge at 85 C with the fast HBTs, as the ends bench also found. A transient operating point (optran) left the harmonic sources flat. | The gate's inputs carry no buffer of their own. The buffer hangs on the far end of the gate's own ladder through 1 ohm, which gives its input current, and 10 Gohm on every node lets the operating point with EN high converge at every corner. Where it still fails, the runs start from EN low as the loop bench does and are judged from 8.7 ns, after START has fallen. The noise run leaves out the buffers and drivers. |
 | Operating point at EN low failed at fast_hot with the gate's inputs on 1 ohm or 10 ohm, and with the drive's mean level applied at time zero | Not found. With the tails off the input pair carries no current, and the operating point converged or failed from one supply or source resistance to the next. | The drive fades in over the first nanosecond from VCC, as the far end rests at EN low, through 50 ohm (30 and 100 ohm where that fails). The drive is raised by its drop across that resistor, from the gate's input admittance in the last pass. The supply-end runs for pushing step 5 mV inside the range where their operating point still fails, and the slope is taken over the supplies actually run. |

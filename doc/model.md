@@ -26,7 +26,7 @@ Capacitance between two line nodes of one side is counted at both nodes as if to
 
 ## Gate
 
-The gate's lag comes from a transient run of jali_inv at the corner, with the real bias block (EN rising at 0.2 ns, START falling within 7.1 ns), its own extracted ladder with the coils, and at the far end of that ladder a second inverter on a ladder of its own and the buffer with the driver. Its inputs are driven by the far-end waveform that the model predicts: the near-end harmonics of the previous run, to the ninth, passed through H(k f) in differential and common mode. The drive fades in from VCC over the first nanosecond and reaches the inputs through 50 ohm, raised by its drop across that resistor from the gate's input admittance in the last pass. Where the operating point at EN low fails, 30 and then 100 ohm are tried. The first run is driven by a 30 ps trapezoid through the ladder, the second by the far end of the gate's own transistor ladder, and each further pass by the model's own far end at the frequency just solved. Passes stop when f moves less than 0.1%.
+The gate's lag comes from a transient run of jali_inv at the corner, with the real bias block (EN held high, so the run starts with the tails on and START low, or from EN low as in the loop bench where that operating point fails), its own extracted ladder with the coils, and at the far end of that ladder a second inverter on a ladder of its own and the buffer with the driver. Its inputs are driven by the far-end waveform that the model predicts: the near-end harmonics of the previous run, to the ninth, passed through H(k f) in differential and common mode. The drive fades in from VCC over the first nanosecond and reaches the inputs through 50 ohm, raised by its drop across that resistor from the gate's input admittance in the last pass. Where the operating point from EN low fails, 30 and then 100 ohm are tried. The first run is driven by a 30 ps trapezoid through the ladder, the second by the far end of the gate's own transistor ladder, and each further pass by the model's own far end at the frequency just solved. Passes stop when f moves less than 0.1%.
 
 The fundamental of the gate's differential output against that of its input gives t_g. A limiting gate switches when its input crosses zero, and the ladder's dispersion shifts the third harmonic of the far-end waveform against its fundamental, so t_g under the loop's own waveform differs from the delay measured with clean ramps. This is why the gate bench, which drives 25 ps ramps and measures crossings, lies about 1% short of the loop (see the design failures).
 
