@@ -6,7 +6,7 @@ specification and the plan. Each finding below is a fault that they showed with 
 failing case. The plan carries every fix, and no limit of the specification was
 changed. The fifth column names the bench figure, row or test that covers the case,
 and the last gives its result in the CI run of ``make test`` on 2026-12-24 (commit
-CIRUN, with jali_inv, jali_buf, jali_bias and jali_ladder extracted), and the
+df82044, with jali_inv, jali_buf, jali_bias and jali_ladder extracted), and the
 crossings or outside runs where named. Finding 9 came from a second reading of the
 plan, findings 10 to 15 from the review of the first landing, and finding 16 from
 the drawn bias block.
@@ -51,7 +51,7 @@ the drawn bias block.
        and t_g is measured with the real loads.
      - Row ``model_agreement`` (``model.freq_err_pct``), whose ladder carries the
        far-end inputs' admittance from the gate run at the corner.
-     - 0.31%, 0.21% and 0.58% at tt, slow_cold and fast_hot, with 60 to 66 fF of
+     - 0.32%, 0.21% and 0.60% at tt, slow_cold and fast_hot, with 60 to 66 fF of
        far-end inputs.
    * - 4
      - medium-high

@@ -14,12 +14,12 @@ Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit CIRUN in a clean clone with an empty HOME. jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from the GDS that the same run built, with the joins between leaves as estimates in `jali_core.spice` and the driver and coils on the schematic. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. The schematic column is the CI run of the first landing (commit 3c3d02f, schematic with estimated wire loads), before the repairs below, and is given for comparison only. The final design was not run again on the schematic.
+Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit df82044 in a clean clone with an empty HOME. jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from the GDS that the same run built, with the joins between leaves as estimates in `jali_core.spice` and the driver and coils on the schematic. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. The schematic column is the CI run of the first landing (commit 3c3d02f, schematic with estimated wire loads), before the repairs below, and is given for comparison only. The final design was not run again on the schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Schematic, first landing (tt / slow_cold / fast_hot) | Source |
 |---|---|---|---|---|---|---|
 | Frequency (GHz) | 3.5 to 4.5 | 3.988 (3.985 at 0 C, 4.000 at 85 C) | 3.817 (3.827 at 85 C) | 4.207 (4.183 at 0 C) | 4.010 / 3.826 / 4.237 | extracted |
-| Frequency sigma over mean, 30 seeds | at most 0.5% | 0.17% | | | 0.074% | extracted |
+| Frequency sigma over mean, 30 seeds | at most 0.5% | 0.17% | 0.17% (`make mismatch`, commit 1fe4416) | 0.23% (same) | 0.074% | extracted |
 | Supply pushing (MHz/V) | at most 80 | 7.1 | 4.5 | 22.4 | 7.5 / 6.5 / 25.9 | extracted |
 | Period modulation at 100 MHz (ps) | at most 0.3 | 0.026 | 0.025 | 0.051 | 0.019 / 0.021 / 0.042 | extracted |
 | Peak differential output swing (mV) | at least 300 | 395 | 390 | 392 | 385 / 370 / 379 | extracted, driver on schematic |
@@ -27,8 +27,8 @@ Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make
 | Power, enabled (mW) | at most 60 | 42.3 | | | 39.3 | extracted |
 | Largest HBT VCE (V) | at most 1.5 | 1.12 | 1.14 | 1.05 | 1.10 / 1.14 / 1.04 | extracted |
 | Good cycles from 20 to 40 ns | at least 70 | 80 | 76 | 84 | 80 / 77 / 84 | extracted |
-| Model frequency error | at most 2% | 0.31% | 0.21% | 0.58% | | model against extracted |
-| Phase noise at 1 MHz (stretch, estimate) | at most -95 dBc/Hz | -96.7 | -97.5 | -95.2 | | model, from `.noise` |
+| Model frequency error | at most 2% | 0.32% | 0.21% | 0.60% | | model against extracted |
+| Phase noise at 1 MHz (stretch, estimate) | at most -95 dBc/Hz | -96.9 | -97.6 | -95.3 | | model, from `.noise` |
 
 The project's own rows also pass at every corner in the same run:
 
@@ -41,7 +41,7 @@ The project's own rows also pass at every corner in the same run:
 | vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.15, 1.04 | 1.14, 1.04 | 1.16, 1.05 |
 | inverter_sign | 1 | 1 | 1 | 1 |
 
-The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. CI took CITIME minutes on 8 cores for both configurations. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
+The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. That CI run took 43 minutes on 8 cores for both configurations, while an IREF sweep outside CI held four of the cores for the whole run. CI was not timed alone after the model bench was added. The run before it, without the model bench, took 17 minutes, and the model bench adds about 6 minutes at each corner, run in parallel. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
 
 Three faults are planted. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each was caught in the same CI run.
 
@@ -61,16 +61,17 @@ The model in `model/` predicts the frequency from the ladder's terms and the gat
 |---|---|---|---|
 | Model frequency (GHz) | 3.976 | 3.809 | 4.182 |
 | Loop frequency, same run (GHz) | 3.988 | 3.817 | 4.207 |
-| Error | 0.31% | 0.21% | 0.58% |
-| Gate lag t_g at the fundamental (ps) | 6.70 | 6.13 | 6.92 |
+| Error | 0.32% | 0.21% | 0.60% |
+| Gate lag t_g at the fundamental (ps) | 6.71 | 6.13 | 6.94 |
 | Ladder phase delay at f (ps) | 119.06 | 125.15 | 112.63 |
-| Model pushing, 2.375 to 2.625 V (MHz/V) | 4.2 | 4.7 | 2.9 |
-| Push bench, steeper segment (MHz/V) | 7.1 | 4.5 | 22.4 |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | -96.7 | -97.5 | -95.2 |
+| Model pushing, 2.375 to 2.625 V (MHz/V) | 5.0 | 3.2 | 8.3 |
+| Push bench, 2.375 to 2.625 V (MHz/V) | 6.5 | 4.0 | 20.4 |
+| Push bench, steeper segment, row `pushing` (MHz/V) | 7.1 | 4.5 | 22.4 |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | -96.9 | -97.6 | -95.3 |
 
-The model's H = V6/V0 agrees with the gate run's own transistor ladder within 0.1% in gain and 0.6 degrees in phase at the fundamental. Its pushing is a single slope over the whole range and follows the push bench at tt and slow_cold. At fast_hot the push bench's steeper segment is the upper one, which the two-point slope of the model averages out.
+The model's H = V6/V0 agrees with the gate run's own transistor ladder within 0.1% in gain and 0.6 degrees in phase at the fundamental. Its pushing has the push bench's sign and lies within 1 MHz/V of it at tt and slow_cold, but it is 2.5 times smaller at fast_hot. The model takes both supply ends from the drive settled at the corner's supply with one pass each, so part of the swing's change with the supply, which moves t_g, is left out. Both figures lie far inside the 80 MHz/V row. The push bench's end-to-end slopes are from its three frequencies in the same CI run.
 
-The model also explains why the gate bench lies about 1% short of the loop. The gate bench times single edges from a settled line with 25 ps ramps, which gives t_g = 4.33 ps and T_D = 119.6 ps at tt. In the loop the ladder runs periodically and delays the far end's third harmonic by more than three times the fundamental's lag, so the far-end waveform crosses zero later against its fundamental and the gate's fundamental lag is 6.70 ps. The half period is the ladder's phase delay plus that lag.
+The model also explains why the gate bench lies about 1% short of the loop. The gate bench times single edges from a settled line with 25 ps ramps, which gives t_g = 4.33 ps and T_D = 119.6 ps at tt. In the loop the ladder runs periodically and delays the far end's third harmonic by more than three times the fundamental's lag, so the far-end waveform crosses zero later against its fundamental and the gate's fundamental lag is 6.71 ps. The half period is the ladder's phase delay plus that lag.
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. A `.noise` run holds the gate at its switching point with its loads, and the far end's integrated noise over the slope of the far-end waveform gives one edge's timing error. `doc/model.md` lists what the estimate leaves out (flicker noise, the noise's change over the period, supply and IREF noise, the buffer and driver).
 
@@ -143,7 +144,7 @@ bash .ci/run      # installs the Python packages, then runs make test
 make sim          # the loop bench at typical, printing its figures
 ```
 
-`make test` runs the unit tests of the measurement code and the model, builds the layout, measures the layout rules with `tools/rules.py`, and then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It took CITIME minutes on 8 cores in the CI run named above. These targets run outside CI:
+`make test` runs the unit tests of the measurement code and the model, builds the layout, measures the layout rules with `tools/rules.py`, and then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It took 43 minutes on 8 cores in the CI run named above, with four cores shared with other runs. These targets run outside CI:
 
 | Target | Runs | Writes |
 |---|---|---|

@@ -1,6 +1,6 @@
 # jali-loop datasheet
 
-jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 6 to 7 ps of fundamental lag to each half period of about 125 ps (loop model, CI run on commit CIRUN), so the frequency moves little with the supply. The frequency is not trimmed.
+jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 6 to 7 ps of fundamental lag to each half period of about 125 ps (loop model, CI run on commit df82044), so the frequency moves little with the supply. The frequency is not trimmed.
 
 When you raise EN, a hold sink first pulls the loop into one defined state. When START falls a few nanoseconds later, the held edge is released and circulates at the fundamental, and the output has full swing from the first released cycle. Every start therefore begins with the same edge, after any EN-low time of 2 ns or more.
 
@@ -64,23 +64,24 @@ EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drive
 
 ## Electrical characteristics
 
-The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit CIRUN, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
+The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit df82044, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
 
 jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from their drawn GDS, with the joins between leaves as wire estimates. The output driver and the coils are schematics in every run, so each figure depends on the driver's schematic, and the output swing is measured directly at its collectors. No figure here comes from the schematic of the whole macro.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency | every corner, 0 to 85 C | 3.817 | 3.988 | 4.207 | GHz | CI CIRUN |
-| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.17 | | % | CI CIRUN |
-| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 4.5 | 7.1 | 22.4 | MHz/V | CI CIRUN |
-| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.025 | 0.026 | 0.051 | ps | CI CIRUN |
-| Peak differential output swing | every corner, 0 to 85 C | 373 | 395 | 407 | mV | CI CIRUN |
-| Time to 90% of swing after EN | every corner | 6.47 | 6.76 | 7.33 | ns | CI CIRUN |
-| Power, enabled | tt, with the output loads and the IREF source | | 42.3 | | mW | CI CIRUN |
-| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.12 | 1.16 | V | CI CIRUN |
+| Frequency | every corner, 0 to 85 C | 3.817 | 3.988 | 4.207 | GHz | CI df82044 |
+| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.17 | | % | CI df82044 |
+| Frequency spread, sigma over mean | slow_cold and fast_hot, 30 samples each | 0.17 | | 0.23 | % | `make mismatch` on 1fe4416 |
+| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 4.5 | 7.1 | 22.4 | MHz/V | CI df82044 |
+| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.025 | 0.026 | 0.051 | ps | CI df82044 |
+| Peak differential output swing | every corner, 0 to 85 C | 373 | 395 | 407 | mV | CI df82044 |
+| Time to 90% of swing after EN | every corner | 6.47 | 6.76 | 7.33 | ns | CI df82044 |
+| Power, enabled | tt, with the output loads and the IREF source | | 42.3 | | mW | CI df82044 |
+| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.12 | 1.16 | V | CI df82044 |
 | Start-up energy, EN to 90% of swing | every corner, 0 to 85 C | 408 | 451 | 503 | pJ | make plots dfba58e |
-| Model frequency error against the loop | every corner | 0.21 | 0.31 | 0.58 | % | model, CI CIRUN |
-| Phase noise at 1 MHz offset, estimate | every corner | -97.5 | -96.7 | -95.2 | dBc/Hz | model, CI CIRUN |
+| Model frequency error against the loop | every corner | 0.21 | 0.32 | 0.60 | % | model, CI df82044 |
+| Phase noise at 1 MHz offset, estimate | every corner | -97.6 | -96.9 | -95.3 | dBc/Hz | model, CI df82044 |
 
 The power and the start-up energy count the whole current of the bench's supply source, which also feeds the two 50 ohm loads and the IREF source. About half of the running current flows through the loads, because the driver's 8 mA tail is drawn through them.
 
@@ -104,7 +105,7 @@ The start-up curve is the loop bench at tt and 27 C (`make plots`, commit dfba58
 
 ## Phase noise
 
-The phase noise is an estimate from the loop model, since ngspice has no periodic noise analysis. A `.noise` run holds the gate at its switching point with its real loads, and the far end's integrated noise over the slope of the far-end waveform gives the timing error of one edge, which diffuses over the periods. The estimate is -96.7 dBc/Hz at 1 MHz offset at tt, -97.5 at slow_cold and -95.2 at fast_hot (CI run on commit CIRUN), against the specification's stretch figure of -95 dBc/Hz. It leaves out flicker noise and its upconversion, the noise's change over the period, supply and IREF noise, and the buffer and driver, so the true phase noise can be higher. `doc/model.md` gives the method.
+The phase noise is an estimate from the loop model, since ngspice has no periodic noise analysis. A `.noise` run holds the gate at its switching point with its real loads, and the far end's integrated noise over the slope of the far-end waveform gives the timing error of one edge, which diffuses over the periods. The estimate is -96.9 dBc/Hz at 1 MHz offset at tt, -97.6 at slow_cold and -95.3 at fast_hot (CI run on commit df82044), against the specification's stretch figure of -95 dBc/Hz. It leaves out flicker noise and its upconversion, the noise's change over the period, supply and IREF noise, and the buffer and driver, so the true phase noise can be higher. `doc/model.md` gives the method.
 
 ## Curves
 
