@@ -51,7 +51,7 @@ Three faults are planted. Each is a patch under `tests/faults/` that signoff app
 | ladder_cap_copied | jali_loop | the third section's capacitors given the near-end size, which raises the loop's and the model's frequency by about 10% (4.62 GHz at fast_hot in a `signoff sim` run) | row `frequency` |
 | ladder_strap_without_via | jali_core | a via left out of the ladder's ground strap | lvs |
 
-Still open, and listed in `signoff/pending`: IRANGE_OPEN the agreement of the gate bench with the loop. T_D + t_g from the gate bench lies 1.13% short of the loop's half period at tt (0.66% at slow_cold, 0.78% at fast_hot, up to 1.87% at the crossings), against a target of 1%. The loop model accounts for the difference (see below).
+Still open, and listed in `signoff/pending`: the agreement of the gate bench with the loop. T_D + t_g from the gate bench lies 1.13% short of the loop's half period at tt (0.66% at slow_cold, 0.78% at fast_hot, up to 1.87% at the crossings), against a target of 1%. The loop model accounts for the difference (see below).
 
 ## Loop model
 
@@ -115,8 +115,10 @@ The core is 400 x 106 um (42,300 um2) with bias, inverter over buffer, and ladde
 | VCC | supply | 2.375 to 2.625 V |
 | GND | ground | substrate, tails and ladder return |
 | EN | input | CMOS level referred to GND and VCC. High runs the loop. Low stops it with every tail off, and the macro then draws only IREF |
-| IREF | input | 100 uA sunk by the macro from a source on VCC, present whether or not EN is high |
+| IREF | input | 100 uA sunk by the macro from a source on VCC, present whether or not EN is high. Every row holds from 85 to 100 uA (see below) |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC off the macro. OUTP rises with P6 |
+
+IREF range. Every row holds from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
 
 ## Levels
 

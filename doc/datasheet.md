@@ -52,13 +52,13 @@ P0, N0, P6 and N6 are also labelled at the ladder's left edge (x = 282.9), where
 |---|---|---|---|---|
 | Supply VCC | 2.375 | 2.5 | 2.625 | V |
 | Temperature | 0 | 27 | 85 | C |
-| IREF, sunk by the macro | | 100 | | uA |
+| IREF, sunk by the macro | 85 | 100 | 100 | uA |
 | EN low level | | 0 | | V |
 | EN high level | | VCC | | V |
 | EN low time for a full restart | 2 | | | ns |
 | Output load, each side to VCC | | 50 | | ohm |
 
-The range of IREF over which every figure below still holds has not been swept yet, and it will be added to this table from the IREF sweep.
+Every row holds from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
 
 EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drives it between GND and VCC with 100 ps edges through 50 ohm, and only those levels are verified. The enable bench lowers EN for 2, 10 and 50 ns between runs. After each of them the loop restarts with the same first edge, and its first three periods lie within 3.5 to 4.5 GHz at every corner, so 2 ns is the shortest EN-low time known to give a full restart.
 
@@ -87,7 +87,7 @@ The power and the start-up energy count the whole current of the bench's supply 
 
 ## Start-up
 
-With EN low, the macro draws only IREF. When EN rises, jali_bias settles NB and VC within 2% in 4.5 to 4.9 ns, and START falls 6.3 to 7.2 ns after EN, at least 1.4 ns after NB and VC have settled (enable bench, CI run on commit 8f01a92). Until then the hold sink keeps the loop still and draws its current on top of the tails. The supply current is then about 30 mA against 16.9 mA once the loop runs, with a peak of 38.6 mA 2 ns after EN (loop bench at tt and 27 C, commit dfba58e). Most of the start-up energy is therefore spent in the hold.
+With EN low, the macro draws only IREF. When EN rises, jali_bias settles NB and VC within 2% in 4.5 to 4.9 ns, and START falls 6.3 to 7.2 ns after EN, at least 1.4 ns after NB and VC have settled (enable bench, CI run on commit df82044). Until then the hold sink keeps the loop still and draws its current on top of the tails. The supply current is then about 30 mA against 16.9 mA once the loop runs, with a peak of 38.6 mA 2 ns after EN (loop bench at tt and 27 C, commit dfba58e). Most of the start-up energy is therefore spent in the hold.
 
 The table gives the time to 90% of the final swing and the energy drawn from the supply between EN crossing half of VCC and that instant. It comes from `make plots` on commit dfba58e, each corner at its own supply.
 
