@@ -19,7 +19,7 @@ import loop
 import noise
 from ladder import Ladder
 from netlist import (ModelError, find_subcircuit, included_files, read_coils, read_ladder,
-                     read_subcircuit, subcircuits, value)
+                     read_subcircuit, value)
 
 SUPPLY_ENDS = (2.375, 2.625)
 HARMONICS = 9
