@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
-LEAVES := jali_inv jali_buf jali_bias jali_ladder
+LEAVES := jali_inv jali_buf jali_bias jali_ladder jali_driver
 
 .PHONY: all tables sim layout crossings plots iref mismatch unit rules signoff test clean
 
@@ -57,7 +57,7 @@ unit:
 # LU.b and wide-line spacing on the drawn GDS
 rules: layout
 	$(PYTHON) tools/rules.py build/gds/jali_inv.gds build/gds/jali_buf.gds build/gds/jali_bias.gds \
-	  build/gds/jali_ladder.gds build/gds/jali_core.gds
+	  build/gds/jali_ladder.gds build/gds/jali_driver.gds build/gds/jali_core.gds
 
 # every configuration, whole
 signoff: layout

@@ -104,7 +104,7 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 | jali_bias | 191.9 x 103.4 | 19847 | reference and copy side by side, mirror diode between the NB and VC outputs, NB replica as a tail unit with dummies |
 | jali_ladder | 118.3 x 61.9 | 7327 | P row over a mirrored N row with dummies, coil ports on TopMetal2 at the top and bottom edges |
 
-The core is 400 x 106 um (42,300 um2) with bias, inverter over buffer, and ladder from left to right. The leaves abut in the floorplan, but the wires between them are not drawn. They stay as estimates in `jali_core.spice` at 0.1 fF/um, each with its length from the floorplan. The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`, which also made it.
+The core is 400 x 106 um (42,300 um2) with bias, inverter over buffer, and ladder from left to right. The leaves abut in the floorplan, but the wires between them are not drawn. They stay as estimates in `jali_core.spice` at 0.1 fF/um, each with its length from the floorplan. The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`, which also made it. `layout/jali_driver.py` draws jali_driver as a leaf (55.4 x 55.1 um: the pair as two Nx=4 devices a side on one centroid, 16 tail units with a dummy column at each end). `make layout` draws it and `make rules` measures it, and drc and lvs of the leaf passed in a run outside CI with the schematic's three wire-estimate capacitors left out. It is not yet placed in the core or listed in either configuration, so the driver the rows simulate is still its schematic.
 
 ![jali_core](doc/jali_core.png)
 
@@ -135,7 +135,7 @@ The table gives each HBT's collector-emitter and base-collector voltage over the
 | jali_driver pair, INP side | 1.11 | 0.60 | 0.28 |
 | jali_driver pair, INN side | 1.03 | 0.60 | 0.42 |
 
-Note that the forward VBC exceeds the design bound of 0.3 V. The settled levels reach 0.34 to 0.35 V on the inverter and buffer pairs, because the ladder's far end overshoots VCC. The driver's INN side reaches 0.42 V at tt and up to 0.56 V at fast_hot and 0 C for about 1 ns during enable, when NB and VC overshoot after the kick. The specification sets no VBC limit. The largest VCE is 1.16 V at the sign-off corners and 1.21 V at the crossings, against the 1.5 V limit.
+Note that the forward VBC exceeds the design bound of 0.3 V. The settled levels reach 0.34 to 0.35 V on the inverter and buffer pairs, because the ladder's far end overshoots VCC. The driver's INN side reaches 0.42 V at tt and up to 0.56 V at fast_hot and 0 C for about 1 ns during enable, when NB and VC overshoot after the kick. The specification sets no VBC limit; the project's own row `vbc_temperature_ends` in `signoff/jali_loop.toml` holds every HBT to 0.3 V at 0 and 85 C at every corner, and stands unmet in the pending list. `signoff sim` of the loop bench on main after the row was added gave 0.37 and 0.36 V at slow_cold (0 and 85 C) and 0.56 and 0.46 V at fast_hot (0 and 85 C), worst on the driver's INN side, then the inverter's hold cascode (0.39 V at fast_hot, 0 C), the inverter pair and the buffer pair. The largest VCE is 1.16 V at the sign-off corners and 1.21 V at the crossings, against the 1.5 V limit.
 
 ## Running it
 

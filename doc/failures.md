@@ -40,6 +40,7 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Driver on-device VBC of 0.315 V at fast_hot | rppd is 10% low at bcs, so a 50 ohm shift drops only 87 mV while the outside 50 ohm load still drops 0.4 V. | 63 ohm shift and 90 ohm buffer loads. Driver VBC is 0.290 V at fast_hot. |
 | Buffer VBC of 0.33 V at fast_hot in the loop, against 0.28 V on its own bench | The ladder's far end overshoots VCC by about 30 mV, which the buffer's on device adds to its VBC. | Buffer loads of 80 ohm. VBC is 0.31 V at the edge peaks and below 0.3 V settled. |
 | HBT fT read at unity current gain came out 25% high | Base-collector feedthrough and the substrate network skew the crossing at these frequencies. | `tools/hbt_tables.py` extrapolates fT from abs(h21) at 10 GHz. |
+| Base-collector junctions forward biased: VBC up to 0.56 V (driver pair, INN side, fast_hot 0 C), 0.39 V (inverter hold cascode), 0.37 V (inverter pair) and 0.36 V (buffer pair), against 0.3 V | Each pair's base sits at the collector level of the stage before it, so the full swing and the edges' overshoot appear across base and collector. Figures from `signoff sim` of the loop bench at slow_cold and fast_hot, at 0 and 85 C, with the driver a schematic. | Not fixed yet. The row `vbc_temperature_ends` stands in the pending list; a level shift ahead of the inverter and driver pairs, as the buffer has, is the planned repair. |
 
 ## Benches
 
