@@ -9,7 +9,8 @@ and the last gives its result in the CI run of ``make test`` on 2026-12-24 (comm
 df82044, with jali_inv, jali_buf, jali_bias and jali_ladder extracted), and the
 crossings or outside runs where named. Finding 9 came from a second reading of the
 plan, findings 10 to 15 from the review of the first landing, and finding 16 from
-the drawn bias block.
+the drawn bias block. Finding 18 came from the review of the drawn leaves; its
+result is from a ``signoff sim`` run, as its row says.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +170,16 @@ the drawn bias block.
      - None yet. VCE stays within its row and the settled VBC is at most 0.35 V.
      - ``loop.vbc_max_v``, printed at every corner.
      - 0.42, 0.37 and 0.46 V at tt, slow_cold and fast_hot.
+   * - 18
+     - medium-high
+     - The inverter and buffer pairs reach a forward VBC of 0.34 to 0.37 V every
+       cycle at every corner, and the driver's INN side 0.42 V at tt and 0.56 V at
+       fast_hot and 0 C during enable. Soft saturation each cycle stores base
+       charge in the gate whose delay sets the frequency.
+     - None yet. Levels that keep VBC at or below 0.3 V in oscillation and through
+       enable are planned.
+     - The project's own row ``vbc_temperature_ends`` on ``loop.vbc_max_v`` at 0 and
+       85 C at every corner, in ``signoff/jali_loop.toml``.
+     - Unmet, in the pending list. ``signoff sim`` of the loop bench on the circuits of
+       2fb481d, not a CI run: 0.37 and 0.36 V at slow_cold, 0.56 and 0.46 V at fast_hot (0 and
+       85 C). Not yet run in CI.
