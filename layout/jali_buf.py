@@ -43,12 +43,7 @@ def via1(x, y):
 
 # draw the tail row, a dummy column at each end
 tail = tailrow.draw(cell, UNITS, RAIL, RAIL + RAIL_GAP, TAIL_BUS)
-cascode_y, tail_drains, nb_pads, vc_pads = tail.cascode_y, tail.tail_drains, tail.nb_pads, tail.vc_pads
 nb_y, vc_y0, vc_y1, tail_y0, tail_y1 = tail.nb_y, tail.vc_y0, tail.vc_y1, tail.tail_y0, tail.tail_y1
-# run each drain riser up to the TAIL bus
-for strip in tail_drains:
-    centre = (strip[0] + strip[2]) / 2
-    kit.rect(cell, "Metal2", centre - 0.2, cascode_y + 1.0 - tailrow.VIA_PAD / 2, centre + 0.2, tail_y1)
 
 # place the pair, P N N P
 pair_y = tail_y1 + PAIR_GAP
@@ -65,8 +60,8 @@ for index, side in enumerate("PNNP"):
 first, last = pair[0][4], pair[-1][4]
 kit.rect(cell, "Metal2", first[0], first[1], last[2], first[3])
 kit.rect(cell, "Metal2", -TAIL_TRUNK / 2, tail_y0, TAIL_TRUNK / 2, first[3])
-kit.rect(cell, "Metal2", min(s[0] for s in tail_drains) - 0.2, tail_y0,
-         max(s[2] for s in tail_drains) + 0.2, tail_y1)
+kit.rect(cell, "Metal2", min(s[0] for s in tail.tail_drains) - 0.2, tail_y0,
+         max(s[2] for s in tail.tail_drains) + 0.2, tail_y1)
 kit.label(cell, "Metal2", "TAIL", 0, (tail_y0 + tail_y1) / 2)
 
 # run the bases down to buses of one length, both out to the right
@@ -145,8 +140,8 @@ kit.label(cell, "Metal2", "VCC", left_edge + RAIL / 2, top_edge - RAIL / 2)
 kit.label(cell, "Metal2", "GND", left_edge + RAIL / 2, RAIL / 2)
 
 # bring NB and VC out to the left edge
-kit.rect(cell, "Metal2", left_edge, nb_y - 0.2, nb_pads[-1][2] + 0.1, nb_y + 0.2)
-kit.rect(cell, "Metal1", left_edge, vc_y0, vc_pads[-1][2], vc_y1)
+kit.rect(cell, "Metal2", left_edge, nb_y - 0.2, tail.nb_pads[-1][2] + 0.1, nb_y + 0.2)
+kit.rect(cell, "Metal1", left_edge, vc_y0, tail.vc_pads[-1][2], vc_y1)
 kit.label(cell, "Metal2", "NB", left_edge + 0.2, nb_y)
 kit.label(cell, "Metal1", "VC", left_edge + 0.2, (vc_y0 + vc_y1) / 2)
 

@@ -91,12 +91,13 @@ def draw(cell, units, rail, source_y, tail_bus):
     for pad in vc_pads:
         kit.rect(cell, "Metal1", pad[0], pad[1], pad[2], vc_y1)
 
-    # lift each cascode drain to the TAIL bus on Metal2
+    # lift each cascode drain to the TAIL bus on Metal2, with its riser
     tail_y0 = vc_y1 + 0.6
     tail_y1 = tail_y0 + tail_bus
     for strip in tail_drains:
         centre = (strip[0] + strip[2]) / 2
         for y in (cascode_y + 1.0, cascode_y + 2.5, cascode_y + 4.0):
             via1(cell, centre, y)
+        kit.rect(cell, "Metal2", centre - 0.2, cascode_y + 1.0 - VIA_PAD / 2, centre + 0.2, tail_y1)
     return types.SimpleNamespace(cascode_y=cascode_y, tail_drains=tail_drains, nb_pads=nb_pads, vc_pads=vc_pads,
                                  nb_y=nb_y, vc_y0=vc_y0, vc_y1=vc_y1, tail_y0=tail_y0, tail_y1=tail_y1)
