@@ -57,6 +57,9 @@ RLOADP vcc outp 50
 RLOADN vcc outn 50
 CPADP outp 0 150f
 CPADN outn 0 150f
+* collector runs to the pads, as in jali_top
+CwOUTP outp 0 15f
+CwOUTN outn 0 15f
 
 .option method=gear reltol=1e-4
 .save v(vcc) v(inp) v(inn) v(p0) v(n0) v(p6) v(n6) v(xinv.holdbase) v(xinv.emitter) v(xinv.hold) v(xinv.spare) v(xinv.tail1)

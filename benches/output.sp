@@ -33,6 +33,9 @@ rloadp vcc outp 50
 rloadn vcc outn 50
 cpadp outp 0 150f
 cpadn outn 0 150f
+* collector runs to the pads, as in jali_top
+cwoutp outp 0 15f
+cwoutn outn 0 15f
 
 .control
 set num_threads=1

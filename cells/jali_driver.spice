@@ -44,10 +44,7 @@ XMS14 D14 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps
 XMS15 D15 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMS16 D16 NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* wire estimates
-* collectors run about 100 um to the pads
-CwOUTP OUTP GND 15f
-CwOUTN OUTN GND 15f
-CwTAIL TAIL GND 10f
+* wiring is drawn in layout/jali_driver.py and comes from the extraction;
+* the collector runs to the pads are off the leaf, in jali_top
 
 .ends jali_driver

@@ -50,7 +50,8 @@ def far_loads(buffer=True):
             "CwBUFP bufp 0 4f\nCwBUFN bufn 0 4f\n"
             "Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver\n"
             "RLOADP vcc outp 50\nRLOADN vcc outn 50\n"
-            "CPADP outp 0 150f\nCPADN outn 0 150f\n\n")
+            "CPADP outp 0 150f\nCPADN outn 0 150f\n"
+            "CwOUTP outp 0 15f\nCwOUTN outn 0 15f\n\n")
 
 
 def harmonic_source(name, node, coefficients, frequency, resistance):
