@@ -41,7 +41,7 @@ The project's own rows also pass at every corner in the same run:
 | vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.15, 1.04 | 1.14, 1.04 | 1.16, 1.05 |
 | inverter_sign | 1 | 1 | 1 | 1 |
 
-The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. That CI run took 43 minutes on 8 cores for both configurations, while an IREF sweep outside CI held four of the cores for the whole run. CI was not timed alone after the model bench was added. The run before it, without the model bench, took 17 minutes, and the model bench adds about 6 minutes at each corner, run in parallel. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
+The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. With the driver listed as a fifth drawn leaf (CI run on commit 8460386), it passes drc, lvs and pex for all five leaves, its function row at every corner (76 to 84 good cycles) and its layout fault. That CI run took 43 minutes on 8 cores for both configurations, while an IREF sweep outside CI held four of the cores for the whole run. CI was not timed alone after the model bench was added. The run before it, without the model bench, took 17 minutes, and the model bench adds about 6 minutes at each corner, run in parallel. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
 
 Three faults are planted. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each was caught in the same CI run.
 
@@ -104,7 +104,7 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 | jali_bias | 191.9 x 103.4 | 19847 | reference and copy side by side, mirror diode between the NB and VC outputs, NB replica as a tail unit with dummies |
 | jali_ladder | 118.3 x 61.9 | 7327 | P row over a mirrored N row with dummies, coil ports on TopMetal2 at the top and bottom edges |
 
-The core is 400 x 106 um (42,300 um2) with bias, inverter over buffer, and ladder from left to right. The leaves abut in the floorplan, but the wires between them are not drawn. They stay as estimates in `jali_core.spice` at 0.1 fF/um, each with its length from the floorplan. The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`, which also made it. `layout/jali_driver.py` draws jali_driver as a leaf (55.4 x 55.1 um: the pair as two Nx=4 devices a side on one centroid, 16 tail units with a dummy column at each end). `make layout` draws it and `make rules` measures it, and drc and lvs of the leaf passed in a run outside CI with the schematic's three wire-estimate capacitors left out. It is not yet placed in the core or listed in either configuration, so the driver the rows simulate is still its schematic.
+The core is 400 x 106 um (42,300 um2) with bias, inverter over buffer, and ladder from left to right. The leaves abut in the floorplan, but the wires between them are not drawn. They stay as estimates in `jali_core.spice` at 0.1 fF/um, each with its length from the floorplan. The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`, which also made it. `layout/jali_driver.py` draws jali_driver as a leaf (55.4 x 55.1 um: the pair as two Nx=4 devices a side on one centroid, 16 tail units with a dummy column at each end). `make layout` draws it, `make rules` measures it, and both configurations list it with its layout, so the rows simulate its extraction. Its schematic carries no wire estimates any more. The collector runs of about 100 um from the driver to the pads lie off the leaf, and stay as 15 fF estimates on OUTP and OUTN in `jali_top` and in the benches that load the driver directly. The driver is not yet placed in the core's floorplan.
 
 ![jali_core](doc/jali_core.png)
 

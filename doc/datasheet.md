@@ -18,7 +18,7 @@ When you raise EN, a hold sink first pulls the loop into one defined state. When
      +-----------------------------------------------------+
 ```
 
-The drawn core, jali_core, contains jali_bias, jali_inv, jali_buf and the ladder capacitors (jali_ladder). The coils (jali_coils) lie outside the core, and the output driver (jali_driver) is still a schematic placed beside it.
+The drawn core, jali_core, contains jali_bias, jali_inv, jali_buf and the ladder capacitors (jali_ladder). The coils (jali_coils) lie outside the core. The output driver (jali_driver) is drawn as a leaf of its own and simulated as extracted, but it is not yet placed in the core's floorplan.
 
 ## Pins
 
