@@ -46,22 +46,7 @@ nb_y, vc_y0, vc_y1, tail_y0, tail_y1 = tail.nb_y, tail.vc_y0, tail.vc_y1, tail.t
 # place the pair, P N N P
 pair_y = tail_y1 + PAIR_GAP
 npn = kit.device("npn13G2", Nx=NX)
-pair = []
-for index, side in enumerate("PNNP"):
-    x = (index - 1.5) * NPN_PITCH
-    placed = kit.place(cell, npn, x - NPN_CENTRE, pair_y)
-    metal1 = kit.shapes(placed, "Metal1")
-    base, collector = metal1[0], metal1[1]
-    emitter = kit.shapes(placed, "Metal2")[0]
-    pair.append((side, x, base, collector, emitter))
-
-# join the emitters and drop TAIL to the tail array
-first, last = pair[0][4], pair[-1][4]
-kit.rect(cell, "Metal2", first[0], first[1], last[2], first[3])
-kit.rect(cell, "Metal2", -TAIL_TRUNK / 2, tail_y0, TAIL_TRUNK / 2, first[3])
-kit.rect(cell, "Metal2", min(s[0] for s in tail.tail_drains) - 0.2, tail_y0,
-         max(s[2] for s in tail.tail_drains) + 0.2, tail_y1)
-kit.label(cell, "Metal2", "TAIL", 0, (tail_y0 + tail_y1) / 2)
+pair = tailrow.pair(cell, npn, NPN_PITCH, NPN_CENTRE, pair_y, tail, TAIL_TRUNK)
 
 # run the bases down to buses of one length, both out to the left
 # INP takes the nearer bus. Every stub runs on Metal1 down to the farther bus, so

@@ -1,4 +1,4 @@
-# CML tail row, shared by the buffer and driver leaves
+# CML pair and tail row, shared by the buffer and driver leaves
 
 import types
 
@@ -101,3 +101,26 @@ def draw(cell, units, rail, source_y, tail_bus):
         kit.rect(cell, "Metal2", centre - 0.2, cascode_y + 1.0 - VIA_PAD / 2, centre + 0.2, tail_y1)
     return types.SimpleNamespace(cascode_y=cascode_y, tail_drains=tail_drains, nb_pads=nb_pads, vc_pads=vc_pads,
                                  nb_y=nb_y, vc_y0=vc_y0, vc_y1=vc_y1, tail_y0=tail_y0, tail_y1=tail_y1)
+
+
+def pair(cell, npn, pitch, shift, pair_y, tail, trunk):
+    """Place the pair P N N P over the tail row, join its emitters and drop TAIL; return its devices.
+
+    Each entry is (side, x, base, collector, emitter), with x the device's centre and
+    shift the emitter strip's offset from the device origin.
+    """
+    devices = []
+    for index, side in enumerate("PNNP"):
+        x = (index - 1.5) * pitch
+        placed = kit.place(cell, npn, x - shift, pair_y)
+        metal1 = kit.shapes(placed, "Metal1")
+        emitter = kit.shapes(placed, "Metal2")[0]
+        devices.append((side, x, metal1[0], metal1[1], emitter))
+    # join the emitters and drop TAIL to the tail array
+    first, last = devices[0][4], devices[-1][4]
+    kit.rect(cell, "Metal2", first[0], first[1], last[2], first[3])
+    kit.rect(cell, "Metal2", -trunk / 2, tail.tail_y0, trunk / 2, first[3])
+    kit.rect(cell, "Metal2", min(s[0] for s in tail.tail_drains) - 0.2, tail.tail_y0,
+             max(s[2] for s in tail.tail_drains) + 0.2, tail.tail_y1)
+    kit.label(cell, "Metal2", "TAIL", 0, (tail.tail_y0 + tail.tail_y1) / 2)
+    return devices
