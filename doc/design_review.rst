@@ -170,6 +170,19 @@ result is from a ``signoff sim`` run, as its row says.
      - None yet. VCE stays within its row and the settled VBC is at most 0.35 V.
      - ``loop.vbc_max_v``, printed at every corner.
      - 0.42, 0.37 and 0.46 V at tt, slow_cold and fast_hot.
+   * - 17
+     - high
+     - The core is leaves placed side by side. The joins between them are ideal
+       capacitors, the driver was not drawn, and jali_core has no port labels, so no
+       drawn core exists as one cell.
+     - In part. The driver is drawn as a leaf and listed in both configurations,
+       and its schematic's wire estimates are gone. The joins, the port labels and
+       the core as one cell are not done yet.
+     - ``signoff run signoff/jali_core.toml``: drc, lvs and pex of the five leaves;
+       the loop bench with the driver extracted.
+     - Open. In the CI run on 8460386, jali_core passed drc, lvs and pex on all five
+       leaves and its function row at every corner (76 to 84 good cycles), on the
+       extracted leaves with the joins still estimates.
    * - 18
      - medium-high
      - The inverter and buffer pairs reach a forward VBC of 0.34 to 0.37 V every

@@ -41,7 +41,9 @@ The project's own rows also pass at every corner in the same run:
 | vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.15, 1.04 | 1.14, 1.04 | 1.16, 1.05 |
 | inverter_sign | 1 | 1 | 1 | 1 |
 
-The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. With the driver listed as a fifth drawn leaf (CI run on commit 8460386), it passes drc, lvs and pex for all five leaves, its function row at every corner (76 to 84 good cycles) and its layout fault. That CI run took 43 minutes on 8 cores for both configurations, while an IREF sweep outside CI held four of the cores for the whole run. CI was not timed alone after the model bench was added. The run before it, without the model bench, took 17 minutes, and the model bench adds about 6 minutes at each corner, run in parallel. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
+The drawn core (`signoff run signoff/jali_core.toml`, same CI run) passes drc and lvs for all four leaves, its function row on the extracted core at every corner (77 to 84 good cycles), and its planted layout fault. With the driver listed as a fifth drawn leaf (CI run on commit 8460386, 38 min 46 s in a clean clone with an empty HOME, so over the 25-minute aim), it passes drc, lvs and pex for all five leaves, its function row at every corner (76 to 84 good cycles) and its layout fault. That CI run took 43 minutes on 8 cores for both configurations, while an IREF sweep outside CI held four of the cores for the whole run. CI was not timed alone after the model bench was added. The run before it, without the model bench, took 17 minutes, and the model bench adds about 6 minutes at each corner, run in parallel. `make crossings` was run once outside CI, and `doc/crossings.md` holds its table: every loop figure meets its row at all twelve crossings, with the largest VCE 1.21 V at slow and cold on 2.625 V.
+
+The same CI run on 8460386 simulates every row with the driver extracted as well. The figures stay within a few mV and ps of the table above: frequency 3.817 to 4.207 GHz, swing at least 389 mV (371 mV at slow_cold and 85 C), largest VCE 1.16 V, power 42.3 mW at tt, start-up at most 7.34 ns, release margin at least 1.41 ns. jali_loop ends SIGNOFF OPEN with only the rows of `signoff/pending` unmet, and both circuit faults are caught.
 
 Three faults are planted. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each was caught in the same CI run.
 
