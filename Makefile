@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder jali_driver
 
-.PHONY: all tables sim layout crossings plots iref mismatch unit rules signoff test clean
+.PHONY: all tables sim layout lef crossings plots iref mismatch unit rules signoff test clean
 
 all: test
 
@@ -22,6 +22,10 @@ sim:
 layout:
 	@for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py || exit 1; done
 	$(PYTHON) layout/jali_core.py
+
+# LEF abstract of the assembled core, into build/lef
+lef: layout
+	$(PYTHON) tools/lef.py jali_core
 
 # crossing corners, once and outside CI, into doc/crossings.md
 crossings: layout
