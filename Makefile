@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder jali_driver
 
-.PHONY: all tables sim layout lef crossings plots iref mismatch unit rules signoff test clean
+.PHONY: all tables sim layout lef schematic crossings plots iref mismatch unit rules signoff test clean
 
 all: test
 
@@ -26,6 +26,23 @@ layout:
 # LEF abstract of the assembled core, into build/lef
 lef: layout
 	$(PYTHON) tools/lef.py jali_core
+
+# locked rows on the schematic at each corner, outside CI, into build/schematic/table.md
+# signoff sim exits 1 for a missed row as for a failed run, so the table script reads the log for failed runs
+SCHEMATIC_CORNERS := tt slow_cold fast_hot
+SCHEMATIC_BENCHES = $(shell $(PYTHON) tools/schematic_column.py --list-benches)
+
+schematic:
+	@test -n "$(SCHEMATIC_BENCHES)" || { echo "no benches for the locked rows"; exit 1; }
+	@mkdir -p build/schematic
+	@for corner in $(SCHEMATIC_CORNERS); do \
+	  echo "== signoff sim $(SCHEMATIC_BENCHES) at $$corner, schematic"; \
+	  signoff sim signoff/jali_loop.toml $(SCHEMATIC_BENCHES) --corner $$corner --schematic --samples 0 -j 2 \
+	    --out build/schematic/$$corner > build/schematic/$$corner.log 2>&1; \
+	  status=$$?; test $$status -le 1 || { tail -5 build/schematic/$$corner.log; exit 1; }; \
+	  grep "^row " build/schematic/$$corner.log || true; \
+	done
+	$(PYTHON) tools/schematic_column.py build/schematic --corners "$(SCHEMATIC_CORNERS)" --benches "$(SCHEMATIC_BENCHES)"
 
 # crossing corners, once and outside CI, into doc/crossings.md
 crossings: layout

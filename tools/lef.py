@@ -207,6 +207,7 @@ def main():
     parser.add_argument("--tech-lef", help="default $FLOW_HOME/" + TECH_LEF)
     args = parser.parse_args()
 
+    # resolve the default paths
     gds = args.gds or os.path.join(ROOT, "build", "gds", args.cell + ".gds")
     lef = args.lef or os.path.join(ROOT, "build", "lef", args.cell + ".lef")
     tech_lef = args.tech_lef
@@ -219,6 +220,7 @@ def main():
         default = os.path.join(ROOT, "cells", args.cell + ".spice")
         schematic = default if os.path.exists(default) else ""
 
+    # read the ports, then write the abstract
     try:
         ports = subcircuit_ports(schematic, args.cell) if schematic else None
         write_lef(gds, args.cell, lef, tech_lef, ports)

@@ -157,6 +157,8 @@ make sim          # the loop bench at typical, printing its figures
 | `make plots` | the loop bench at three temperatures a corner, the push bench, the ripple bench | the datasheet's curves in `doc/` |
 | `make mismatch` | 30 fixed-seed mismatch samples of the loop bench at slow_cold and fast_hot | prints sigma over mean |
 | `make iref` | every row at several IREF values | `doc/iref_range.md` |
+| `make schematic` | the loop, push, ripple and model benches on the schematic at tt, slow_cold and fast_hot, two cores; the mismatch row is left out | `build/schematic/table.md`, the locked rows' schematic column |
+| `make lef` | `tools/lef.py` on the core's GDS: pins from the port labels in the top cell, other metal as OBS; it stops, naming them, while any port of `cells/jali_core.spice` has no label | `build/lef/jali_core.lef` |
 
 `signoff` is the project's sign-off tool and must be installed. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row not met yet and every part not built yet.
 
@@ -168,7 +170,7 @@ make sim          # the loop bench at typical, printing its figures
 | `layout/` | the layout kit, one gdstk script a drawn leaf, and the core's floorplan |
 | `benches/` | ngspice decks: loop, push, ripple, enable, hold and gate, and the cell benches ladder, output, bias, ends and bufin |
 | `model/` | the loop model: netlist reader, ABCD ladder, phase condition, phase-noise estimate, and the `model` bench that runs its decks |
-| `tools/` | measurement code that turns a run's waveforms into figures, the layout rule script, the level table, the HBT tables, the crossings, curves, IREF and mismatch scripts, and the layout picture |
+| `tools/` | measurement code that turns a run's waveforms into figures, the layout rule script, the level table, the HBT tables, the crossings, curves, IREF and mismatch scripts, the layout picture, the LEF writer and the schematic column |
 | `tests/` | unit tests of the measurement code, the model and the rule script on synthetic inputs and small layouts generated in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the macro's and the drawn core's configurations, their locked limits and the pending list |
 | `doc/` | the datasheet and its curves, the model's description, HBT tables, the crossings and IREF tables, the core's picture, the design review and the design failures |
