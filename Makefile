@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder jali_driver
 
-.PHONY: all tables sim layout lef schematic crossings plots iref mismatch unit rules signoff test clean
+.PHONY: all tables sim layout lef joins joins-check schematic crossings plots iref mismatch unit rules signoff test clean
 
 all: test
 
@@ -43,6 +43,13 @@ schematic:
 	  grep "^row " build/schematic/$$corner.log || true; \
 	done
 	$(PYTHON) tools/schematic_column.py build/schematic --corners "$(SCHEMATIC_CORNERS)" --benches "$(SCHEMATIC_BENCHES)"
+
+# core wiring between leaves from the drawn core's extraction, into cells/jali_joins.spice
+joins: layout
+	$(PYTHON) tools/joins.py
+
+joins-check: layout
+	$(PYTHON) tools/joins.py --check
 
 # crossing corners, once and outside CI, into doc/crossings.md
 crossings: layout
@@ -81,7 +88,7 @@ rules: layout
 	  build/gds/jali_ladder.gds build/gds/jali_driver.gds build/gds/jali_core.gds
 
 # every configuration, whole
-signoff: layout
+signoff: layout lef
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -89,7 +96,7 @@ signoff: layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: unit rules signoff
+test: unit rules joins-check signoff
 
 clean:
 	rm -rf build

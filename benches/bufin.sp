@@ -1,4 +1,5 @@
 * jali_buf input capacitance with the driver behind it
+.include $ROOT/cells/jali_joins.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -23,6 +24,8 @@ Rfarp farpsource farp 1
 Rfarn farnsource farn 1
 Xbuf farp farn bufp bufn nb vc vcc 0 jali_buf
 Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver
+Xbufjoins bufp bufn 0 jali_buffer_joins
+Xoutjoins outp outn 0 jali_output_joins
 RLOADP vcc outp 50
 RLOADN vcc outn 50
 CPADP outp 0 150f

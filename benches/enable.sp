@@ -1,6 +1,5 @@
 * jali-loop enable bench
 .include $ROOT/cells/jali_core.spice
-.include $ROOT/cells/jali_top.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -22,17 +21,21 @@ RLOADN vcc outn 50
 CPADP outp 0 150f
 CPADN outn 0 150f
 
-XTOP vcc 0 en iref outp outn jali_top
+* macro: drawn core, coils and the collector runs to the pads, as in jali_top
+XCORE vcc 0 en iref outp outn p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_core
+XCOILS p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
+CwOUTP outp 0 15f
+CwOUTN outn 0 15f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(en) v(vcc) v(xtop.nb) v(xtop.vc) v(xtop.xcore.start)
+save v(outp) v(outn) v(en) v(vcc) v(xcore.nb) v(xcore.vc) v(xcore.start)
 tran 1p 116n 0 2p
-let nb = v(xtop.nb)
-let vc = v(xtop.vc)
-let start = v(xtop.xcore.start)
+let nb = v(xcore.nb)
+let vc = v(xcore.vc)
+let start = v(xcore.start)
 wrdata enable.dat v(outp) v(outn) v(en) v(vcc) nb vc start
 .endc
 .end

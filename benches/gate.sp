@@ -1,5 +1,5 @@
 * jali_inv gate delay with its ladder load
-.include $ROOT/cells/jali_core.spice
+.include $ROOT/cells/jali_joins.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -39,7 +39,7 @@ Rinn innsrc inn 100
 * inverter
 Xinv inp inn p0 n0 nb vc ns start vcc 0 jali_inv
 
-* ladder load, with the joins between leaves that the core has at its ends
+* ladder load, with the drawn core's wiring at its ends
 Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 jali_ladder
 Xcoils p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
 Xjoins p0 n0 p6 n6 0 jali_line_joins
@@ -53,6 +53,8 @@ Xcoilsnext q0 q1 q2 q3 q4 q5 q6 n0next m1 m2 m3 m4 m5 m6 jali_coils
 Xjoinsnext q0 n0next q6 m6 0 jali_line_joins
 Xbuf p6 n6 bufp bufn nb vc vcc 0 jali_buf
 Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver
+Xbufjoins bufp bufn 0 jali_buffer_joins
+Xoutjoins outp outn 0 jali_output_joins
 RLOADP vcc outp 50
 RLOADN vcc outn 50
 CPADP outp 0 150f

@@ -2,6 +2,7 @@
 * The blocks of jali_top are wired here one by one, so that the inverter's START
 * and hold bias NS come from the bench and stay on for the whole run. jali_bias
 * releases its own NS with its own START.
+.include $ROOT/cells/jali_joins.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -30,13 +31,19 @@ RLOADN vcc outn 50
 CPADP outp 0 150f
 CPADN outn 0 150f
 
-* macro blocks, the bias block's own NS and START left on their wire loads
+* macro blocks, the bias block's own NS and START left on the core's wiring
 Xbias iref en nb vc ns_internal start_internal vcc 0 jali_bias
 Xinv p6 n6 p0 n0 nb vc ns start vcc 0 jali_inv
 Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 jali_ladder
 Xcoils p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
 Xbuf p6 n6 bufp bufn nb vc vcc 0 jali_buf
 Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver
+
+* wiring of the drawn core
+Xlinejoins p0 n0 p6 n6 0 jali_line_joins
+Xbiasjoins nb vc ns_internal start_internal 0 jali_bias_joins
+Xbufjoins bufp bufn 0 jali_buffer_joins
+Xoutjoins outp outn 0 jali_output_joins
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 * jali-loop loop bench
 .include $ROOT/cells/jali_core.spice
-.include $ROOT/cells/jali_top.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -21,38 +20,42 @@ RLOADN vcc outn 50
 CPADP outp 0 150f
 CPADN outn 0 150f
 
-XTOP vcc 0 en iref outp outn jali_top
+* macro: drawn core, coils and the collector runs to the pads, as in jali_top
+XCORE vcc 0 en iref outp outn p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_core
+XCOILS p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
+CwOUTP outp 0 15f
+CwOUTN outn 0 15f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(vcc) i(vcc)
-+ v(xtop.p0) v(xtop.n0) v(xtop.p6) v(xtop.n6) v(xtop.bufp) v(xtop.bufn) v(xtop.vc)
-+ v(xtop.xcore.xinv.emitter) v(xtop.xcore.xinv.hold) v(xtop.xcore.xinv.spare)
-+ v(xtop.xcore.xbuf.tail) v(xtop.xdriver.tail) v(xtop.xcore.xinv.holdbase)
++ v(p0) v(n0) v(p6) v(n6) v(xcore.bufp) v(xcore.bufn) v(xcore.vc)
++ v(xcore.xinv.emitter) v(xcore.xinv.hold) v(xcore.xinv.spare)
++ v(xcore.xbuf.tail) v(xcore.xdriver.tail) v(xcore.xinv.holdbase)
 tran 1p 45n 0 2p
 
 * supply current, source to macro and loads
 let isupply = -i(vcc)
 
 * collector-emitter and base-collector of every HBT
-let vce_inv_p = v(xtop.p0) - v(xtop.xcore.xinv.emitter)
-let vce_inv_n = v(xtop.n0) - v(xtop.xcore.xinv.emitter)
-let vce_hold_p = v(xtop.p0) - v(xtop.xcore.xinv.hold)
-let vce_hold_n = v(xtop.n0) - v(xtop.xcore.xinv.spare)
-let vce_buf_p = v(xtop.bufn) - v(xtop.xcore.xbuf.tail)
-let vce_buf_n = v(xtop.bufp) - v(xtop.xcore.xbuf.tail)
-let vce_drv_p = v(outn) - v(xtop.xdriver.tail)
-let vce_drv_n = v(outp) - v(xtop.xdriver.tail)
-let vbc_inv_p = v(xtop.p6) - v(xtop.p0)
-let vbc_inv_n = v(xtop.n6) - v(xtop.n0)
-let vbc_hold_p = v(xtop.xcore.xinv.holdbase) - v(xtop.p0)
-let vbc_hold_n = v(xtop.xcore.xinv.holdbase) - v(xtop.n0)
-let vbc_buf_p = v(xtop.p6) - v(xtop.bufn)
-let vbc_buf_n = v(xtop.n6) - v(xtop.bufp)
-let vbc_drv_p = v(xtop.bufp) - v(outn)
-let vbc_drv_n = v(xtop.bufn) - v(outp)
+let vce_inv_p = v(p0) - v(xcore.xinv.emitter)
+let vce_inv_n = v(n0) - v(xcore.xinv.emitter)
+let vce_hold_p = v(p0) - v(xcore.xinv.hold)
+let vce_hold_n = v(n0) - v(xcore.xinv.spare)
+let vce_buf_p = v(xcore.bufn) - v(xcore.xbuf.tail)
+let vce_buf_n = v(xcore.bufp) - v(xcore.xbuf.tail)
+let vce_drv_p = v(outn) - v(xcore.xdriver.tail)
+let vce_drv_n = v(outp) - v(xcore.xdriver.tail)
+let vbc_inv_p = v(p6) - v(p0)
+let vbc_inv_n = v(n6) - v(n0)
+let vbc_hold_p = v(xcore.xinv.holdbase) - v(p0)
+let vbc_hold_n = v(xcore.xinv.holdbase) - v(n0)
+let vbc_buf_p = v(p6) - v(xcore.bufn)
+let vbc_buf_n = v(n6) - v(xcore.bufp)
+let vbc_drv_p = v(xcore.bufp) - v(outn)
+let vbc_drv_n = v(xcore.bufn) - v(outp)
 
 wrdata loop.dat v(outp) v(outn) v(en) v(vcc) isupply
 + vce_inv_p vce_inv_n vce_hold_p vce_hold_n vce_buf_p vce_buf_n vce_drv_p vce_drv_n

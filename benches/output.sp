@@ -1,4 +1,5 @@
 * jali_buf and jali_driver output path
+.include $ROOT/cells/jali_joins.spice
 .option method=gear reltol=1e-4
 
 * supply and buffer ammeter
@@ -27,6 +28,8 @@ rinn sourcen inn 100
 * output path
 xbuf inp inn bufp bufn nb vc vccbuf 0 jali_buf
 xdrv bufp bufn outp outn nb vc vcc 0 jali_driver
+xbufjoins bufp bufn 0 jali_buffer_joins
+xoutjoins outp outn 0 jali_output_joins
 
 * pads and board loads
 rloadp vcc outp 50

@@ -1,6 +1,5 @@
 * jali-loop supply pushing bench
 .include $ROOT/cells/jali_core.spice
-.include $ROOT/cells/jali_top.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -21,7 +20,11 @@ RLOADN vcc outn 50
 CPADP outp 0 150f
 CPADN outn 0 150f
 
-XTOP vcc 0 en iref outp outn jali_top
+* macro: drawn core, coils and the collector runs to the pads, as in jali_top
+XCORE vcc 0 en iref outp outn p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_core
+XCOILS p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
+CwOUTP outp 0 15f
+CwOUTN outn 0 15f
 
 .control
 set num_threads=1

@@ -2,15 +2,12 @@
 .subckt jali_top VCC GND EN IREF OUTP OUTN
 
 * drawn core
-Xcore VCC GND EN IREF P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 BUFP BUFN NB VC jali_core
+Xcore VCC GND EN IREF OUTP OUTN P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 jali_core
 
 * coils off the core
 Xcoils P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 jali_coils
 
-* open-collector output
-Xdriver BUFP BUFN OUTP OUTN NB VC VCC GND jali_driver
-
-* collector runs of about 100 um from the driver to the pads, estimated
+* collector runs of about 100 um from the core's edge to the pads, estimated
 CwOUTP OUTP GND 15f
 CwOUTN OUTN GND 15f
 .ends jali_top

@@ -86,7 +86,7 @@ def line_terms(env):
                                 "jali_coils")
     sections = read_coils(*read_subcircuit(coil_file, "jali_coils"))
     mim, wiring, terminations = read_ladder(*read_subcircuit(env["SIGNOFF_NETLIST"], "jali_ladder"))
-    ports, lines = read_subcircuit(ROOT / "cells" / "jali_core.spice", "jali_line_joins")
+    ports, lines = read_subcircuit(ROOT / "cells" / "jali_joins.spice", "jali_line_joins")
     joins = {port: 0.0 for port in ports}
     for line in lines:
         words = line.split()
@@ -269,6 +269,9 @@ def crossing_slew(diff, frequency):
 def loop_frequency(env, folder):
     """Frequency of the loop bench's own deck on this corner's netlist."""
     deck = (ROOT / "benches" / "loop.sp").read_text().replace("$ROOT", str(ROOT))
+    # name the core's inner nets as Magic's flat extraction does (xinv/emitter becomes xinv_emitter)
+    if "xinv_" in Path(env["SIGNOFF_NETLIST"]).read_text():
+        deck = re.sub(r"v\(xcore\.(x\w+)\.(\w+)\)", r"v(xcore.\1_\2)", deck)
     title, body = deck.split("\n", 1)
     ngspice(folder, "loop", f"{title}\n.include {env['SIGNOFF_HEADER']}\n"
                             f".include {env['SIGNOFF_NETLIST']}\n{body}")

@@ -7,7 +7,7 @@ def head(title, header, netlist, root):
     return (f"* {title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f".include {root}/cells/jali_core.spice\n\n")
+            f".include {root}/cells/jali_joins.spice\n\n")
 
 
 def bias(vdd, running=False):
@@ -28,7 +28,7 @@ def bias(vdd, running=False):
             "IREF vcc iref 100u\nRIREF vcc iref 1meg\nCIREF vcc iref 1p\n\n"
             "* bias block with the core's joins\n"
             "Xbias iref en nb vc ns start vcc 0 jali_bias\n"
-            "CwNB nb 0 9f\nCwVC vc 0 8f\nCwNS ns 0 4f\nCwSTART start 0 1f\n\n")
+            "Xbiasjoins nb vc ns start 0 jali_bias_joins\n\n")
 
 
 def far_loads(buffer=True):
@@ -47,11 +47,12 @@ def far_loads(buffer=True):
     return (text + "* buffer fed through 1 ohm, so its input current is known\n"
             "RBUFP p6 bufinp 1\nRBUFN n6 bufinn 1\n"
             "Xbuf bufinp bufinn bufp bufn nb vc vcc 0 jali_buf\n"
-            "CwBUFP bufp 0 4f\nCwBUFN bufn 0 4f\n"
+            "Xbufjoins bufp bufn 0 jali_buffer_joins\n"
             "Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver\n"
             "RLOADP vcc outp 50\nRLOADN vcc outn 50\n"
             "CPADP outp 0 150f\nCPADN outn 0 150f\n"
-            "CwOUTP outp 0 15f\nCwOUTN outn 0 15f\n\n")
+            "CwOUTP outp 0 15f\nCwOUTN outn 0 15f\n"
+            "Xoutjoins outp outn 0 jali_output_joins\n\n")
 
 
 def harmonic_source(name, node, coefficients, frequency, resistance):

@@ -25,6 +25,7 @@ LAYERS = [
     ("Metal5", 67, "#8c564b"),
     ("MIM", 36, "#ff7f0e"),
     ("TopMetal1", 126, "#e377c2"),
+    ("TopMetal2", 134, "#7f7f7f"),
 ]
 
 
