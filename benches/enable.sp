@@ -29,7 +29,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(vcc) v(xtop.nb) v(xtop.vc) v(xtop.xcore.start)
-tran 1p 116n 0 2p
+* Take 5 ps steps: the figures follow NB, VC and START, and the restarts only
+* need their first periods in range. Most of the run is the 50 ns EN low.
+option klu
+tran 1p 116n 0 5p
 let nb = v(xtop.nb)
 let vc = v(xtop.vc)
 let start = v(xtop.xcore.start)

@@ -66,6 +66,7 @@ CwOUTN outn 0 15f
 
 .control
 set num_threads=1
+option klu
 tran 0.5p 7.5n 0 1p
 
 * differential signals

@@ -43,6 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(vcc)
+option klu
 tran 1p 25n 0 5p
 wrdata hold.dat v(outp) v(outn) v(en) v(vcc)
 .endc

@@ -31,7 +31,11 @@ save v(outp) v(outn) v(en) v(vcc) i(vcc)
 + v(xtop.p0) v(xtop.n0) v(xtop.p6) v(xtop.n6) v(xtop.bufp) v(xtop.bufn) v(xtop.vc)
 + v(xtop.xcore.xinv.emitter) v(xtop.xcore.xinv.hold) v(xtop.xcore.xinv.spare)
 + v(xtop.xcore.xbuf.tail) v(xtop.xdriver.tail) v(xtop.xcore.xinv.holdbase)
-tran 1p 45n 0 2p
+* KLU gives the same waveform about a fifth faster. Stop just past the 20 to
+* 40 ns window, so that its last cycle closes. Keep the 2 ps step: at 4 ps the
+* frequency reads 0.13% low.
+option klu
+tran 1p 40.5n 0 2p
 
 * supply current, source to macro and loads
 let isupply = -i(vcc)

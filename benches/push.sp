@@ -27,23 +27,27 @@ XTOP vcc 0 en iref outp outn jali_top
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* reset drops the solver option, so each run sets KLU again
 save v(outp) v(outn) v(vcc)
 
 * low supply
 alterparam vdd = 2.375
 reset
+option klu
 tran 1p 25n 0 2p
 wrdata push_low.dat v(outp) v(outn) v(vcc)
 
 * middle supply
 alterparam vdd = 2.5
 reset
+option klu
 tran 1p 25n 0 2p
 wrdata push_middle.dat v(outp) v(outn) v(vcc)
 
 * high supply
 alterparam vdd = 2.625
 reset
+option klu
 tran 1p 25n 0 2p
 wrdata push_high.dat v(outp) v(outn) v(vcc)
 .endc

@@ -46,8 +46,11 @@ echo "source_dc_v = $source_dc"
 alter VSUPPLY dc = $source_dc
 alter @VRIPPLE[sin] = [ 0 $amplitude 100meg ]
 alter VENOP dc = 0
+* Run three ripple periods after the 20 ns start. Keep the 1 ps step: at 2 ps
+* the period modulation reads a fifth high.
 save v(outp) v(outn) v(vcc) v(en)
-tran 1p 60n 0 1p
+option klu
+tran 1p 50n 0 1p
 
 * driver tail from its 50 ohm loads
 let itail = (2 * v(vcc) - v(outp) - v(outn)) / 50

@@ -23,7 +23,7 @@ from netlist import (ModelError, find_subcircuit, included_files, read_coils, re
 
 SUPPLY_ENDS = (2.375, 2.625)
 HARMONICS = 9
-PERIODS = 10
+PERIODS = 4
 T_RUNNING = 1.6e-9
 T_REST = 8.7e-9
 START = {"running": True}

@@ -85,7 +85,7 @@ def gate(header, netlist, root, vdd, frequency, drive_p, drive_n, t_stop, t_from
             + "* gate\nXinv inp inn p0 n0 nb vc ns start vcc 0 jali_inv\n\n"
             + far_loads()
             + f".save {nodes}\n\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption klu\n"
             + f"tran 0.5p {t_stop:.4g} {t_from:.4g} 2p\n"
             + f"wrdata {data} {nodes}\n"
             + ".endc\n.end\n")
