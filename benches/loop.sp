@@ -34,7 +34,11 @@ save v(outp) v(outn) v(en) v(vcc) i(vcc)
 + v(p0) v(n0) v(p6) v(n6) v(xcore.bufp) v(xcore.bufn) v(xcore.vc)
 + v(xcore.xinv.emitter) v(xcore.xinv.hold) v(xcore.xinv.spare)
 + v(xcore.xbuf.tail) v(xcore.xdriver.tail) v(xcore.xinv.holdbase)
-tran 1p 45n 0 2p
+* KLU gives the same waveform about a fifth faster. Stop just past the 20 to
+* 40 ns window, so that its last cycle closes. Keep the 2 ps step: at 4 ps the
+* frequency reads 0.13% low.
+option klu
+tran 1p 40.5n 0 2p
 
 * supply current, source to macro and loads
 let isupply = -i(vcc)
