@@ -13,7 +13,7 @@ CONFIG = "signoff/jali_loop.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 NEAR_EDGES = ["swing", "swing_temperature_ends", "pushing", "period_modulation", "startup", "power", "vce", "vce_temperature_ends"]
 
-# model_agreement has no bench yet, so it fails in every run and says nothing of IREF
+# model_agreement's bench holds IREF at 100 uA in its own decks, so it says nothing of the sweep
 NOT_BUILT = {"model_agreement"}
 
 
@@ -160,8 +160,9 @@ def render(runs, rows):
         "`build/iref/VALUE/` and their `.param iref` set to that value. `make iref` writes both, runs every value listed "
         "in the Makefile, and then writes this page with `python3 tools/iref_range.py build/iref --output doc/iref_range.md`. "
         "Note that `--only` selects whole checks, so every run includes the 30-sample mismatch row at typical, and that "
-        "the lock and fault checks are left out. The row model_agreement has no bench yet, so it fails in every run and "
-        "is left out of the verdicts below.",
+        "the lock and fault checks are left out. The row model_agreement is left out of the verdicts below. In the runs "
+        "recorded here it had no bench yet, and the model bench added since sets IREF to 100 uA in its own decks, so it "
+        "does not follow the sweep.",
         "",
         "## Range",
         "",

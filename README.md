@@ -97,16 +97,44 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 
 ## Layout
 
-`make layout` runs one gdstk script a leaf under `layout/`, which places the kit's PCells (exported flat by KLayout through `layout/pcell.py`) and draws their wiring, and then `layout/jali_core.py`, which places the four leaves in the core's floorplan. GDS goes to `build/gds/` and is never committed. The leaves' areas are from the CI run above.
+`make layout` runs one gdstk script a leaf under `layout/`, which places the kit's PCells (exported flat by KLayout through `layout/pcell.py`) and draws their wiring, and then `layout/jali_core.py`, which places the five leaves and draws every join between them. GDS goes to `build/gds/` and is never committed. `make lef` writes the core's abstract to `build/lef/`.
 
 | Leaf | Size (um) | Area (um2) | Drawn matching |
 |---|---|---|---|
 | jali_inv | 86.0 x 56.6 | 4868 | pair P N N P P N N P with crossed output tracks, hold path mirrored, tail and sink arrays with dummies |
 | jali_buf | 27.0 x 47.1 | 1271 | pair P N N P, loads side by side, tail array with dummies |
+| jali_driver | 55.4 x 55.1 | 3052 | pair as two Nx=4 devices a side on one centroid, 16 tail units with a dummy column at each end |
 | jali_bias | 191.9 x 103.4 | 19847 | reference and copy side by side, mirror diode between the NB and VC outputs, NB replica as a tail unit with dummies |
 | jali_ladder | 118.3 x 61.9 | 7327 | P row over a mirrored N row with dummies, coil ports on TopMetal2 at the top and bottom edges |
+| jali_core | 440.6 x 141.7 | 62423 | the five leaves wired: bias block on the left, inverter under the driver and buffer in the middle column, ladder on the right |
 
-The core is 400 x 106 um (42,300 um2) with bias, inverter over buffer, and ladder from left to right. The leaves abut in the floorplan, but the wires between them are not drawn. They stay as estimates in `jali_core.spice` at 0.1 fF/um, each with its length from the floorplan. The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`, which also made it. `layout/jali_driver.py` draws jali_driver as a leaf (55.4 x 55.1 um: the pair as two Nx=4 devices a side on one centroid, 16 tail units with a dummy column at each end). `make layout` draws it, `make rules` measures it, and both configurations list it with its layout, so the rows simulate its extraction. Its schematic carries no wire estimates any more. The collector runs of about 100 um from the driver to the pads lie off the leaf, and stay as 15 fF estimates on OUTP and OUTN in `jali_top` and in the benches that load the driver directly. The driver is not yet placed in the core's floorplan.
+The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near end centred on the inverter's outputs. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
+
+| Route | Layers | Drawn length (um) |
+|---|---|---|
+| NB, VC | Metal5 trunk in the left channel, Metal2 along the row gap, Metal3 down the driver gap, Metal2 and Metal1 links into the driver and buffer | 166.0, 172.6 |
+| NS, START | Metal5 trunks in the left channel, stubs on each port's metal | 103.8, 68.3 |
+| P0, N0 | Metal3 from the inverter, TopMetal1 trunk, TopMetal2 into the ladder | 30.5, 30.5 |
+| P6, N6 | TopMetal2 from the ladder, TopMetal1 trunk, stubs to the inverter (Metal2) and the buffer (Metal3) | 87.3, 87.3 (trees) |
+| BUFP, BUFN | Metal4 down from the buffer, Metal3 across the row gap, Metal4 up the driver gap | 64.3, 64.3 |
+| OUTP, OUTN | Metal3 out of the driver, Metal4 up to the top edge, 4 um wide | 27.4, 27.4 |
+| VCC | TopMetal1 band along the top edge, straps down to the bias block, buffer and (through the driver gap) inverter | |
+| GND | TopMetal2 band along the bottom edge, TopMetal2 straps down from the driver row | |
+
+The P6 and N6 trees cross once, because the inverter takes INP under INN while the ladder has P6 over N6. N6's trunk sits 4.1 um further out, which evens the two trees' total length, and their extracted wiring agrees within 0.1 fF (`cells/jali_joins.spice`).
+
+NB is a voltage bias, so the drop in the ground between the NB replica in jali_bias and each tail row adds to that row's VGS (finding 22 of the design review). Each tail row's ground rail reaches the TopMetal2 band through via stacks along its whole free length, and the driver row through TopMetal1 plates with wide TopVia2 arrays. `layout/jali_core.py` adds up the cuts and sheets of each path with the kit's Magic extraction values (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1, 1.1 ohm a TopVia2, 11 mohm/sq TopMetal2) and stops if any drop reaches 1 mV at running current. The drops are a hand estimate, since the extraction carries no wire resistance, and they leave out each leaf's own rail.
+
+| Tail row | Running current (mA) | Path to the band (mohm) | Drop (mV) |
+|---|---|---|---|
+| jali_inv | 5.2 | 41 | 0.21 |
+| jali_driver | 8.0 | 71 | 0.57 |
+| jali_buf | 2.0 | 183 | 0.37 |
+| jali_bias (replica) | 0.6 | 54 | 0.03 |
+
+The coil ports still sit at the ladder's own pitch of about 13 um, with P on its top edge and N on its bottom edge, far closer than a pair of 1.41 nH coils can sit. Ports at the coil pitch, with the routes from the coils estimated in `cells/jali_coils.spice` (finding 23), are not done yet.
+
+The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`.
 
 ![jali_core](doc/jali_core.png)
 

@@ -18,7 +18,7 @@ When you raise EN, a hold sink first pulls the loop into one defined state. When
      +-----------------------------------------------------+
 ```
 
-The drawn core, jali_core, contains jali_bias, jali_inv, jali_buf and the ladder capacitors (jali_ladder). The coils (jali_coils) lie outside the core. The output driver (jali_driver) is drawn as a leaf of its own and simulated as extracted, but it is not yet placed in the core's floorplan.
+The drawn core, jali_core, contains jali_bias, jali_inv, the ladder capacitors (jali_ladder), jali_buf and jali_driver, wired as one cell. The coils (jali_coils) lie outside the core. The macro (jali_top) is the core with its coils.
 
 ## Pins
 
@@ -32,19 +32,19 @@ The macro (jali_top) has six pins.
 | IREF | input | 100 uA sunk by the macro from a source on VCC, present whether EN is high or low |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC outside the macro. OUTP rises with P6 |
 
-The drawn core (jali_core) has the ports below, which you connect to the coils and to the driver. Positions are label origins in the core's own coordinates (origin at the lower-left corner, 400.2 x 105.7 um).
+The drawn core (jali_core, 440.6 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
 
 | Port | Function | Layer | Position (um) |
 |---|---|---|---|
-| EN | enable input | Metal3 | left edge, (0.5, 71.3) |
-| IREF | reference current input | Metal3 | left edge, (0.5, 29.8) |
-| VCC, GND | supply, one pair a leaf | Metal2 or Metal3 | top and bottom of each leaf |
-| P0 to P6 | P side of the ladder, near end (P0) to far end (P6) | TopMetal2 | top edge, x = 296.4 to 369.2, y = 104.7 |
-| N0 to N6 | N side of the ladder | TopMetal2 | lower edge of the ladder, x = 296.4 to 369.2, y = 44.7 |
-| BUFP, BUFN | buffer outputs to the driver inputs | Metal4 | bottom edge, (271.4, 0.5) and (261.4, 0.5) |
-| NB, VC | tail and cascode bias for the driver | Metal3 | right edge of jali_bias, (191.4, 35.8) and (191.4, 33.9) |
+| VCC | supply band along the top edge, 8 um wide | TopMetal1 | (257.3, 137.7) |
+| GND | ground band along the bottom edge, 11 um wide, with two straps up to the driver row | TopMetal2 | (257.3, 4.0) |
+| EN | enable input | Metal3 | left edge, (0.3, 78.2) |
+| IREF | reference current input | Metal3 | left edge, (0.3, 36.7) |
+| OUTP, OUTN | driver collectors, 4 um wide | Metal4 | top edge, (194.5, 141.2) and (204.5, 141.2) |
+| P0 to P6 | P side of the ladder, near end (P0) to far end (P6) | TopMetal2 | top edge of the ladder, x = 336.8 to 409.6, y = 84.3 |
+| N0 to N6 | N side of the ladder | TopMetal2 | bottom edge of the ladder, x = 336.8 to 409.6, y = 24.3 |
 
-P0, N0, P6 and N6 are also labelled at the ladder's left edge (x = 282.9), where they face the inverter.
+Connect the ground at the GND band under the inverter and driver column (x = 208 to 300 um), where the tail rows return. The coil ports still sit at the ladder's own 13 um pitch, so each coil needs a route to its port that this datasheet does not yet model.
 
 ## Operating conditions
 
@@ -133,24 +133,24 @@ The core's picture was drawn by `tools/layout_png.py` from the GDS that `make la
 
 The project draws no coils. Every bench uses the lumped model in `cells/jali_coils.spice`, and your coils must match it: 1.41 nH a side in each section, coupling k = 0.4 between the P and N coil of the same section, and Q = 10 at 4 GHz (4.96 ohm in series). The N coil of each pair runs from its far node back to its near node, so differential current adds flux and each side sees (1 + k)L = 1.97 nH. The loop runs on this differential inductance, so the frequency follows both L and k.
 
-Reach the P coils from the core's top edge and the N coils from the ladder's lower edge, on TopMetal2. The space below the ladder, right of jali_buf, is free. Wiring capacitance on the ladder nodes adds to the 192 fF section capacitors, and 1 fF on every node lowers the frequency by about 0.25%.
+Reach the P coils from the ladder's top edge and the N coils from its bottom edge, on TopMetal2. The space above and below the ladder is free of other metal. Wiring capacitance on the ladder nodes adds to the 192 fF section capacitors, and 1 fF on every node lowers the frequency by about 0.25%.
 
-### Output driver and loads
+### Output loads
 
-jali_driver is not part of the drawn core. Place it beside the core, near BUFP and BUFN at the bottom edge, and feed it NB and VC from the core. The benches assume about 40 um from the buffer to the driver (4 fF a side) and about 100 um from the driver's collectors to the pads (15 fF a side). Load each output with 50 ohm to VCC, and keep the pad near the 150 fF that every bench uses. The loads take the driver's tail current, so return them to the same VCC as the macro.
+The driver lies inside the core, and its collectors leave the core's top edge on Metal4 as OUTP and OUTN. The benches assume about 100 um from there to the pads (15 fF a side, in `cells/jali_top.spice`). Load each output with 50 ohm to VCC, and keep the pad near the 150 fF that every bench uses. The loads take the driver's tail current, so return them to the same VCC as the macro.
 
 ### Joins inside the core
 
-The four leaves abut in the floorplan of `layout/jali_core.py`, but the wires between them are not drawn yet, and the leaves' VCC and GND are separate labels. The benches carry each join as an estimate at 0.1 fF/um. When you draw them, keep each net near its estimate, because P0, N0, P6 and N6 load the ends of the line.
+Every join between the leaves is drawn in `layout/jali_core.py` as a short list of named routes, and every row simulates Magic's extraction of the whole core. The benches and the model that drive single leaves take the same wiring as lumped loads in `cells/jali_joins.spice`, which `make joins` writes from the extraction of the drawn core less that of its leaves. The values below are from that file.
 
-| Net | From | To | Estimate |
+| Net | From | To | Wiring |
 |---|---|---|---|
-| P0, N0 | jali_inv outputs | ladder near end | 3 fF a side |
-| P6, N6 | ladder far end | jali_inv and jali_buf inputs | 8 fF a side |
-| NB | jali_bias | jali_inv, jali_buf | 9 fF |
-| VC | jali_bias | jali_inv, jali_buf | 8 fF |
-| NS | jali_bias | jali_inv | 4 fF |
-| START | jali_bias | jali_inv | 1 fF |
+| P0, N0 | jali_inv outputs | ladder near end | 5.90 and 5.87 fF |
+| P6, N6 | ladder far end | jali_inv and jali_buf inputs | 12.97 and 12.86 fF |
+| NB, VC | jali_bias | jali_inv, jali_buf, jali_driver | 18.00 and 16.29 fF |
+| NS, START | jali_bias | jali_inv hold | 8.53 and 5.62 fF |
+| BUFP, BUFN | jali_buf outputs | jali_driver inputs | 7.57 and 7.17 fF |
+| OUTP, OUTN | jali_driver collectors | core's top edge | 12.23 and 7.45 fF |
 
 ### Supply and decoupling
 

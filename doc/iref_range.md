@@ -2,7 +2,7 @@
 
 The reference current IREF sets every tail of the macro through the mirror in jali_bias, so the output swing and the supply power both follow it. The macro is designed for 100 uA. This page gives the range of IREF over which every row still holds on the extracted core at the three sign-off corners, as judged by signoff.
 
-Each value of IREF is one `signoff run signoff/scratch_iref.toml -D iref=VALUE --only spec`. The scratch configuration is the macro's own, with the loop, push, ripple, enable and hold benches copied to `build/iref/VALUE/` and their `.param iref` set to that value. `make iref` writes both, runs every value listed in the Makefile, and then writes this page with `python3 tools/iref_range.py build/iref --output doc/iref_range.md`. Note that `--only` selects whole checks, so every run includes the 30-sample mismatch row at typical, and that the lock and fault checks are left out. The row model_agreement has no bench yet, so it fails in every run and is left out of the verdicts below.
+Each value of IREF is one `signoff run signoff/scratch_iref.toml -D iref=VALUE --only spec`. The scratch configuration is the macro's own, with the loop, push, ripple, enable and hold benches copied to `build/iref/VALUE/` and their `.param iref` set to that value. `make iref` writes both, runs every value listed in the Makefile, and then writes this page with `python3 tools/iref_range.py build/iref --output doc/iref_range.md`. Note that `--only` selects whole checks, so every run includes the 30-sample mismatch row at typical, and that the lock and fault checks are left out. The row model_agreement is left out of the verdicts below. In the runs recorded here it had no bench yet, and the model bench added since sets IREF to 100 uA in its own decks, so it does not follow the sweep.
 
 ## Range
 
