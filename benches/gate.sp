@@ -62,7 +62,7 @@ CwOUTP outp 0 15f
 CwOUTN outn 0 15f
 
 .option method=gear reltol=1e-4
-.save v(vcc) v(inp) v(inn) v(p0) v(n0) v(p6) v(n6) v(xinv.holdbase) v(xinv.emitter) v(xinv.hold) v(xinv.spare) v(xinv.tail1)
+.save v(vcc) v(inp) v(inn) v(p0) v(n0) v(p6) v(n6) v(xinv.holdbase) v(xinv.basep) v(xinv.basen) v(xinv.emitter) v(xinv.hold) v(xinv.spare) v(xinv.tail1)
 
 .control
 set num_threads=1
@@ -115,8 +115,8 @@ let vce = vecmax(v(p0) - v(xinv.emitter))
 let vce = vce + (vecmax(v(n0) - v(xinv.emitter)) - vce) * (vecmax(v(n0) - v(xinv.emitter)) gt vce)
 let vce = vce + (vecmax(v(p0) - v(xinv.hold)) - vce) * (vecmax(v(p0) - v(xinv.hold)) gt vce)
 let vce_max = vce + (vecmax(v(n0) - v(xinv.spare)) - vce) * (vecmax(v(n0) - v(xinv.spare)) gt vce)
-let vbc = vecmax(v(inp) - v(p0))
-let vbc = vbc + (vecmax(v(inn) - v(n0)) - vbc) * (vecmax(v(inn) - v(n0)) gt vbc)
+let vbc = vecmax(v(xinv.basep) - v(p0))
+let vbc = vbc + (vecmax(v(xinv.basen) - v(n0)) - vbc) * (vecmax(v(xinv.basen) - v(n0)) gt vbc)
 let vbc = vbc + (vecmax(v(xinv.holdbase) - v(p0)) - vbc) * (vecmax(v(xinv.holdbase) - v(p0)) gt vbc)
 let vbc_max = vbc + (vecmax(v(xinv.holdbase) - v(n0)) - vbc) * (vecmax(v(xinv.holdbase) - v(n0)) gt vbc)
 echo "vce_max_v = $&vce_max"

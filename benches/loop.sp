@@ -31,6 +31,7 @@ save v(outp) v(outn) v(en) v(vcc) i(vcc)
 + v(xtop.p0) v(xtop.n0) v(xtop.p6) v(xtop.n6) v(xtop.bufp) v(xtop.bufn) v(xtop.vc)
 + v(xtop.xcore.xinv.emitter) v(xtop.xcore.xinv.hold) v(xtop.xcore.xinv.spare)
 + v(xtop.xcore.xbuf.tail) v(xtop.xdriver.tail) v(xtop.xcore.xinv.holdbase)
++ v(xtop.xcore.xinv.basep) v(xtop.xcore.xinv.basen) v(xtop.xcore.xbuf.basep) v(xtop.xcore.xbuf.basen)
 tran 1p 45n 0 2p
 
 * supply current, source to macro and loads
@@ -45,12 +46,12 @@ let vce_buf_p = v(xtop.bufn) - v(xtop.xcore.xbuf.tail)
 let vce_buf_n = v(xtop.bufp) - v(xtop.xcore.xbuf.tail)
 let vce_drv_p = v(outn) - v(xtop.xdriver.tail)
 let vce_drv_n = v(outp) - v(xtop.xdriver.tail)
-let vbc_inv_p = v(xtop.p6) - v(xtop.p0)
-let vbc_inv_n = v(xtop.n6) - v(xtop.n0)
+let vbc_inv_p = v(xtop.xcore.xinv.basep) - v(xtop.p0)
+let vbc_inv_n = v(xtop.xcore.xinv.basen) - v(xtop.n0)
 let vbc_hold_p = v(xtop.xcore.xinv.holdbase) - v(xtop.p0)
 let vbc_hold_n = v(xtop.xcore.xinv.holdbase) - v(xtop.n0)
-let vbc_buf_p = v(xtop.p6) - v(xtop.bufn)
-let vbc_buf_n = v(xtop.n6) - v(xtop.bufp)
+let vbc_buf_p = v(xtop.xcore.xbuf.basep) - v(xtop.bufn)
+let vbc_buf_n = v(xtop.xcore.xbuf.basen) - v(xtop.bufp)
 let vbc_drv_p = v(xtop.bufp) - v(outn)
 let vbc_drv_n = v(xtop.bufn) - v(outp)
 

@@ -39,7 +39,7 @@ cwoutn outn 0 15f
 
 .control
 set num_threads=1
-save v(vcc) v(inp) v(inn) v(bufp) v(bufn) v(outp) v(outn) v(xbuf.tail) v(xdrv.tail) v(xdrv.d1) v(nb) v(vc) i(vbufsupply)
+save v(vcc) v(inp) v(inn) v(bufp) v(bufn) v(outp) v(outn) v(xbuf.tail) v(xbuf.basep) v(xbuf.basen) v(xdrv.tail) v(xdrv.d1) v(nb) v(vc) i(vbufsupply)
 
 * operating point
 * GND is node 0 inside every cell, so the buffer tail is read at its supply pin, which also
@@ -88,8 +88,8 @@ let vce_buf_p = v(bufn) - v(xbuf.tail)
 let vce_buf_n = v(bufp) - v(xbuf.tail)
 let vce_drv_p = v(outn) - v(xdrv.tail)
 let vce_drv_n = v(outp) - v(xdrv.tail)
-let vbc_buf_p = v(inp) - v(bufn)
-let vbc_buf_n = v(inn) - v(bufp)
+let vbc_buf_p = v(xbuf.basep) - v(bufn)
+let vbc_buf_n = v(xbuf.basen) - v(bufp)
 let vbc_drv_p = v(bufp) - v(outn)
 let vbc_drv_n = v(bufn) - v(outp)
 let vce_max_v = vecmax(vce_buf_p)

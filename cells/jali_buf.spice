@@ -2,25 +2,38 @@
 .subckt jali_buf INP INN OUTP OUTN NB VC VCC GND
 
 * level shift
-* 63 ohm, 0.126 V below VCC at the 2 mA tail
-* The shift sits above 0.1 V because rppd runs 9 percent low at fast_hot, where a 50 ohm
-* shift leaves the driver's on device at VBC 0.315 V. The loads give up 20 ohm because the
-* ladder's far end overshoots VCC by about 30 mV in the loop, which the buffer's on device
-* adds to its VBC.
-XRSHIFT VCC SHIFT GND rppd w=8u l=1.67u
+* 140 ohm, 0.26 V below VCC at the 2 mA tail
+* The driver's tail overshoots to 1.8 times its current while the bias kick settles
+* at fast_hot and 0 C, pulling its on collector 0.74 V under VCC. The buffer's tail
+* overshoots with it, so this shift grows to 0.47 V and keeps the driver's VBC under
+* 0.3 V, while the driver's off device stays near 1.4 V of VCE.
+XRSHIFT VCC SHIFT GND rppd w=8u l=4.03u
 
 * loads
 * 80 ohm, 160 mV per side at 2 mA, still over 3 VT of drive for the driver
 XRLOADP SHIFT OUTP GND rppd w=4u l=0.97u
 XRLOADN SHIFT OUTN GND rppd w=4u l=0.97u
 
+* input level shift
+* The loads now sit 0.26 V lower, so each base is taken 0.25 V under the far end by
+* 500 ohm carrying one 0.5 mA tail unit, with 250 fF across it, several times the
+* pair's input, to pass the edges.
+XRINP INP BASEP GND rppd w=2u l=3.57u
+XRINN INN BASEN GND rppd w=2u l=3.57u
+XCINP INP BASEP cap_cmim w=12.9u l=12.9u
+XCINN INN BASEN cap_cmim w=12.9u l=12.9u
+XMINCP BASEP VC DINP GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMINCN BASEN VC DINN GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMINSP DINP NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMINSN DINN NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
 * input pair
 * two Nx=1 a side at 1 mA each, half the peak-fT density of 2.2 mA/Nx (hbt tables, tt), small input capacitance
 * Two instances a side are drawn interleaved, P N N P, so the pair shares one centroid.
-XQP1 OUTN INP TAIL GND npn13G2 Nx=1
-XQP2 OUTN INP TAIL GND npn13G2 Nx=1
-XQN1 OUTP INN TAIL GND npn13G2 Nx=1
-XQN2 OUTP INN TAIL GND npn13G2 Nx=1
+XQP1 OUTN BASEP TAIL GND npn13G2 Nx=1
+XQP2 OUTN BASEP TAIL GND npn13G2 Nx=1
+XQN1 OUTP BASEN TAIL GND npn13G2 Nx=1
+XQN2 OUTP BASEN TAIL GND npn13G2 Nx=1
 
 * cascodes
 * unit devices, 4 x 0.5 mA

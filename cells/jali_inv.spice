@@ -2,19 +2,34 @@
 
 .subckt jali_inv INP INN OUTP OUTN NB VC NS START VCC GND
 
+* input level shift
+* The far end P6 and the near end P0 are one DC net through the coils, so the
+* pair's base sat a whole line swing above its collector (VBC 0.34 to 0.38 V).
+* Each base is taken 0.2 V under the line by 400 ohm carrying one 0.5 mA tail
+* unit, and 400 fF across the resistor, several times the pair's input, passes
+* the edges. The shift is DC-coupled, so the hold still reaches the pair.
+XRshiftP INP baseP GND rppd w=2u l=2.8u
+XRshiftN INN baseN GND rppd w=2u l=2.8u
+XCshiftP INP baseP cap_cmim w=16.3u l=16.3u
+XCshiftN INN baseN cap_cmim w=16.3u l=16.3u
+XMshift_cascodeP baseP VC shift_tailP GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMshift_cascodeN baseN VC shift_tailN GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMshift_sourceP shift_tailP NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XMshift_sourceN shift_tailN NB GND GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
 * input pair
 * four Nx=1 a side at 1.25 mA/Nx, half the peak-fT density (2.36 mA/Nx, hbt tables, tt)
 * The kit draws a 10% area mismatch for each instance whatever its Nx. Near
 * peak-fT density a small draw falls past the fT cliff and moves the loop
 * frequency, so each side is four instances well below that density.
-XQP1 OUTP INP emitter GND npn13G2 Nx=1
-XQP2 OUTP INP emitter GND npn13G2 Nx=1
-XQP3 OUTP INP emitter GND npn13G2 Nx=1
-XQP4 OUTP INP emitter GND npn13G2 Nx=1
-XQN1 OUTN INN emitter GND npn13G2 Nx=1
-XQN2 OUTN INN emitter GND npn13G2 Nx=1
-XQN3 OUTN INN emitter GND npn13G2 Nx=1
-XQN4 OUTN INN emitter GND npn13G2 Nx=1
+XQP1 OUTP baseP emitter GND npn13G2 Nx=1
+XQP2 OUTP baseP emitter GND npn13G2 Nx=1
+XQP3 OUTP baseP emitter GND npn13G2 Nx=1
+XQP4 OUTP baseP emitter GND npn13G2 Nx=1
+XQN1 OUTN baseN emitter GND npn13G2 Nx=1
+XQN2 OUTN baseN emitter GND npn13G2 Nx=1
+XQN3 OUTN baseN emitter GND npn13G2 Nx=1
+XQN4 OUTN baseN emitter GND npn13G2 Nx=1
 
 * collector loads
 * 100 ohm at 261 ohm/sq with end resistance, 4 um wide for 5 mA
@@ -48,13 +63,15 @@ XMcascode9 emitter VC tail9 GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p p
 XMcascode10 emitter VC tail10 GND sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * hold cascode base
-* The hold cascode base sits at 5/6 of VCC, about 0.42 V below VCC, so the
-* cascode keeps VBC under 0.3 V in the hold and VCE under 1.3 V while its
-* current ramps. A GND-referred base such as VC puts VCE near 1.45 V at 1 to
-* 2 mA. The divider draws 0.21 mA while VC is up, and nothing with EN low,
-* when the base rests at VCC and both cascodes are off.
-XRholdtop VCC holdbase GND rppd w=1u l=7.4u
-XRholdbottom holdbase holdfoot GND rppd w=1u l=37.4u
+* The base is taken from the common mode of P0 and N0, 0.4 V under it, rather
+* than from VCC. In the hold P0 falls 0.86 V at fast_hot and 0 C (15 mA), which
+* put a VCC-referred base 0.39 V above its collector. Referred to the line, VBC
+* stays near -0.1 V in the hold, and VCE near 1.35 V while the hold current
+* ramps with P0 still at VCC. Two 4 kohm arms load the line differentially by
+* 8 kohm, and the divider draws 0.2 mA while VC is up.
+XRholdP OUTP holdbase GND rppd w=1u l=15.1u
+XRholdN OUTN holdbase GND rppd w=1u l=15.1u
+XRholdbottom holdbase holdfoot GND rppd w=1u l=30.4u
 * 20 um on VC, about 1% of the divider
 XMholdfoot holdfoot VC GND GND sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
