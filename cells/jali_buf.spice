@@ -2,12 +2,13 @@
 .subckt jali_buf INP INN OUTP OUTN NB VC VCC GND
 
 * level shift
-* 140 ohm, 0.26 V below VCC at the 2 mA tail
+* 150 ohm, 0.28 V below VCC at the 2 mA tail
 * The driver's tail overshoots to 1.8 times its current while the bias kick settles
 * at fast_hot and 0 C, pulling its on collector 0.74 V under VCC. The buffer's tail
-* overshoots with it, so this shift grows to 0.47 V and keeps the driver's VBC under
-* 0.3 V, while the driver's off device stays near 1.4 V of VCE.
-XRSHIFT VCC SHIFT GND rppd w=8u l=4.03u
+* overshoots with it, so this shift grows to 0.5 V and keeps the driver's VBC near
+* 0.23 V, while the driver's off device stays under 1.4 V of VCE. The two margins
+* are about equal, so extraction can move either.
+XRSHIFT VCC SHIFT GND rppd w=8u l=4.34u
 
 * loads
 * 80 ohm, 160 mV per side at 2 mA, still over 3 VT of drive for the driver
@@ -15,7 +16,7 @@ XRLOADP SHIFT OUTP GND rppd w=4u l=0.97u
 XRLOADN SHIFT OUTN GND rppd w=4u l=0.97u
 
 * input level shift
-* The loads now sit 0.26 V lower, so each base is taken 0.25 V under the far end by
+* The loads now sit 0.28 V lower, so each base is taken 0.25 V under the far end by
 * 500 ohm carrying one 0.5 mA tail unit, with 250 fF across it, several times the
 * pair's input, to pass the edges.
 XRINP INP BASEP GND rppd w=2u l=3.57u
