@@ -33,6 +33,16 @@ OUTPUT_X = 5.0         # OUTN and OUTP drops, between the inner and outer device
 LOAD_X = 4.5           # load and riser centres, clear of the inner collector stubs
 RESISTOR_GAP = 1.5
 
+# input level shift, a column right of the pair with P over N
+JOG_X = 12.0           # base buses turn to their resistors
+CAP = 12.9             # XCINP and XCINN, w = l
+PLATE_MARGIN = 0.6     # Metal5 bottom plate beyond the MIM
+PLATE_GAP = 2.0        # between the two bottom plates
+COLUMN_X = 14.5        # left edge of the MIMs
+HEAD_PAD = 1.0         # Metal1 beyond a resistor head, for its via stack
+ISLAND = 2.2           # Metal5 landing of a top plate, beside its bottom plate
+ISLAND_GAP = 0.4
+
 cell = gdstk.Cell("jali_buf_body")
 
 
@@ -42,7 +52,7 @@ def via1(x, y):
 
 
 # draw the tail row, a dummy column at each end
-tail = tailrow.draw(cell, UNITS, RAIL, RAIL + RAIL_GAP, TAIL_BUS)
+tail = tailrow.draw(cell, UNITS, RAIL, RAIL + RAIL_GAP, TAIL_BUS, ends=1)
 nb_y, vc_y0, vc_y1, tail_y0, tail_y1 = tail.nb_y, tail.vc_y0, tail.vc_y1, tail.tail_y0, tail.tail_y1
 
 # place the pair, P N N P
@@ -51,19 +61,69 @@ npn = kit.device("npn13G2", Nx=1)
 pair = tailrow.pair(cell, npn, NPN_PITCH, 0, pair_y, tail, TAIL_TRUNK)
 
 # run the bases down to buses of one length, both out to the right
-# INP takes the nearer bus. Every stub runs on Metal1 down to the farther bus, so
-# each input crosses the other's bus twice and both see the same wiring.
+# BASEP takes the nearer bus. Every stub runs on Metal1 down to the farther bus, so
+# each base crosses the other's bus twice and both see the same wiring.
 base_near = pair_y - BASE_OFFSET
 base_far = base_near - BASE_GAP
-right_edge = 2 * NPN_PITCH + EDGE_MARGIN
+left_edge = -(2 * NPN_PITCH + EDGE_MARGIN)
 outer = [x for side, x, *_ in pair if side == "P"]
 for side, x, base, collector, _ in pair:
     level = base_near if side == "P" else base_far
     kit.rect(cell, "Metal1", x - 0.25, base_far - BASE_BUS / 2, x + 0.25, base[3])
     kit.via(cell, "Metal1", "Metal3", x - 0.25, level - BASE_BUS / 2, x + 0.25, level + BASE_BUS / 2)
-for net, level in (("INP", base_near), ("INN", base_far)):
-    kit.rect(cell, "Metal3", outer[0] - 0.25, level - BASE_BUS / 2, right_edge, level + BASE_BUS / 2)
-    kit.label(cell, "Metal3", net, right_edge - 0.5, level)
+for net, level in (("BASEP", base_near), ("BASEN", base_far)):
+    kit.rect(cell, "Metal3", outer[0] - 0.25, level - BASE_BUS / 2, JOG_X + BASE_BUS / 2, level + BASE_BUS / 2)
+    kit.label(cell, "Metal3", net, JOG_X - 1.0, level)
+
+# lift the shift units' drains to the base buses, P at the left end
+for strip, level in zip(tail.end_drains, (base_near, base_far)):
+    centre = (strip[0] + strip[2]) / 2
+    x0, x1 = centre - 0.2, centre + 0.2
+    if level == base_near:
+        # meet the outer P base's via, which stands 0.05 um off
+        x0 = min(x0, outer[0] - 0.25)
+    kit.rect(cell, "Metal2", x0, tail.tail_y1 - 0.5, x1, level + BASE_BUS / 2)
+    kit.via(cell, "Metal2", "Metal3", centre - 0.2, level - BASE_BUS / 2, centre + 0.2, level + BASE_BUS / 2)
+
+# stack the shift capacitors right of the pair, mirrored about the base buses
+# Each resistor lies under its own capacitor, which it shunts, so the plate
+# over it adds only to that capacitor.
+middle_y = (base_near + base_far) / 2
+mim = kit.device("cmim", w=f"{CAP:g}u", l=f"{CAP:g}u")
+resistor = kit.device("rppd", w="2u", l="3.57u")
+island_x0 = COLUMN_X + CAP + PLATE_MARGIN + ISLAND_GAP
+island_x1 = island_x0 + ISLAND
+right_edge = kit.snap(island_x1 + 0.5)
+for net, base, level, sign in (("INP", "BASEP", base_near, 1), ("INN", "BASEN", base_far, -1)):
+    mim_y0 = middle_y + PLATE_GAP / 2 + PLATE_MARGIN if sign > 0 else middle_y - PLATE_GAP / 2 - PLATE_MARGIN - CAP
+    kit.place(cell, mim, COLUMN_X, mim_y0)
+    centre_y = mim_y0 + CAP / 2
+
+    # lay the resistor along the row, BASE end at the left
+    placed = kit.place(cell, resistor, 0, 0, rotation=1)
+    x0, y0, x1, y1 = kit.bbox(placed)
+    placed.origin = (kit.snap(COLUMN_X + 1.5 - x0), kit.snap(centre_y - (y0 + y1) / 2))
+    base_head, net_head = sorted(kit.shapes(placed, "Metal1"))
+    base_pad = (base_head[0] - HEAD_PAD, base_head[1], base_head[2], base_head[3])
+    net_pad = (net_head[0], net_head[1], net_head[2] + HEAD_PAD, net_head[3])
+    kit.rect(cell, "Metal1", *base_pad)
+    kit.rect(cell, "Metal1", *net_pad)
+    kit.via(cell, "Metal1", "Metal5", base_pad[0], base_pad[1], base_pad[0] + HEAD_PAD, base_pad[3])
+    kit.via(cell, "Metal1", "Metal4", net_pad[2] - HEAD_PAD, net_pad[1], net_pad[2], net_pad[3])
+
+    # turn the base bus to the resistor's base end
+    kit.rect(cell, "Metal3", JOG_X - BASE_BUS / 2, min(level, centre_y) - BASE_BUS / 2, JOG_X + BASE_BUS / 2,
+             max(level, centre_y) + BASE_BUS / 2)
+    kit.rect(cell, "Metal3", JOG_X - BASE_BUS / 2, centre_y - BASE_BUS / 2, base_pad[0] + HEAD_PAD / 2,
+             centre_y + BASE_BUS / 2)
+
+    # take the top plate out to its landing, and the input to the right edge
+    half = ISLAND / 2
+    kit.rect(cell, "Metal4", net_pad[2] - HEAD_PAD, centre_y - half, island_x1, centre_y + half)
+    kit.via(cell, "Metal3", "TopMetal1", island_x0, centre_y - half, island_x1, centre_y + half)
+    kit.rect(cell, "TopMetal1", COLUMN_X + CAP - 1.0, centre_y - half, island_x1, centre_y + half)
+    kit.rect(cell, "Metal3", island_x0, centre_y - BASE_BUS / 2, right_edge, centre_y + BASE_BUS / 2)
+    kit.label(cell, "Metal3", net, right_edge - 0.5, centre_y)
 
 # run the collectors up to buses of one length
 # OUTN takes the nearer bus, and the OUTP stubs pass under it on Metal2.
@@ -81,7 +141,7 @@ for level in levels.values():
 
 # place the loads side by side, OUTN left, and the level shift over them
 load = kit.device("rppd", w="4u", l="0.97u")
-shift = kit.device("rppd", w="8u", l="1.67u")
+shift = kit.device("rppd", w="8u", l="4.34u")
 load_y = collector_far + BUS / 2 + RESISTOR_GAP
 loads = {}
 for sign, net in ((-1, "OUTN"), (1, "OUTP")):
@@ -117,7 +177,6 @@ for net, sign in (("OUTN", -1), ("OUTP", 1)):
 # draw the rails and the substrate tie
 top_rail = kit.bbox(placed)[3] + 0.5
 top_edge = top_rail + RAIL
-left_edge = -right_edge
 kit.rect(cell, "Metal1", shift_top[0], shift_top[1], shift_top[2], top_rail)
 kit.via(cell, "Metal1", "Metal2", left_edge, 0, right_edge, RAIL)
 kit.via(cell, "Metal1", "Metal2", left_edge, top_rail, right_edge, top_edge)

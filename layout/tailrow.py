@@ -36,12 +36,17 @@ def via1(cell, x, y):
     kit.via(cell, "Metal1", "Metal2", x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
 
 
-def draw(cell, units, rail, source_y, tail_bus):
-    """Draw the cascoded tail row with a dummy column at each end; return its nets' places."""
+def draw(cell, units, rail, source_y, tail_bus, ends=0):
+    """Draw the cascoded tail row with a dummy column at each end; return its nets' places.
+
+    The first and last `ends` units inside the dummies keep their drains off the
+    TAIL bus; their risers are returned left to right as end_drains.
+    """
     mos = kit.device("nmosHV", **UNIT)
-    columns = units + 2
+    columns = units + 2 * ends + 2
     cascode_y = source_y + 5.0 + ROW_GAP
     tail_drains = []
+    end_drains = []
     vc_pads = []
     nb_pads = []
     for column in range(columns):
@@ -73,7 +78,10 @@ def draw(cell, units, rail, source_y, tail_bus):
             continue
         nb_pads.append(nb_pad)
         vc_pads.append(vc_pad)
-        tail_drains.append(c_middle)
+        if column <= ends or column >= columns - 1 - ends:
+            end_drains.append(c_middle)
+        else:
+            tail_drains.append(c_middle)
 
     # merge the thick oxide over both rows
     oxide = [box for placed in cell.references for box in kit.shapes(placed, "ThickGateOx")]
@@ -94,13 +102,13 @@ def draw(cell, units, rail, source_y, tail_bus):
     # lift each cascode drain to the TAIL bus on Metal2, with its riser
     tail_y0 = vc_y1 + 0.6
     tail_y1 = tail_y0 + tail_bus
-    for strip in tail_drains:
+    for strip in tail_drains + end_drains:
         centre = (strip[0] + strip[2]) / 2
         for y in (cascode_y + 1.0, cascode_y + 2.5, cascode_y + 4.0):
             via1(cell, centre, y)
         kit.rect(cell, "Metal2", centre - 0.2, cascode_y + 1.0 - VIA_PAD / 2, centre + 0.2, tail_y1)
-    return types.SimpleNamespace(cascode_y=cascode_y, tail_drains=tail_drains, nb_pads=nb_pads, vc_pads=vc_pads,
-                                 nb_y=nb_y, vc_y0=vc_y0, vc_y1=vc_y1, tail_y0=tail_y0, tail_y1=tail_y1)
+    return types.SimpleNamespace(cascode_y=cascode_y, tail_drains=tail_drains, end_drains=end_drains,
+                                 nb_pads=nb_pads, vc_pads=vc_pads, nb_y=nb_y, vc_y0=vc_y0, vc_y1=vc_y1, tail_y0=tail_y0, tail_y1=tail_y1)
 
 
 def pair(cell, npn, pitch, shift, pair_y, tail, trunk):
