@@ -13,7 +13,7 @@ UNIT_PITCH = 2.6        # tail and sink columns, room for a gate contact between
 NPN_PITCH = 6.7         # input pair, substrate rings abutted
 HOLD_LEFT = 6.5         # left edge of the hold cascode rings
 HOLD_GAP = 0.5          # between the two hold cascode rings
-PAIR_GAP = 0.5          # hold cascodes to the input pair
+PAIR_GAP = 3.1          # hold cascodes to the input pair, room for the sink array beside the tail array
 EDGE = 0.4              # right edge beyond the pair
 
 # rails
@@ -21,7 +21,10 @@ GND_TOP = 3.0
 VCC_HEIGHT = 4.0
 
 # tail array, 10u/0.5u units with a dummy column at each end
-TAIL_COLUMNS = 12
+# The column inside each dummy is the base shift unit of one side, P at the left.
+TAIL_COLUMNS = 14
+SHIFT_COLUMNS = {1: "P", 12: "N"}
+SHIFT_PAD = (16.2, 16.8)                # shift unit drains, Metal1 to Metal3
 SOURCE_Y = 4.1
 CASCODE_Y = 10.3
 TAIL_JOIN = (9.5, 9.8)                  # source drain to cascode source
@@ -54,7 +57,8 @@ VCC_Y = 52.6
 
 # divider and its foot at the left edge
 DIVIDER_BOTTOM_X = 0.8
-DIVIDER_TOP_X = 3.2
+DIVIDER_ARM_X = {"N": 2.9, "P": 4.8}    # the arms from OUTN and OUTP
+DIVIDER_ARM_Y = 28.4
 DIVIDER_BOTTOM_Y = 13.0
 DIVIDER_ROUTE = (2.2, 2.5)              # holdbase and holdfoot, Metal1
 FOOT_X = 3.2
@@ -70,6 +74,16 @@ VC_Y = 14.46
 # (and INP and INN) run beside the same neighbours for the same length.
 OUT_JOG = 2.6
 IN_JOG = 1.2
+
+# input level shift, a column right of the pair with N over P
+CAP = 16.3                              # XCshiftP and XCshiftN, w = l
+PLATE_MARGIN = 0.6                      # Metal5 bottom plate beyond the MIM
+PLATE_GAP = 2.0
+COLUMN_GAP = 3.0                        # pair edge to the MIMs, room for the base jogs
+BASE_JOG = {"P": 0.3, "N": 1.3}         # from the pair edge
+HEAD_PAD = 1.0                          # Metal1 beyond a resistor head, for its via stack
+ISLAND = 2.2                            # Metal5 landing of a top plate, beside its bottom plate
+ISLAND_GAP = 0.4
 
 # wire widths
 PAIR_COLLECTOR = 1.2
@@ -94,6 +108,8 @@ switch = kit.device("nmosHV", w="100u", l="0.45u", ng="10")
 npn = kit.device("npn13G2", Nx=1)
 hold = kit.device("npn13G2", Nx=4)
 load = kit.device("rppd", w="4u", l="1.27u")
+shift_cap = kit.device("cmim", w=f"{CAP:g}u", l=f"{CAP:g}u")
+shift_resistor = kit.device("rppd", w="2u", l="2.8u")
 
 
 def extent(master):
@@ -164,7 +180,11 @@ hold_axis = hold_x + hold_right + HOLD_GAP / 2
 pair_left = hold_axis + HOLD_GAP / 2 + hold_right - hold_left + PAIR_GAP
 pair_x = [pair_left - npn_left + index * NPN_PITCH for index in range(len(PAIR))]
 middle = pair_left + len(PAIR) * NPN_PITCH / 2
-width = kit.snap(pair_left + len(PAIR) * NPN_PITCH + EDGE)
+pair_edge = kit.snap(pair_left + len(PAIR) * NPN_PITCH + EDGE)
+column_x = pair_edge + COLUMN_GAP
+island_x0 = column_x + CAP + PLATE_MARGIN + ISLAND_GAP
+island_x1 = island_x0 + ISLAND
+width = kit.snap(island_x1 + 0.5)
 height = VCC_Y + VCC_HEIGHT
 
 # draw the rails and the substrate tie under GND
@@ -176,6 +196,7 @@ kit.via(cell, "Metal1", "Metal4", 0, VCC_Y, width, height)
 tail_x = kit.snap(middle - ((TAIL_COLUMNS - 1) * UNIT_PITCH + unit_width) / 2)
 tail_right = tail_x + (TAIL_COLUMNS - 1) * UNIT_PITCH + unit_width
 source_fingers, cascode_fingers, cascode_drains = [], [], []
+shift_drains = {}
 for column in range(TAIL_COLUMNS):
     x = tail_x + column * UNIT_PITCH
     source, source_gate = mos(unit, x, SOURCE_Y)
@@ -197,9 +218,19 @@ for column in range(TAIL_COLUMNS):
     for strip in (cascode[0], cascode[2]):
         m1(strip[0], TAIL_JOIN[0], strip[2], CASCODE_Y)
 
+    if column in SHIFT_COLUMNS:
+        # lift the shift unit's drain to Metal3, for its base track
+        side = SHIFT_COLUMNS[column]
+        kit.label(cell, "Metal1", f"shift_tail{side}", x + unit_width / 2, sum(TAIL_JOIN) / 2)
+        centre = (cascode[1][0] + cascode[1][2]) / 2
+        m1(cascode[1][0], CASCODE_Y + unit_height, cascode[1][2], SHIFT_PAD[1])
+        kit.via(cell, "Metal1", "Metal3", centre - 0.3, SHIFT_PAD[0], centre + 0.3, SHIFT_PAD[1])
+        shift_drains[side] = centre
+        continue
+
     # Name each join as in the schematic. The ten stacks are alike, so LVS
     # could not tell them apart, and the gate testbench probes tail1.
-    kit.label(cell, "Metal1", f"tail{column}", x + unit_width / 2, sum(TAIL_JOIN) / 2)
+    kit.label(cell, "Metal1", f"tail{column - 1}", x + unit_width / 2, sum(TAIL_JOIN) / 2)
 
     # take the cascode drain up to the emitter bar
     m1(cascode[1][0], CASCODE_Y + unit_height, cascode[1][2], EMITTER_BAR[1])
@@ -286,11 +317,10 @@ gate_contact(foot_contact, sum(foot_bar) / 2, "Metal4")
 m1(foot[1][0], foot_top, foot[1][2], FOOT_DRAIN_Y)
 
 # place the divider resistors, the long one up the left edge
-divider_bottom = kit.place(cell, kit.device("rppd", w="1u", l="37.4u"), DIVIDER_BOTTOM_X, DIVIDER_BOTTOM_Y)
-divider_top = kit.place(cell, kit.device("rppd", w="1u", l="7.4u"), DIVIDER_TOP_X, VCC_Y - 7.6)
+divider_bottom = kit.place(cell, kit.device("rppd", w="1u", l="30.4u"), DIVIDER_BOTTOM_X, DIVIDER_BOTTOM_Y)
 foot_end, base_end = kit.shapes(divider_bottom, "Metal1")
-base_top, vcc_end = kit.shapes(divider_top, "Metal1")
-m1(vcc_end[0], vcc_end[1], vcc_end[2], VCC_Y + 0.5)
+arm = kit.device("rppd", w="1u", l="15.1u")
+arm_ends = {side: kit.shapes(kit.place(cell, arm, x, DIVIDER_ARM_Y), "Metal1") for side, x in DIVIDER_ARM_X.items()}
 
 # join holdfoot from the foot drain to the long resistor
 m1(DIVIDER_ROUTE[0], FOOT_DRAIN_Y - 0.3, foot[1][2], FOOT_DRAIN_Y)
@@ -353,9 +383,10 @@ base_left, base_right = hold_bases
 kit.label(cell, "Metal1", "holdbase", (base_left[0] + base_left[2]) / 2, (base_left[1] + base_left[3]) / 2)
 m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, base_left[0], base_left[3])
 m1(base_left[2], base_left[1], base_right[0], base_left[3])
-m1(DIVIDER_ROUTE[0], base_left[1] - 0.16, DIVIDER_ROUTE[1], base_end[3])
+arm_bottoms = [ends[0] for ends in arm_ends.values()]
+m1(DIVIDER_ROUTE[0], arm_bottoms[0][1], DIVIDER_ROUTE[1], base_end[3])
 m1(base_end[0], base_end[1], DIVIDER_ROUTE[1], base_end[3])
-m1(DIVIDER_ROUTE[0], base_top[1], base_top[2], base_top[3])
+m1(DIVIDER_ROUTE[0], arm_bottoms[0][1], max(box[2] for box in arm_bottoms), arm_bottoms[0][3])
 
 # run the output tracks from the left hold collector to the right edge
 track_left = hold_collectors[0][0]
@@ -365,6 +396,16 @@ stack("Metal3", "Metal4", middle - half, OUT_LOW[0], middle + half, OUT_HIGH[1])
 stack("Metal3", "Metal4", middle + half, OUT_HIGH[0], width, OUT_HIGH[1])
 stack("Metal3", "Metal4", track_left, OUT_HIGH[0], middle - OUT_JOG + half, OUT_HIGH[1])
 stack("Metal3", "Metal4", middle + OUT_JOG - half, OUT_LOW[0], width, OUT_LOW[1])
+
+# take the divider arms' tops to the output tracks, OUTN up on Metal2
+_, top = arm_ends["P"]
+kit.via(cell, "Metal1", "Metal3", *top)
+kit.rect(cell, "Metal3", top[0], OUT_LOW[0], track_left, OUT_LOW[1])
+_, top = arm_ends["N"]
+kit.via(cell, "Metal1", "Metal2", *top)
+kit.rect(cell, "Metal2", top[0], top[1], top[2], sum(OUT_HIGH) / 2 + 0.3)
+kit.via(cell, "Metal2", "Metal3", top[0], sum(OUT_HIGH) / 2 - 0.3, top[2], sum(OUT_HIGH) / 2 + 0.3)
+kit.rect(cell, "Metal3", top[0], OUT_HIGH[0], track_left, OUT_HIGH[1])
 
 # take OUTN over the OUTP jog on Metal5
 crossing = (OUT_LOW[1] + OUT_HIGH[0]) / 2
@@ -412,13 +453,57 @@ for x, side in zip(pair_x, PAIR):
     m1(x - PAIR_BASE / 2, in_track[0], x + PAIR_BASE / 2, base[3])
     kit.via(cell, "Metal1", "Metal2", x - PAIR_BASE / 2, in_track[0], x + PAIR_BASE / 2, in_track[1])
 
-# run the input tracks to the right edge
+# run the base tracks out to the level shift column
 half = PAIR_BASE / 2
+jog_x = {side: pair_edge + offset for side, offset in BASE_JOG.items()}
 kit.rect(cell, "Metal2", pair_x[0] - half, IN_HIGH[0], middle + half, IN_HIGH[1])
 kit.rect(cell, "Metal2", middle - half, IN_LOW[0], middle + half, IN_HIGH[1])
-kit.rect(cell, "Metal2", middle - half, IN_LOW[0], width, IN_LOW[1])
+kit.rect(cell, "Metal2", middle - half, IN_LOW[0], jog_x["P"] + half, IN_LOW[1])
 kit.rect(cell, "Metal2", pair_x[0] - half, IN_LOW[0], middle - IN_JOG + half, IN_LOW[1])
-kit.rect(cell, "Metal2", middle + IN_JOG - half, IN_HIGH[0], width, IN_HIGH[1])
+kit.rect(cell, "Metal2", middle + IN_JOG - half, IN_HIGH[0], jog_x["N"] + half, IN_HIGH[1])
+kit.label(cell, "Metal2", "baseP", pair_edge - 1.0, sum(IN_TRACK["P", False]) / 2)
+kit.label(cell, "Metal2", "baseN", pair_edge - 1.0, sum(IN_TRACK["N", False]) / 2)
+
+# lift the shift units' drains to their base tracks on Metal3
+for side, x in shift_drains.items():
+    track = IN_TRACK[side, x < middle]
+    kit.rect(cell, "Metal3", x - 0.3, SHIFT_PAD[0], x + 0.3, track[1])
+    kit.via(cell, "Metal2", "Metal3", x - 0.3, track[0], x + 0.3, track[1])
+
+# stack the shift capacitors, N over P, mirrored about the gap between them
+# Each resistor lies under its own capacitor, which it shunts, so the plate
+# over it adds only to that capacitor.
+axis = GND_TOP + PLATE_MARGIN + CAP + 2 * PLATE_MARGIN + PLATE_GAP / 2
+for side, net, sign in (("N", "INN", 1), ("P", "INP", -1)):
+    mim_y0 = axis + PLATE_GAP / 2 + PLATE_MARGIN if sign > 0 else axis - PLATE_GAP / 2 - PLATE_MARGIN - CAP
+    kit.place(cell, shift_cap, column_x, mim_y0)
+    centre_y = mim_y0 + CAP / 2
+
+    # lay the resistor along the row, base end at the left
+    placed = kit.place(cell, shift_resistor, 0, 0, rotation=1)
+    x0, y0, x1, y1 = kit.bbox(placed)
+    placed.origin = (kit.snap(column_x + 1.5 - x0), kit.snap(centre_y - (y0 + y1) / 2))
+    base_head, net_head = sorted(kit.shapes(placed, "Metal1"))
+    base_pad = (base_head[0] - HEAD_PAD, base_head[1], base_head[2], base_head[3])
+    net_pad = (net_head[0], net_head[1], net_head[2] + HEAD_PAD, net_head[3])
+    m1(*base_pad)
+    m1(*net_pad)
+    kit.via(cell, "Metal1", "Metal5", base_pad[0], base_pad[1], base_pad[0] + HEAD_PAD, base_pad[3])
+    kit.via(cell, "Metal1", "Metal4", net_pad[2] - HEAD_PAD, net_pad[1], net_pad[2], net_pad[3])
+
+    # turn the base track down to the resistor's base end
+    track = IN_TRACK[side, False]
+    x = jog_x[side]
+    kit.rect(cell, "Metal2", x - half, min(track[0], centre_y - half), x + half, max(track[1], centre_y + half))
+    kit.rect(cell, "Metal2", x - half, centre_y - half, base_pad[0] + HEAD_PAD / 2, centre_y + half)
+
+    # take the top plate out to its landing, and the input to the right edge
+    reach = ISLAND / 2
+    kit.rect(cell, "Metal4", net_pad[2] - HEAD_PAD, centre_y - reach, island_x1, centre_y + reach)
+    kit.via(cell, "Metal2", "TopMetal1", island_x0, centre_y - reach, island_x1, centre_y + reach)
+    kit.rect(cell, "TopMetal1", column_x + CAP - 1.0, centre_y - reach, island_x1, centre_y + reach)
+    kit.rect(cell, "Metal2", island_x0, centre_y - half, width, centre_y + half)
+    kit.label(cell, "Metal2", net, width - 0.2, centre_y)
 
 # take INN under the INP jog on Metal1
 crossing = (IN_LOW[1] + IN_HIGH[0]) / 2
@@ -452,8 +537,6 @@ kit.label(cell, "Metal4", "NB", 0.2, NB_Y)
 kit.label(cell, "Metal3", "NS", 0.2, NS_Y)
 kit.label(cell, "Metal3", "OUTP", width - 0.2, sum(OUT_TRACK["P", False]) / 2)
 kit.label(cell, "Metal3", "OUTN", width - 0.2, sum(OUT_TRACK["N", False]) / 2)
-kit.label(cell, "Metal2", "INP", width - 0.2, sum(IN_TRACK["P", False]) / 2)
-kit.label(cell, "Metal2", "INN", width - 0.2, sum(IN_TRACK["N", False]) / 2)
 kit.label(cell, "Metal3", "VCC", width / 2, VCC_Y + VCC_HEIGHT / 2)
 kit.label(cell, "Metal3", "GND", width / 2, GND_TOP / 2)
 
