@@ -34,6 +34,7 @@ save v(outp) v(outn) v(en) v(vcc) i(vcc)
 + v(p0) v(n0) v(p6) v(n6) v(xcore.bufp) v(xcore.bufn) v(xcore.vc)
 + v(xcore.xinv.emitter) v(xcore.xinv.hold) v(xcore.xinv.spare)
 + v(xcore.xbuf.tail) v(xcore.xdriver.tail) v(xcore.xinv.holdbase)
++ v(xcore.xinv.basep) v(xcore.xinv.basen) v(xcore.xbuf.basep) v(xcore.xbuf.basen)
 * KLU gives the same waveform about a fifth faster. Stop just past the 20 to
 * 40 ns window, so that its last cycle closes. Keep the 2 ps step: at 4 ps the
 * frequency reads 0.13% low.
@@ -52,12 +53,12 @@ let vce_buf_p = v(xcore.bufn) - v(xcore.xbuf.tail)
 let vce_buf_n = v(xcore.bufp) - v(xcore.xbuf.tail)
 let vce_drv_p = v(outn) - v(xcore.xdriver.tail)
 let vce_drv_n = v(outp) - v(xcore.xdriver.tail)
-let vbc_inv_p = v(p6) - v(p0)
-let vbc_inv_n = v(n6) - v(n0)
+let vbc_inv_p = v(xcore.xinv.basep) - v(p0)
+let vbc_inv_n = v(xcore.xinv.basen) - v(n0)
 let vbc_hold_p = v(xcore.xinv.holdbase) - v(p0)
 let vbc_hold_n = v(xcore.xinv.holdbase) - v(n0)
-let vbc_buf_p = v(p6) - v(xcore.bufn)
-let vbc_buf_n = v(n6) - v(xcore.bufp)
+let vbc_buf_p = v(xcore.xbuf.basep) - v(xcore.bufn)
+let vbc_buf_n = v(xcore.xbuf.basen) - v(xcore.bufp)
 let vbc_drv_p = v(xcore.bufp) - v(outn)
 let vbc_drv_n = v(xcore.bufn) - v(outp)
 
