@@ -28,7 +28,7 @@ SHEET = {"Metal2": 88, "Metal3": 88, "TopMetal1": 18, "TopMetal2": 11}
 CUT = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
 
 # running ground currents (mA), for the NB return
-CURRENT = {"jali_inv": 5.2, "jali_buf": 2.0, "jali_driver": 8.0, "jali_bias": 0.6}
+CURRENT = {"jali_inv": 6.2, "jali_buf": 3.0, "jali_driver": 8.0, "jali_bias": 0.6}
 
 # keep-out from another net's metal next to a rail's via stack
 KEEP = {"Metal1": 0.6, "Metal2": 0.6, "Metal3": 0.6, "Metal4": 0.6, "Metal5": 0.6,
@@ -316,8 +316,8 @@ def main():
         "P0": [("jali_inv", "OUTP")], "N0": [("jali_inv", "OUTN")],
         "P6": [("jali_inv", "INP"), ("jali_buf", "INP")], "N6": [("jali_inv", "INN"), ("jali_buf", "INN")],
     }
-    # N6 sits 4.1 um further out, which evens the two trees' total length (printed below)
     lines = {"P6": column_right + 3.2, "N6": column_right + 7.3, "P0": column_right + 11.7, "N0": column_right + 15.7}
+    tops = {}
     for net, trunk in lines.items():
         ladder_port = core.port("jali_ladder", net, near)[1]
         ladder_y = middle(ladder_port)
@@ -331,6 +331,13 @@ def main():
             core.stack(metal, "TopMetal1", trunk, y)
             heights.append(y)
         core.segment(net, "TopMetal1", (trunk, min(heights)), (trunk, max(heights)), LINE)
+        tops[net] = (trunk, max(heights))
+
+    # extend the shorter far-end trunk past its top, so both trees carry the same wire
+    short, long = sorted(("P6", "N6"), key=lambda net: core.lengths[net])
+    spur = core.lengths[long] - core.lengths[short]
+    trunk, end = tops[short]
+    core.segment(short, "TopMetal1", (trunk, end), (trunk, end + spur), LINE)
 
     # GND: a TopMetal2 band under the bias block and inverter, straps down from the driver row
     ground = {}
