@@ -87,11 +87,15 @@ rules: layout
 	$(PYTHON) tools/rules.py build/gds/jali_inv.gds build/gds/jali_buf.gds build/gds/jali_bias.gds \
 	  build/gds/jali_ladder.gds build/gds/jali_driver.gds build/gds/jali_core.gds
 
-# every configuration, whole
+# every configuration at once, each to its own log, printed when all have ended
 signoff: layout lef
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config, log in build/logs/$$(basename $$config .toml).log"; \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

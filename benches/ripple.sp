@@ -31,6 +31,11 @@ XCOILS p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
 CwOUTP outp 0 15f
 CwOUTN outn 0 15f
 
+* The operating point of the enabled loop sits at its unstable balance. It converges at
+* every corner only with 10 Gohm from each node to ground, which the run keeps throughout.
+* KLU then fails the transient's own operating point, so this bench keeps the default solver.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -52,7 +57,6 @@ alter VENOP dc = 0
 * Run three ripple periods after the 20 ns start. Keep the 1 ps step: at 2 ps
 * the period modulation reads a fifth high.
 save v(outp) v(outn) v(vcc) v(en)
-option klu
 tran 1p 50n 0 1p
 
 * driver tail from its 50 ohm loads

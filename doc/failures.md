@@ -14,8 +14,8 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Frequency sigma of 0.68% over 30 seeds at slow_cold, against 0.5% | The pair ran at 2.5 mA/Nx, just past peak-fT density. The kit draws a 10% area mismatch for each instance whatever its Nx, and a small draw sat on the fT cliff, so t_g moved by up to 1 ps. | Four Nx=1 devices a side at 1.25 mA/Nx. Sigma fell to 0.074% at tt, pushing from 45 to 7.5 MHz/V and period modulation from 0.16 to 0.019 ps. The larger pair slowed the loop to 3.90 GHz, so L and C were scaled by 0.972. |
 | Gate bench's T_D + t_g 3.3% short of the loop's half period, and P6 overshooting VCC by 43 mV | The gate bench left the ladder's far end unloaded, and both end capacitors were sized for about 20 fF of device load. The ends bench measures 25 fF at the near end and 69 fF at the far end at tt, where the inverter's input pair sits at 1.25 mA a device. | The gate bench loads P6 and N6 with a second inverter driving its own ladder, and the buffer with the driver. The end capacitors are sized from the ends bench so each end totals the half section with 10 fF (near) and 18 fF (far) of wiring, and L and C were scaled by 1.027 to re-centre on 4.0 GHz. |
 | Hold gain read as 2.3 in the gate bench | The hold check drove the input to the standard low level, where the off device conducted in reverse. | The hold check drives the closed loop's held levels. |
-| Inverter pair VBC of 0.34 to 0.38 V every cycle | Its base is the far end P6 and its collector the near end P0, which are one DC net through the coils, so the on device's base sat a whole line swing above its collector. A shift in the loads moves both ends together, and a cascode cannot help a pair whose base sits at VCC. | Each base is taken 0.2 V under the line through 400 ohm carrying one tail unit, bypassed by 400 fF. The shift is DC-coupled, so the hold still reaches the pair. The pair's VBC is at most 0.16 V at slow_cold and fast_hot at 0 and 85 C, and the frequency at 0 C moved by under 0.5%. |
-| Hold cascode VBC of 0.39 V through the hold at fast_hot and 0 C | The hold current reaches 15 mA there and pulls P0 0.86 V under VCC, while the base divider was referred to VCC. A lower VCC-referred base would have put VCE near 1.5 V while the hold current ramps with P0 still at VCC. | The base is taken from the common mode of P0 and N0, 0.4 V under it. Its VBC stays under 0.03 V, and its VCE at most 1.36 V. |
+| Inverter pair VBC of 0.34 to 0.38 V every cycle | Its base is the far end P6 and its collector the near end P0, which are one DC net through the coils, so the on device's base sat a whole line swing above its collector. A shift in the loads moves both ends together, and a cascode cannot help a pair whose base sits at VCC. | Each base is taken 0.2 V under the line through 400 ohm carrying one tail unit, bypassed by 400 fF. The shift is DC-coupled, so the hold still reaches the pair. The pair's VBC is at most 0.16 V at slow_cold and fast_hot at 0 and 85 C, and the frequency at 0 C moved by under 0.5% (`signoff sim` of the loop bench on the schematic). |
+| Hold cascode VBC of 0.39 V through the hold at fast_hot and 0 C | The hold current reaches 15 mA there and pulls P0 0.86 V under VCC, while the base divider was referred to VCC. A lower VCC-referred base would have put VCE near 1.5 V while the hold current ramps with P0 still at VCC. | The base is taken from the common mode of P0 and N0, 0.4 V under it. Its VBC stays under 0.03 V, and its VCE at most 1.36 V (`signoff sim` of the loop bench on the schematic). |
 
 ## Bias and enable (jali_bias)
 
@@ -40,10 +40,10 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Tail currents read 0 mA in the output bench | ngspice treats GND as node 0 inside a subcircuit, so ammeters on a cell's GND pin carry nothing. | The bench reads the buffer tail at its supply pin and the driver tail from its load current. |
 | Tails 11% low and swing 355 mV | The bench's NB diode sat at VDS = VGS while the tail sources sit at 0.5 V. | The bench reference is cascoded on VC, as jali_bias now is. |
 | Driver on-device VBC of 0.315 V at fast_hot | rppd is 10% low at bcs, so a 50 ohm shift drops only 87 mV while the outside 50 ohm load still drops 0.4 V. | 63 ohm shift and 90 ohm buffer loads. Driver VBC is 0.290 V at fast_hot. |
-| Driver VBC of 0.53 V for about 1 ns during enable at fast_hot and 0 C, and buffer pair VBC of 0.31 to 0.35 V | The bias kick overshoots the tails to 1.8 times their current, so the driver's on collector fell 0.74 V under VCC while its base sat 0.21 V under. A larger load shift alone pushes the buffer pair further forward, and an emitter follower ahead of the driver puts its off device near 1.9 V of VCE. | The buffer's bases are taken 0.25 V under the far end, as the inverter's are, and its load shift is 150 ohm, which grows with the kick. The driver's VBC is at most 0.24 V and its VCE at most 1.38 V at fast_hot and 0 C. |
+| Driver VBC of 0.53 V for about 1 ns during enable at fast_hot and 0 C, and buffer pair VBC of 0.31 to 0.35 V | The bias kick overshoots the tails to 1.8 times their current, so the driver's on collector fell 0.74 V under VCC while its base sat 0.21 V under. A larger load shift alone pushes the buffer pair further forward, and an emitter follower ahead of the driver puts its off device near 1.9 V of VCE. | The buffer's bases are taken 0.25 V under the far end, as the inverter's are, and its load shift is 150 ohm, which grows with the kick. The driver's VBC is at most 0.24 V and its VCE at most 1.38 V at fast_hot and 0 C (`signoff sim` of the loop bench on the schematic). |
 | Buffer VBC of 0.33 V at fast_hot in the loop, against 0.28 V on its own bench | The ladder's far end overshoots VCC by about 30 mV, which the buffer's on device adds to its VBC. | Buffer loads of 80 ohm. VBC is 0.31 V at the edge peaks and below 0.3 V settled. |
 | HBT fT read at unity current gain came out 25% high | Base-collector feedthrough and the substrate network skew the crossing at these frequencies. | `tools/hbt_tables.py` extrapolates fT from abs(h21) at 10 GHz. |
-| Base-collector junctions forward biased: VBC up to 0.56 V (driver pair, INN side, fast_hot 0 C), 0.39 V (inverter hold cascode), 0.37 V (inverter pair) and 0.36 V (buffer pair), against 0.3 V | Each pair's base sits at the collector level of the stage before it, so the full swing and the edges' overshoot appear across base and collector. Figures from `signoff sim` of the loop bench at slow_cold and fast_hot, at 0 and 85 C, with the driver a schematic. | Not fixed yet. The row `vbc_temperature_ends` stands in the pending list; a level shift ahead of the inverter and driver pairs, as the buffer has, is the planned repair. |
+| Base-collector junctions forward biased: VBC up to 0.56 V (driver pair, INN side, fast_hot 0 C), 0.39 V (inverter hold cascode), 0.37 V (inverter pair) and 0.36 V (buffer pair), against 0.3 V | Each pair's base sat at the collector level of the stage before it, so the full swing and the edges' overshoot appeared across base and collector. Figures from `signoff sim` of the loop bench at slow_cold and fast_hot, at 0 and 85 C, with the driver a schematic. | Level shifts ahead of the inverter and buffer pairs, a larger buffer load shift and a hold cascode base taken from the line's common mode, in the three rows above (first tried on the schematic with `signoff sim`, then drawn). On the whole core's extraction (`signoff sim` on commit 9d1fe1c) the largest VBC is 0.26 V at fast_hot and 0 C and 0.19 V at slow_cold. |
 
 ## Benches
 
@@ -53,6 +53,7 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | The hold bench oscillated with START held high | jali_bias releases NS with its own START, so forcing the inverter's START alone left no hold current. | The hold bench supplies NS from its own unit diode as well. |
 | Ends bench's operating point failed at fast_hot | With VC forced at 1.85 V from an ideal source, the operating point of the inverter, buffer and driver together did not converge at fast_hot, though each converged alone. | VC comes from a diode-connected unit fed 0.5 mA, as in the output bench, so it follows the corner. |
 | Push bench wrote no files | ngspice read `push_$supply.dat` as the variable `supply.dat`. | Three explicit runs with fixed file names. |
+| Every VCE and VBC of the loop bench unreadable once the core was extracted whole ("vector xtop.xcore.xinv.emitter is not available") | Magic's flat extraction names the leaves' inner nets xinv_emitter and so on, and signoff maps a probe written as in the schematic only below an extracted cell placed at the top of the deck, not below jali_top. | The loop, push, ripple and enable benches place jali_core, the coils and the collector-run estimates themselves, as jali_top does, and probe v(xcore.xinv.emitter). The model's own loop run renames the probes as the extraction does. |
 
 ## Layout
 
@@ -64,6 +65,7 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Output wiring of 26.5 fF a side on jali_inv against the 6 fF estimate, and the loop 1.2% slow | The output tracks span the pair and the hold cascodes side by side, and carry 7.1 fF between OUTP and OUTN. | The near-end capacitor was cut to 35 fF and the far-end capacitor removed, from the ends and bufin benches on the extracted leaves. |
 | Far-end device load and wiring above the 98 fF half section | The inverter and buffer inputs carry 85 fF at tt and the P6 and N6 returns 15 fF. | The far end has no capacitor. The ladder script draws a port slot in its place. |
 | NB and VC overshooting after the kick on the extracted bias block | The schematic's 300 fF wire loads on NB and VC, which the kick sizes had been tuned against, are gone once drawn. | The joins to the inverter and buffer stay as estimates in jali_core (9 and 8 fF). The overshoot is left, because it costs only about 0.6 ns of release margin. It gives the driver a forward VBC of up to 0.56 V for about 1 ns during enable at fast_hot and 0 C. |
+| P6 and N6 trees 31.5 um apart in length once the level shifts were drawn | The drawn shifts moved the inverter's INP to 12.4 um and INN to 31.9 um and spread the buffer's inputs, so the trunks from the ladder's far end to both leaves spanned different heights, and no trunk spacing in the 22 um channel could even them. | `layout/jali_core.py` extends the shorter trunk past its top by the difference, and stops if any P and N pair differs by more than 0.5 um. The extracted wiring is 18.6 fF on P6 and 19.5 fF on N6. |
 
 ## Loop model
 
