@@ -9,8 +9,9 @@ and the last gives its result in the CI run of ``make test`` on 2026-12-24 (comm
 df82044, with jali_inv, jali_buf, jali_bias and jali_ladder extracted), and the
 crossings or outside runs where named. Finding 9 came from a second reading of the
 plan, findings 10 to 15 from the review of the first landing, and finding 16 from
-the drawn bias block. Finding 18 came from the review of the drawn leaves; its
-result is from a ``signoff sim`` run, as its row says.
+the drawn bias block. Findings 17 to 24 came from the review of the drawn leaves,
+and their results are from the CI run on c4974be, with the whole core drawn and
+extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -175,24 +176,89 @@ result is from a ``signoff sim`` run, as its row says.
      - The core is leaves placed side by side. The joins between them are ideal
        capacitors, the driver was not drawn, and jali_core has no port labels, so no
        drawn core exists as one cell.
-     - In part. The driver is drawn as a leaf and listed in both configurations,
-       and its schematic's wire estimates are gone. The joins, the port labels and
-       the core as one cell are not done yet.
-     - ``signoff run signoff/jali_core.toml``: drc, lvs and pex of the five leaves;
-       the loop bench with the driver extracted.
-     - Open. In the CI run on 8460386, jali_core passed drc, lvs and pex on all five
-       leaves and its function row at every corner (76 to 84 good cycles), on the
-       extracted leaves with the joins still estimates.
+     - The driver is drawn, and ``layout/jali_core.py`` places the five leaves and
+       draws every join as a named route, P beside N at equal length, with VCC and
+       GND bands and every port labelled in the top cell. The ideal capacitors are
+       gone, both configurations list jali_core with its layout, and its LEF is
+       written from the GDS. The benches and the model that drive single leaves
+       take the same wiring from ``cells/jali_joins.spice``, written from the
+       extraction.
+     - ``signoff run signoff/jali_core.toml``: drc, lvs, pex and lef of jali_core as
+       one cell; every locked row on its extraction.
+     - Met in the CI run on c4974be: jali_core passed drc, lvs, pex and lef as one
+       cell with five drawn leaves, and every row of both configurations ran on its
+       extraction.
    * - 18
      - medium-high
      - The inverter and buffer pairs reach a forward VBC of 0.34 to 0.37 V every
        cycle at every corner, and the driver's INN side 0.42 V at tt and 0.56 V at
        fast_hot and 0 C during enable. Soft saturation each cycle stores base
        charge in the gate whose delay sets the frequency.
-     - None yet. Levels that keep VBC at or below 0.3 V in oscillation and through
-       enable are planned.
+     - Each pair's bases sit 0.2 V (inverter) and 0.25 V (buffer) under the line,
+       through a resistor carrying one tail unit and bypassed by a MIM. The buffer's
+       load shift is 150 ohm, and the hold cascode's base follows the line's common
+       mode. Tried on the schematic, then drawn.
      - The project's own row ``vbc_temperature_ends`` on ``loop.vbc_max_v`` at 0 and
        85 C at every corner, in ``signoff/jali_loop.toml``.
-     - Unmet, in the pending list. ``signoff sim`` of the loop bench on the circuits of
-       2fb481d, not a CI run: 0.37 and 0.36 V at slow_cold, 0.56 and 0.46 V at fast_hot (0 and
-       85 C). Not yet run in CI.
+     - Met in the CI run on c4974be: at most 0.256 V (fast_hot, 0 C), 0.189 V at
+       slow_cold and 0.177 V at tt, on the whole core's extraction. The largest VCE
+       rose to 1.40 V (fast_hot, 0 C).
+   * - 19
+     - medium
+     - Before release the hold draws 28 to 35 mA for about 5 ns, twice the
+       running current, and the output reaches 90% of its swing 6.5 to 7.3 ns
+       after EN, so each start costs more than a short burst.
+     - None here. A shorter, cheaper start (bias kept ready while EN is low, a
+       hold near the tail current, START after the tails settle) belongs to the
+       start-up and standby work.
+     - ``loop.t90_ns`` and ``loop.energy_pj``, printed at every corner.
+     - Open, kept for the start-up work. In the CI run on c4974be, 90% of the swing comes 6.52 to 7.39 ns after EN, and the start draws 413 to 499 pJ.
+   * - 20
+     - medium
+     - CI took 30 min 42 s alone on a clean clone with 8 cores, over its aim,
+       before the core was extracted whole.
+     - The loop run stops at 40.5 ns, the transient decks use KLU, the enable
+       bench takes 5 ps steps, the ripple run is 50 ns and the model's gate runs
+       take four periods. Each change was checked at tt and slow_cold against the
+       figures before it.
+     - The CI time of the final run, in the README.
+     - Open. CI on c4974be took 29 min 16 s in a clean clone with an empty HOME,
+       alone on 8 cores with the whole core extracted, over the 25-minute aim. The
+       ripple runs, which keep the default solver, end the stage (README).
+   * - 21
+     - low
+     - The README's schematic column was the first landing's run, and the power
+       row, which the specification sets on the schematic, had no run of the final
+       schematic.
+     - ``make schematic`` runs the locked rows' benches with ``--schematic`` at
+       tt, slow_cold and fast_hot and writes their table.
+     - The README's schematic column.
+     - FIGURES21
+   * - 22
+     - medium
+     - NB is a voltage bias whose replica sits in jali_bias while the tails sit in
+       three other leaves, so a ground drop between them lands in their VGS.
+     - Each tail row's ground rail reaches a TopMetal2 band through via stacks
+       along its free length, the driver row through TopMetal1 plates with wide
+       TopVia2 arrays. ``layout/jali_core.py`` adds up each path's cuts and sheets
+       and stops if a drop reaches 1 mV.
+     - ``make layout``, the drop printed for each tail row at running current.
+     - Met by hand estimate: 0.24 mV (jali_inv, 6.2 mA), 0.57 mV (jali_driver,
+       8 mA), 0.29 mV (jali_buf, 3 mA), leaving out each leaf's own rail. The
+       extraction carries no wire resistance, so no simulation checks it.
+   * - 23
+     - medium
+     - The coil ports sit about 13 um apart on the ladder's edges, far closer than
+       a 1.41 nH pair, and neither the routes' capacitance nor their inductance is
+       modelled.
+     - None yet.
+     - Loop and model benches at slow_cold and fast_hot with route estimates at
+       half and twice their value.
+     - Open. The ports are unchanged and no route estimate exists yet.
+   * - 24
+     - medium
+     - The IREF range is 85 to 100 uA with 100 uA nominal, its top.
+     - None here. Centring the range belongs to the start-up and standby work.
+     - ``make iref`` at 80, 90, 110 and 120 uA at every corner.
+     - Open, kept for the start-up work. ``doc/iref_range.md`` holds the last
+       sweep, run before the level shifts were drawn.

@@ -7,6 +7,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+import levelshift  # noqa: E402
 import tailrow  # noqa: E402
 
 UNITS = 4
@@ -96,20 +97,7 @@ island_x1 = island_x0 + ISLAND
 right_edge = kit.snap(island_x1 + 0.5)
 for net, base, level, sign in (("INP", "BASEP", base_near, 1), ("INN", "BASEN", base_far, -1)):
     mim_y0 = middle_y + PLATE_GAP / 2 + PLATE_MARGIN if sign > 0 else middle_y - PLATE_GAP / 2 - PLATE_MARGIN - CAP
-    kit.place(cell, mim, COLUMN_X, mim_y0)
-    centre_y = mim_y0 + CAP / 2
-
-    # lay the resistor along the row, BASE end at the left
-    placed = kit.place(cell, resistor, 0, 0, rotation=1)
-    x0, y0, x1, y1 = kit.bbox(placed)
-    placed.origin = (kit.snap(COLUMN_X + 1.5 - x0), kit.snap(centre_y - (y0 + y1) / 2))
-    base_head, net_head = sorted(kit.shapes(placed, "Metal1"))
-    base_pad = (base_head[0] - HEAD_PAD, base_head[1], base_head[2], base_head[3])
-    net_pad = (net_head[0], net_head[1], net_head[2] + HEAD_PAD, net_head[3])
-    kit.rect(cell, "Metal1", *base_pad)
-    kit.rect(cell, "Metal1", *net_pad)
-    kit.via(cell, "Metal1", "Metal5", base_pad[0], base_pad[1], base_pad[0] + HEAD_PAD, base_pad[3])
-    kit.via(cell, "Metal1", "Metal4", net_pad[2] - HEAD_PAD, net_pad[1], net_pad[2], net_pad[3])
+    centre_y, base_pad, net_pad = levelshift.place(cell, mim, resistor, COLUMN_X, mim_y0, CAP)
 
     # turn the base bus to the resistor's base end
     kit.rect(cell, "Metal3", JOG_X - BASE_BUS / 2, min(level, centre_y) - BASE_BUS / 2, JOG_X + BASE_BUS / 2,

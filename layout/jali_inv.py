@@ -7,6 +7,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+import levelshift  # noqa: E402
 
 # pitches
 UNIT_PITCH = 2.6        # tail and sink columns, room for a gate contact between two
@@ -476,20 +477,7 @@ for side, x in shift_drains.items():
 axis = GND_TOP + PLATE_MARGIN + CAP + 2 * PLATE_MARGIN + PLATE_GAP / 2
 for side, net, sign in (("N", "INN", 1), ("P", "INP", -1)):
     mim_y0 = axis + PLATE_GAP / 2 + PLATE_MARGIN if sign > 0 else axis - PLATE_GAP / 2 - PLATE_MARGIN - CAP
-    kit.place(cell, shift_cap, column_x, mim_y0)
-    centre_y = mim_y0 + CAP / 2
-
-    # lay the resistor along the row, base end at the left
-    placed = kit.place(cell, shift_resistor, 0, 0, rotation=1)
-    x0, y0, x1, y1 = kit.bbox(placed)
-    placed.origin = (kit.snap(column_x + 1.5 - x0), kit.snap(centre_y - (y0 + y1) / 2))
-    base_head, net_head = sorted(kit.shapes(placed, "Metal1"))
-    base_pad = (base_head[0] - HEAD_PAD, base_head[1], base_head[2], base_head[3])
-    net_pad = (net_head[0], net_head[1], net_head[2] + HEAD_PAD, net_head[3])
-    m1(*base_pad)
-    m1(*net_pad)
-    kit.via(cell, "Metal1", "Metal5", base_pad[0], base_pad[1], base_pad[0] + HEAD_PAD, base_pad[3])
-    kit.via(cell, "Metal1", "Metal4", net_pad[2] - HEAD_PAD, net_pad[1], net_pad[2], net_pad[3])
+    centre_y, base_pad, net_pad = levelshift.place(cell, shift_cap, shift_resistor, column_x, mim_y0, CAP)
 
     # turn the base track down to the resistor's base end
     track = IN_TRACK[side, False]

@@ -32,19 +32,19 @@ The macro (jali_top) has six pins.
 | IREF | input | 100 uA sunk by the macro from a source on VCC, present whether EN is high or low |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC outside the macro. OUTP rises with P6 |
 
-The drawn core (jali_core, 440.6 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
+The drawn core (jali_core, 459.8 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
 
 | Port | Function | Layer | Position (um) |
 |---|---|---|---|
-| VCC | supply band along the top edge, 8 um wide | TopMetal1 | (257.3, 137.7) |
-| GND | ground band along the bottom edge, 11 um wide, with two straps up to the driver row | TopMetal2 | (257.3, 4.0) |
+| VCC | supply band along the top edge, 8 um wide | TopMetal1 | (263.7, 137.7) |
+| GND | ground band along the bottom edge, 11 um wide, with two straps up to the driver row | TopMetal2 | (263.7, 4.0) |
 | EN | enable input | Metal3 | left edge, (0.3, 78.2) |
 | IREF | reference current input | Metal3 | left edge, (0.3, 36.7) |
 | OUTP, OUTN | driver collectors, 4 um wide | Metal4 | top edge, (194.5, 141.2) and (204.5, 141.2) |
-| P0 to P6 | P side of the ladder, near end (P0) to far end (P6) | TopMetal2 | top edge of the ladder, x = 336.8 to 409.6, y = 84.3 |
-| N0 to N6 | N side of the ladder | TopMetal2 | bottom edge of the ladder, x = 336.8 to 409.6, y = 24.3 |
+| P0 to P6 | P side of the ladder, near end (P0) to far end (P6) | TopMetal2 | top edge of the ladder, x = 356.0 to 428.8, y = 84.3 |
+| N0 to N6 | N side of the ladder | TopMetal2 | bottom edge of the ladder, x = 356.0 to 428.8, y = 24.3 |
 
-Connect the ground at the GND band under the inverter and driver column (x = 208 to 300 um), where the tail rows return. The coil ports still sit at the ladder's own 13 um pitch, so each coil needs a route to its port that this datasheet does not yet model.
+Connect the ground at the GND band under the inverter and driver column (x = 208 to 320 um), where the tail rows return. The coil ports still sit at the ladder's own 13 um pitch, so each coil needs a route to its port that this datasheet does not yet model.
 
 ## Operating conditions
 
@@ -64,32 +64,33 @@ EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drive
 
 ## Electrical characteristics
 
-The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit df82044, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
+The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit c4974be, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
 
-jali_inv, jali_buf, jali_bias and jali_ladder are simulated as Magic extracts them from their drawn GDS, with the joins between leaves as wire estimates. The output driver and the coils are schematics in every run, so each figure depends on the driver's schematic, and the output swing is measured directly at its collectors. No figure here comes from the schematic of the whole macro.
+Every figure is simulated on Magic's extraction of the whole drawn core, jali_core, with the wiring between its five leaves, and on the lumped coil model. The output swing is measured directly at the driver's collectors. No figure here comes from the schematic of the whole macro.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency | every corner, 0 to 85 C | 3.817 | 3.988 | 4.207 | GHz | CI df82044 |
-| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.17 | | % | CI df82044 |
-| Frequency spread, sigma over mean | slow_cold and fast_hot, 30 samples each | 0.17 | | 0.23 | % | `make mismatch` on 1fe4416 |
-| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 4.5 | 7.1 | 22.4 | MHz/V | CI df82044 |
-| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.025 | 0.026 | 0.051 | ps | CI df82044 |
-| Peak differential output swing | every corner, 0 to 85 C | 373 | 395 | 407 | mV | CI df82044 |
-| Time to 90% of swing after EN | every corner | 6.47 | 6.76 | 7.33 | ns | CI df82044 |
-| Power, enabled | tt, with the output loads and the IREF source | | 42.3 | | mW | CI df82044 |
-| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.12 | 1.16 | V | CI df82044 |
-| Start-up energy, EN to 90% of swing | every corner, 0 to 85 C | 408 | 451 | 503 | pJ | make plots dfba58e |
-| Model frequency error against the loop | every corner | 0.21 | 0.32 | 0.60 | % | model, CI df82044 |
-| Phase noise at 1 MHz offset, estimate | every corner | -97.6 | -96.9 | -95.3 | dBc/Hz | model, CI df82044 |
+| Frequency | every corner, 0 to 85 C | 3.736 | 3.902 | 4.128 | GHz | CI c4974be |
+| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.19 | | % | CI c4974be |
+| Frequency spread, sigma over mean | slow_cold and fast_hot, 30 samples each, before the core was wired | 0.17 | | 0.23 | % | `make mismatch` on 1fe4416 |
+| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 5.8 | 10.5 | 39.9 | MHz/V | CI c4974be |
+| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.032 | 0.032 | 0.090 | ps | CI c4974be |
+| Peak differential output swing | every corner, 0 to 85 C | 368 | 392 | 405 | mV | CI c4974be |
+| Time to 90% of swing after EN | every corner | 6.52 | 6.82 | 7.39 | ns | CI c4974be |
+| Power, enabled | tt, with the output loads and the IREF source | | 47.3 | | mW | CI c4974be |
+| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.34 | 1.40 | V | CI c4974be |
+| Largest HBT base-collector voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 0.174 | 0.256 | V | CI c4974be |
+| Start-up energy, EN to 90% of swing | every corner | 413 | 457 | 499 | pJ | CI c4974be |
+| Model frequency error against the loop | every corner | 0.10 | 0.10 | 0.44 | % | model, CI c4974be |
+| Phase noise at 1 MHz offset, estimate | every corner | -96.0 | -95.0 | -93.0 | dBc/Hz | model, CI c4974be |
 
 The power and the start-up energy count the whole current of the bench's supply source, which also feeds the two 50 ohm loads and the IREF source. About half of the running current flows through the loads, because the driver's 8 mA tail is drawn through them.
 
 ## Start-up
 
-With EN low, the macro draws only IREF. When EN rises, jali_bias settles NB and VC within 2% in 4.5 to 4.9 ns, and START falls 6.3 to 7.2 ns after EN, at least 1.4 ns after NB and VC have settled (enable bench, CI run on commit df82044). Until then the hold sink keeps the loop still and draws its current on top of the tails. The supply current is then about 30 mA against 16.9 mA once the loop runs, with a peak of 38.6 mA 2 ns after EN (loop bench at tt and 27 C, commit dfba58e). Most of the start-up energy is therefore spent in the hold.
+With EN low, the macro draws only IREF. When EN rises, jali_bias settles NB and VC within 2% in 4.9 to 5.3 ns, and START falls 6.4 to 7.3 ns after EN, at least 1.08 ns after NB and VC have settled (enable bench, CI run on commit c4974be). Until then the hold sink keeps the loop still and draws its current on top of the tails. The supply current is then about 30 mA against 16.9 mA once the loop runs, with a peak of 38.6 mA 2 ns after EN (loop bench at tt and 27 C, commit dfba58e). Most of the start-up energy is therefore spent in the hold.
 
-The table gives the time to 90% of the final swing and the energy drawn from the supply between EN crossing half of VCC and that instant. It comes from `make plots` on commit dfba58e, each corner at its own supply.
+The table gives the time to 90% of the final swing and the energy drawn from the supply between EN crossing half of VCC and that instant. It comes from `make plots` on commit dfba58e, each corner at its own supply, before the core was wired and the level shifts drawn, which added about 5 mW and up to 0.1 ns.
 
 | Corner | Supply (V) | t90 at 0 / 27 / 85 C (ns) | Energy at 0 / 27 / 85 C (pJ) |
 |---|---|---|---|
@@ -105,11 +106,11 @@ The start-up curve is the loop bench at tt and 27 C (`make plots`, commit dfba58
 
 ## Phase noise
 
-The phase noise is an estimate from the loop model, since ngspice has no periodic noise analysis. A `.noise` run holds the gate at its switching point with its real loads, and the far end's integrated noise over the slope of the far-end waveform gives the timing error of one edge, which diffuses over the periods. The estimate is -96.9 dBc/Hz at 1 MHz offset at tt, -97.6 at slow_cold and -95.3 at fast_hot (CI run on commit df82044), against the specification's stretch figure of -95 dBc/Hz. It leaves out flicker noise and its upconversion, the noise's change over the period, supply and IREF noise, and the buffer and driver, so the true phase noise can be higher. `doc/model.md` gives the method.
+The phase noise is an estimate from the loop model, since ngspice has no periodic noise analysis. A `.noise` run holds the gate at its switching point with its real loads, and the far end's integrated noise over the slope of the far-end waveform gives the timing error of one edge, which diffuses over the periods. The estimate is -95.0 dBc/Hz at 1 MHz offset at tt, -96.0 at slow_cold and -93.0 at fast_hot (CI run on commit c4974be), against the specification's stretch figure of -95 dBc/Hz, which it misses at tt by 0.01 dB and at fast_hot by 2 dB. It leaves out flicker noise and its upconversion, the noise's change over the period, supply and IREF noise, and the buffer and driver, so the true phase noise can be higher. `doc/model.md` gives the method.
 
 ## Curves
 
-Every curve is drawn by `tools/plots.py` (`make plots`) on the extracted leaves, and its title names the bench, the corners and the commit of the run.
+Every curve is drawn by `tools/plots.py` (`make plots`) on the extracted leaves, and its title names the bench, the corners and the commit of the run. The curves were not drawn again after the core was wired and the level shifts drawn.
 
 ![Frequency against temperature](frequency_temperature.png)
 
@@ -125,7 +126,7 @@ The ripple bench puts 20 mV at 100 MHz on the VCC pin, fed through 1 ohm and 1 n
 
 ![jali_core layout](jali_core.png)
 
-The core's picture was drawn by `tools/layout_png.py` from the GDS that `make layout` builds on commit b589420, whose leaves are the ones of the CI run.
+The core's picture was drawn by `tools/layout_png.py` from the GDS that `make layout` builds on commit c4974be, the layout of the CI run.
 
 ## Integration
 
@@ -145,11 +146,11 @@ Every join between the leaves is drawn in `layout/jali_core.py` as a short list 
 
 | Net | From | To | Wiring |
 |---|---|---|---|
-| P0, N0 | jali_inv outputs | ladder near end | 5.90 and 5.87 fF |
-| P6, N6 | ladder far end | jali_inv and jali_buf inputs | 12.97 and 12.86 fF |
-| NB, VC | jali_bias | jali_inv, jali_buf, jali_driver | 18.00 and 16.29 fF |
-| NS, START | jali_bias | jali_inv hold | 8.53 and 5.62 fF |
-| BUFP, BUFN | jali_buf outputs | jali_driver inputs | 7.57 and 7.17 fF |
+| P0, N0 | jali_inv outputs | ladder near end | 6.42 and 6.23 fF |
+| P6, N6 | ladder far end | jali_inv and jali_buf inputs | 18.60 and 19.50 fF |
+| NB, VC | jali_bias | jali_inv, jali_buf, jali_driver | 18.00 and 16.05 fF |
+| NS, START | jali_bias | jali_inv hold | 8.04 and 5.11 fF |
+| BUFP, BUFN | jali_buf outputs | jali_driver inputs | 7.80 and 7.56 fF |
 | OUTP, OUTN | jali_driver collectors | core's top edge | 12.23 and 7.45 fF |
 
 ### Supply and decoupling
