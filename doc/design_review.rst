@@ -233,7 +233,9 @@ extracted, unless a row says otherwise.
      - ``make schematic`` runs the locked rows' benches with ``--schematic`` at
        tt, slow_cold and fast_hot and writes their table.
      - The README's schematic column.
-     - FIGURES21
+     - Met. ``make schematic`` on the circuits of c4974be, run once outside CI, gives
+       the README's schematic column: every locked row met at the three corners on
+       the schematic, power 47.3 mW at tt. The mismatch row is left out.
    * - 22
      - medium
      - NB is a voltage bias whose replica sits in jali_bias while the tails sit in

@@ -14,21 +14,21 @@ Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit c4974be in a clean clone with an empty HOME. Every row simulates Magic's extraction of the whole drawn core, jali_core, with its five leaves and the wiring between them, and the coils' lumped model around it. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. SCHEMNOTE
+Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit c4974be in a clean clone with an empty HOME. Every row simulates Magic's extraction of the whole drawn core, jali_core, with its five leaves and the wiring between them, and the coils' lumped model around it. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. The schematic column comes from `make schematic` on the circuits of c4974be, run once outside CI: the benches of every locked row with `--schematic` at the three corners, each figure the worst over the row's temperature ends where it has them. The mismatch row was not run on the schematic. The schematic runs 4 to 7% faster than the extraction, because it carries none of the wiring's capacitance, and its model error is larger, because the model reads the ladder's wiring and joins from the extraction.
 
-| Row | Limit | tt | slow_cold | fast_hot | SCHEMHEAD |
+| Row | Limit | tt | slow_cold | fast_hot | Schematic, `make schematic` (tt / slow_cold / fast_hot) |
 |---|---|---|---|---|---|
-| Frequency (GHz) | 3.5 to 4.5 | 3.902 (3.897 at 0 C, 3.935 at 85 C) | 3.736 (3.779 at 85 C) | 4.128 (4.086 at 0 C) | S_FREQ |
+| Frequency (GHz) | 3.5 to 4.5 | 3.902 (3.897 at 0 C, 3.935 at 85 C) | 3.736 (3.779 at 85 C) | 4.128 (4.086 at 0 C) | 4.182 / 3.965 / 4.390 |
 | Frequency sigma over mean, 30 seeds | at most 0.5% | 0.19% | | | not run |
-| Supply pushing (MHz/V) | at most 80 | 10.5 | 5.8 | 39.9 | S_PUSH |
-| Period modulation at 100 MHz (ps) | at most 0.3 | 0.032 | 0.032 | 0.090 | S_PM |
-| Peak differential output swing (mV) | at least 300 | 392 | 388 | 386 | S_SWING |
-| Time to 90% of swing after EN (ns) | at most 20 | 6.82 | 7.39 | 6.52 | S_T90 |
-| Power, enabled (mW) | at most 60 | 47.3 | | | S_POWER |
-| Largest HBT VCE (V) | at most 1.5 | 1.34 | 1.36 | 1.30 | S_VCE |
-| Good cycles from 20 to 40 ns | at least 70 | 78 | 74 | 82 | S_CYCLES |
-| Model frequency error | at most 2% | 0.10% | 0.15% | 0.44% | S_MODEL |
-| Phase noise at 1 MHz (stretch, estimate) | at most -95 dBc/Hz | -95.0 | -96.0 | -93.0 | S_PN |
+| Supply pushing (MHz/V) | at most 80 | 10.5 | 5.8 | 39.9 | 17.8 / 13.6 / 31.3 |
+| Period modulation at 100 MHz (ps) | at most 0.3 | 0.032 | 0.032 | 0.090 | 0.049 / 0.061 / 0.065 |
+| Peak differential output swing (mV) | at least 300 | 392 | 388 | 386 | 395 / 391 / 391 |
+| Time to 90% of swing after EN (ns) | at most 20 | 6.82 | 7.39 | 6.52 | 6.17 / 6.64 / 5.93 |
+| Power, enabled (mW) | at most 60 | 47.3 | | | 47.3 |
+| Largest HBT VCE (V) | at most 1.5 | 1.34 | 1.36 | 1.30 | 1.32 / 1.34 / 1.29 |
+| Good cycles from 20 to 40 ns | at least 70 | 78 | 74 | 82 | 83 / 80 / 87 |
+| Model frequency error | at most 2% | 0.10% | 0.15% | 0.44% | 1.12% / 1.05% / 1.16% |
+| Phase noise at 1 MHz (stretch, estimate) | at most -95 dBc/Hz | -95.0 | -96.0 | -93.0 | -93.2 / -94.2 / -90.8 |
 
 The stretch row on phase noise is missed at tt (-94.99 dBc/Hz) and at fast_hot, where it was met before the level shifts were drawn (-96.9 and -95.3 dBc/Hz in the CI run on df82044). A stretch row gates nothing. The project's own rows pass at every corner in the same run:
 
@@ -149,7 +149,7 @@ The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`.
 | IREF | input | 100 uA sunk by the macro from a source on VCC, present whether or not EN is high. Every row holds from 85 to 100 uA (see below) |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC off the macro. OUTP rises with P6 |
 
-IREF range. Every row holds from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
+IREF range. Every row held from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`, run before the core was wired and the level shifts drawn, and not run since) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
 
 ## Levels
 

@@ -58,7 +58,7 @@ Connect the ground at the GND band under the inverter and driver column (x = 208
 | EN low time for a full restart | 2 | | | ns |
 | Output load, each side to VCC | | 50 | | ohm |
 
-Every row holds from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
+Every row held from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`, run before the core was wired and the level shifts drawn, and not run since) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
 
 EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drives it between GND and VCC with 100 ps edges through 50 ohm, and only those levels are verified. The enable bench lowers EN for 2, 10 and 50 ns between runs. After each of them the loop restarts with the same first edge, and its first three periods lie within 3.5 to 4.5 GHz at every corner, so 2 ns is the shortest EN-low time known to give a full restart.
 
