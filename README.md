@@ -10,7 +10,7 @@ jali-loop is a 4 GHz delay-line oscillator hard macro for IHP SG13G2. It times t
    jali_bias: IREF filter, switched mirror --> NB, VC to every tail; START and NS to the hold on P0
 ```
 
-Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k = 0.4 (1.97 nH differential) and 192 fF cap_cmim capacitors, for 19.7 ps a section. The near end carries 35 fF of MIM beside 58 fF of drawn inverter output, and the far end carries no MIM, because the inverter and buffer inputs (85 fF at tt) and the return of P6 and N6 (15 fF) already fill its half section. The gate adds only 6 to 7 ps of fundamental lag to the 125 ps half period (loop model), because its pair runs at half the peak-fT density. While EN is high and START is still high, a hold sink of 22 units pulls OUTP down so the loop rests in one defined state. START falls 6 to 7 ns after EN rises, at least 1.4 ns after NB and VC have settled, and the released edge circulates at the fundamental.
+Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k = 0.4 (1.97 nH differential) and 192 fF cap_cmim capacitors, for 19.7 ps a section. The near end carries 35 fF of MIM beside 58 fF of drawn inverter output, and the far end carries no MIM, because the inverter and buffer inputs (85 fF at tt) and the return of P6 and N6 (15 fF) already fill its half section. The gate adds only 8 to 9 ps of fundamental lag to the 128 ps half period (loop model), because its pair runs at half the peak-fT density, and each base sits 0.2 V under the line through a MIM-bypassed level shift. While EN is high and START is still high, a hold sink of 22 units pulls OUTP down so the loop rests in one defined state. START falls 6 to 7 ns after EN rises, at least 1.08 ns after NB and VC have settled, and the released edge circulates at the fundamental.
 
 ## Results
 

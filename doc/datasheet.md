@@ -1,6 +1,6 @@
 # jali-loop datasheet
 
-jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 6 to 7 ps of fundamental lag to each half period of about 125 ps (loop model, CI run on commit df82044), so the frequency moves little with the supply. The frequency is not trimmed.
+jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 8 to 9 ps of fundamental lag to each half period of about 128 ps (loop model, CI run on commit c4974be), so the frequency moves little with the supply. The frequency is not trimmed.
 
 When you raise EN, a hold sink first pulls the loop into one defined state. When START falls a few nanoseconds later, the held edge is released and circulates at the fundamental, and the output has full swing from the first released cycle. Every start therefore begins with the same edge, after any EN-low time of 2 ns or more.
 
