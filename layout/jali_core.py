@@ -198,6 +198,15 @@ def fingers(x0, x1, space, widest=28.0):
     return [(x0 + index * (width + space), x0 + index * (width + space) + width) for index in range(count)]
 
 
+def left_label_y(master, text):
+    """Height of a leaf's port label nearest its left edge, above the leaf's lower edge."""
+    labels = [label for label in master.labels if label.text == text and label.texttype == 25]
+    if not labels:
+        sys.exit(f"error: {master.name} has no port {text}")
+    (_, y0), _ = master.bounding_box()
+    return min(labels, key=lambda label: label.origin[0]).origin[1] - y0
+
+
 def middle(box):
     return (box[1] + box[3]) / 2
 
@@ -225,15 +234,9 @@ def main():
     core.place("jali_buf", masters["jali_buf"], column_right - size["jali_buf"][0], row)
 
     # centre the ladder's near end on the inverter's outputs, so P0 and N0 run equal lengths
-    ladder_left = column_right + CHANNEL_RIGHT
-    core.place("jali_ladder", masters["jali_ladder"], ladder_left, 0.0)
     outputs = (middle(core.port("jali_inv", "OUTP")[1]) + middle(core.port("jali_inv", "OUTN")[1])) / 2
-    first = core.box("jali_ladder")
-    near = (first[0], (first[1] + first[3]) / 2)
-    ladder_ends = (middle(core.port("jali_ladder", "P0", near)[1]) + middle(core.port("jali_ladder", "N0", near)[1])) / 2
-    core.cell.remove(core.refs["jali_ladder"])
-    core._polygons = {key: value for key, value in core._polygons.items() if key[0] != "jali_ladder"}
-    core.place("jali_ladder", masters["jali_ladder"], ladder_left, kit.snap(outputs - ladder_ends))
+    ladder_ends = (left_label_y(masters["jali_ladder"], "P0") + left_label_y(masters["jali_ladder"], "N0")) / 2
+    core.place("jali_ladder", masters["jali_ladder"], column_right + CHANNEL_RIGHT, kit.snap(outputs - ladder_ends))
 
     top = max(core.box(name)[3] for name in LEAVES)
     height = top + TOP_BAND
