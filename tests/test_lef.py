@@ -55,6 +55,16 @@ def synthetic(path):
     return str(path)
 
 
+def refused(tmp_path, top, message):
+    """Write a one-cell GDS and expect the LEF writer to refuse it."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    library.write_gds(str(tmp_path / "block.gds"))
+    with pytest.raises(LefError, match=message):
+        lef.write_lef(str(tmp_path / "block.gds"), "block", str(tmp_path / "block.lef"),
+                      tech_stub(tmp_path / "tech.lef"))
+
+
 def section(text, start, end):
     return text[text.index(start):text.index(end, text.index(start))]
 
@@ -146,24 +156,14 @@ def test_two_ports_on_one_shape_are_an_error(tmp_path):
     box(top, METAL1, 0, 0, 4, 1)
     label(top, METAL1, "VCC", 1, 0.5)
     label(top, METAL1, "GND", 3, 0.5)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top)
-    library.write_gds(str(tmp_path / "block.gds"))
-    with pytest.raises(LefError, match="share one Metal1 shape"):
-        lef.write_lef(str(tmp_path / "block.gds"), "block", str(tmp_path / "block.lef"),
-                      tech_stub(tmp_path / "tech.lef"))
+    refused(tmp_path, top, "share one Metal1 shape")
 
 
 def test_label_over_no_metal_is_an_error(tmp_path):
     top = gdstk.Cell("block")
     box(top, METAL1, 0, 0, 2, 2)
     label(top, METAL2, "VCC", 1, 1)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top)
-    library.write_gds(str(tmp_path / "block.gds"))
-    with pytest.raises(LefError, match="touches no Metal2"):
-        lef.write_lef(str(tmp_path / "block.gds"), "block", str(tmp_path / "block.lef"),
-                      tech_stub(tmp_path / "tech.lef"))
+    refused(tmp_path, top, "touches no Metal2")
 
 
 def test_subcircuit_ports_follow_continuations(tmp_path):
