@@ -100,7 +100,7 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 
 `make layout` runs one gdstk script a leaf under `layout/`, which places the kit's PCells (exported flat by KLayout through `layout/pcell.py`) and draws their wiring, and then `layout/jali_core.py`, which places the five leaves and draws every join between them. GDS goes to `build/gds/` and is never committed. `make lef` writes the core's abstract to `build/lef/`.
 
-| Leaf | Size (um) | Area (um2) | Drawn matching |
+| Leaf | Size (um) | Area (um2), signoff lvs in the CI run on c4974be | Drawn matching |
 |---|---|---|---|
 | jali_inv | 111.6 x 56.6 | 6317 | pair P N N P P N N P with crossed output tracks, hold path mirrored, tail and sink arrays with dummies, base shifts with their MIMs mirrored in a column beside the pair |
 | jali_buf | 44.6 x 49.7 | 2218 | pair P N N P, loads side by side, tail array with dummies, base shifts with their MIMs mirrored beside the pair |
@@ -109,7 +109,7 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 | jali_ladder | 118.3 x 61.9 | 7327 | P row over a mirrored N row with dummies, coil ports on TopMetal2 at the top and bottom edges |
 | jali_core | 459.8 x 141.7 | 65143 | the five leaves wired: bias block on the left, inverter under the driver and buffer in the middle column, ladder on the right |
 
-The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near end centred on the inverter's outputs. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
+The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near end centred on the inverter's outputs. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length; the lengths below are from `make layout` in the CI run on c4974be. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
 
 | Route | Layers | Drawn length (um) |
 |---|---|---|
@@ -124,7 +124,7 @@ The core places jali_bias at the left edge, jali_inv at the foot of the middle c
 
 The inverter takes INP under INN, and the buffer's inputs are spread wider than the ladder's far end, so the two trunks span different heights. The shorter trunk runs on past its top by the difference, which evens the two trees' length, and their extracted wiring is 18.6 and 19.5 fF (`cells/jali_joins.spice`).
 
-NB is a voltage bias, so the drop in the ground between the NB replica in jali_bias and each tail row adds to that row's VGS (finding 22 of the design review). Each tail row's ground rail reaches the TopMetal2 band through via stacks along its whole free length, and the driver row through TopMetal1 plates with wide TopVia2 arrays. `layout/jali_core.py` adds up the cuts and sheets of each path with the kit's Magic extraction values (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1, 1.1 ohm a TopVia2, 11 mohm/sq TopMetal2) and stops if any drop reaches 1 mV at running current. The drops are a hand estimate, since the extraction carries no wire resistance, and they leave out each leaf's own rail.
+NB is a voltage bias, so the drop in the ground between the NB replica in jali_bias and each tail row adds to that row's VGS (finding 22 of the design review). Each tail row's ground rail reaches the TopMetal2 band through via stacks along its whole free length, and the driver row through TopMetal1 plates with wide TopVia2 arrays. `layout/jali_core.py` adds up the cuts and sheets of each path with the kit's Magic extraction values (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1, 1.1 ohm a TopVia2, 11 mohm/sq TopMetal2) and stops if any drop reaches 1 mV at running current. The table is its output in the same CI run. The drops are a hand estimate, since the extraction carries no wire resistance, and they leave out each leaf's own rail.
 
 | Tail row | Running current (mA) | Path to the band (mohm) | Drop (mV) |
 |---|---|---|---|

@@ -142,7 +142,7 @@ The driver lies inside the core, and its collectors leave the core's top edge on
 
 ### Joins inside the core
 
-Every join between the leaves is drawn in `layout/jali_core.py` as a short list of named routes, and every row simulates Magic's extraction of the whole core. The benches and the model that drive single leaves take the same wiring as lumped loads in `cells/jali_joins.spice`, which `make joins` writes from the extraction of the drawn core less that of its leaves. The values below are from that file.
+Every join between the leaves is drawn in `layout/jali_core.py` as a short list of named routes, and every row simulates Magic's extraction of the whole core. The benches and the model that drive single leaves take the same wiring as lumped loads in `cells/jali_joins.spice`, which `make joins` writes from the extraction of the drawn core less that of its leaves. The values below are from that file as `make joins` wrote it from the layout of the CI run on c4974be, and are extracted wiring capacitance.
 
 | Net | From | To | Wiring |
 |---|---|---|---|
