@@ -222,9 +222,10 @@ extracted, unless a row says otherwise.
        take four periods. Each change was checked at tt and slow_cold against the
        figures before it.
      - The CI time of the final run, in the README.
-     - Open. CI on c4974be took 29 min 16 s in a clean clone with an empty HOME,
-       alone on 8 cores with the whole core extracted, over the 25-minute aim. The
-       ripple runs, which keep the default solver, end the stage (README).
+     - Met once, not reliably. CI on 6c3be31 took 21 min 59 s in a clean clone with
+       an empty HOME, and CI on c4974be, with the same circuits, benches and layout,
+       29 min 16 s. The ripple runs, which keep the default solver, end the stage
+       (README).
    * - 21
      - low
      - The README's schematic column was the first landing's run, and the power

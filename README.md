@@ -44,7 +44,7 @@ The stretch row on phase noise is missed at tt (-94.99 dBc/Hz) and at fast_hot, 
 
 The drawn core (`signoff run signoff/jali_core.toml`, same CI run) ends SIGNOFF PASS: drc, lvs and pex of jali_core as one cell with its five leaves, its LEF, its function row on the extracted core at every corner, and its planted layout fault. jali_loop ends SIGNOFF PASS, with all 19 spec items met and both circuit faults caught. `make crossings` was last run before the core was wired and the level shifts drawn, so `doc/crossings.md` describes the earlier design.
 
-CI on commit c4974be took 29 min 16 s in a clean clone with an empty HOME, alone on 8 cores, with both configurations run at once. That is over the 25-minute aim. The sign-off stage of jali_loop took 1414 s and its faults 273 s, while jali_core's whole run (about 3 minutes) ran beside it. Most of the time goes to the 39 loop runs (about 2 minutes each: the corners, the temperature ends and the 30 mismatch samples), and the stage ends with the ripple runs (about 8 minutes each), which keep the default solver because KLU fails their transient's operating point with the shunt that their own operating point needs, and which signoff starts after the loop runs. The shorter runs and the KLU solver elsewhere cut the benches' own cost by about a third (see the design review's finding 20).
+CI on commit c4974be took 29 min 16 s in a clean clone with an empty HOME, with both configurations run at once, over the 25-minute aim. A second CI run on commit 6c3be31, with the same circuits, benches and layout, took 21 min 59 s (1319 s) in a clean clone with an empty HOME alone on the machine, under the aim, with the same verdicts. The two runs differ by 7 minutes on the same work, so the time depends on the machine's load. The sign-off stage of jali_loop took 1414 s and its faults 273 s, while jali_core's whole run (about 3 minutes) ran beside it. Most of the time goes to the 39 loop runs (about 2 minutes each: the corners, the temperature ends and the 30 mismatch samples), and the stage ends with the ripple runs (about 8 minutes each), which keep the default solver because KLU fails their transient's operating point with the shunt that their own operating point needs, and which signoff starts after the loop runs. The shorter runs and the KLU solver elsewhere cut the benches' own cost by about a third (see the design review's finding 20).
 
 Three faults are planted. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each was caught in the same CI run.
 
