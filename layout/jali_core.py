@@ -238,8 +238,9 @@ def main():
     ladder_ends = (left_label_y(masters["jali_ladder"], "P0") + left_label_y(masters["jali_ladder"], "N0")) / 2
     core.place("jali_ladder", masters["jali_ladder"], column_right + CHANNEL_RIGHT, kit.snap(outputs - ladder_ends))
 
-    top = max(core.box(name)[3] for name in LEAVES)
-    height = top + TOP_BAND
+    # the core's height takes the band over the column, or the ladder's edge, whichever is higher
+    top = max(core.box(name)[3] for name in LEAVES if name != "jali_ladder")
+    height = max(top + TOP_BAND, core.box("jali_ladder")[3])
     bias = core.box("jali_bias")
     inverter = core.box("jali_inv")
     driver = core.box("jali_driver")
@@ -392,10 +393,33 @@ def main():
         core.label(metal, text, port[0] + 0.3, middle(port))
     core.label("TopMetal2", "GND", (inverter[0] + inverter[2]) / 2, BAND / 2)
     core.label("TopMetal1", "VCC", (inverter[0] + inverter[2]) / 2, height - TOP_BAND / 2)
+    # coil ports: each ladder port that lies on its bottom, top or right edge, run on to the core's edge
+    coil_ports = {}
     for node in range(7):
-        for side, edge in (("P", ladder[3]), ("N", ladder[1])):
-            metal, port = core.port("jali_ladder", f"{side}{node}", ((ladder[0] + ladder[2]) / 2, edge))
-            core.label(metal, f"{side}{node}", (port[0] + port[2]) / 2, edge - 1.0 if side == "P" else edge + 1.0)
+        for side in "PN":
+            text = f"{side}{node}"
+            found = [label for label in core.refs["jali_ladder"].get_labels(depth=0)
+                     if label.text == text and label.texttype == 25 and label.origin[0] > ladder[0] + 2.0]
+            if len(found) != 1:
+                sys.exit(f"error: jali_ladder has {len(found)} edge ports {text}")
+            metal, port = core.port("jali_ladder", text, found[0].origin)
+            x, y = (port[0] + port[2]) / 2, middle(port)
+            if abs(port[1] - ladder[1]) < 0.01:
+                kit.rect(core.cell, metal, port[0], 0.0, port[2], port[3])
+                y = 1.0
+            elif abs(port[3] - ladder[3]) < 0.01:
+                kit.rect(core.cell, metal, port[0], port[1], port[2], height)
+                y = height - 1.0
+            elif abs(port[2] - ladder[2]) < 0.01:
+                x = port[2] - 1.0
+            else:
+                sys.exit(f"error: jali_ladder port {text} lies on none of its outer edges")
+            core.label(metal, text, x, y)
+            coil_ports[text] = (x, y)
+    print("coil ports on the core's edge:")
+    for node in range(7):
+        (px, py), (nx, ny) = coil_ports[f"P{node}"], coil_ports[f"N{node}"]
+        print(f"  node {node}: P at ({px:.1f}, {py:.1f}), N at ({nx:.1f}, {ny:.1f}) um")
 
     # report the routes
     print("routes, drawn length of each net's tree:")

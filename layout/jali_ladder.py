@@ -12,20 +12,27 @@ import kit  # noqa: E402
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "jali_ladder.spice")
 NODES = 7
 
-MIM_GAP = 2.0          # between capacitors along a row
+# coil pitch and the core's frame, um
+# Each node's P and N ports sit at the pitch of the coil footprint in cells/jali_coils.spice:
+# nodes 0 to 2 along the bottom edge, 3 on the right edge, 4 to 6 back along the top edge.
+PITCH = 170.0          # interwound pair footprint of 160 um and 10 um between pairs
+FOOTPRINT_GAP = 10.0   # between neighbouring footprints, so node 3's edge sits half of it short
+LEFT = 30.0            # room left of nodes 0 and 6 for their exits, spurs and terminations
+HEIGHT = 141.7         # the core's height, so the ports lie on its edges
+NEAR_EXIT = 54.3       # P0 and N0 leave level with the inverter's outputs in the core
+FAR_EXIT = 100.0       # P6 and N6 leave between the inverter's and the buffer's inputs
+
+MIM_GAP = 2.0          # between capacitors of a node
 PLATE_MARGIN = 0.6     # Metal5 bottom plate beyond the MIM
 TIE_GAP = 1.7          # dummy tie pad to its MIM, keeps TopMetal1 1.64 um off the plate
 TIE_PAD = 2.0
-STRAP = 2.0            # TopMetal2 straps and tracks, its minimum width
-TRACK_FAR = 5.0        # P6 and N6 returns, from the midline
-TRACK_NEAR = 11.0      # P0 and N0 exits, from the midline
-CHANNEL = 13.0         # row planes, from the midline
-STACK_GAP = 0.3        # via stack to the termination contact
-RESISTOR_GAP = 2.0
-SUPPLY_STRAP = 2.0
+STRAP = 2.0            # TopMetal2 straps, stubs and exits, its minimum width
+EXIT_STEP = 4.0        # between the P and N exits, and from an exit to its spur
+EXIT_RISE = 8.0        # near exits over the node 0 plates, at least
 RAIL = 4.0
 RAIL_GAP = 1.5
 TIE = 1.0
+STACK = 2.0            # Metal1 to TopMetal2 stack on a termination's stub
 
 
 def sizes():
@@ -48,135 +55,187 @@ def sizes():
 size = sizes()
 for node in range(NODES):
     if size.get(f"XCP{node}") != size.get(f"XCN{node}"):
-        sys.exit(f"error: {SCHEMATIC} needs XCP{node} and XCN{node} of one size, since the rows mirror")
+        sys.exit(f"error: {SCHEMATIC} needs XCP{node} and XCN{node} of one size, since P and N mirror")
     if f"XCP{node}" not in size and node != NODES - 1:
         sys.exit(f"error: {SCHEMATIC} has no XCP{node}; only the far end may go without a capacitor")
 if size.get("XRP6") is None or size["XRP6"] != size.get("XRN6"):
     sys.exit(f"error: {SCHEMATIC} needs XRP6 and XRN6 of one size")
 print(f"read {len(size)} device sizes from {os.path.relpath(SCHEMATIC, kit.ROOT)}")
 
-# draw about the midline between the rows, then move the leaf up
-cell = gdstk.Cell("jali_ladder_centred")
+cell = gdstk.Cell("jali_ladder")
+widest = max(width for name, (width, _) in size.items() if name.startswith("XC"))
+tallest = max(length for name, (_, length) in size.items() if name.startswith("XC"))
+SPACING = widest + MIM_GAP                     # N to P, also the port spacing
+ROW = RAIL + RAIL_GAP + PLATE_MARGIN + tallest / 2
+column = [LEFT + index * PITCH for index in range(3)]
+right_edge = LEFT + 3 * PITCH - FOOTPRINT_GAP / 2
+spur_length = EXIT_STEP + SPACING              # P runs that much further than N at each end
 
-# lay out a row, a dummy at each end
-# A far end whose device load fills its half section has no capacitor, only a
-# port slot, and the dummy takes the last capacitor's size.
-drawn = [node for node in range(NODES) if f"XCP{node}" in size]
-row = [("dummy", size["XCP0"])] + [(node, size.get(f"XCP{node}")) for node in range(NODES)] \
-    + [("dummy", size[f"XCP{drawn[-1]}"])]
-row_height = max(dimensions[1] for _, dimensions in row if dimensions)
-row_middle = CHANNEL + PLATE_MARGIN + row_height / 2
-row_left = TIE_GAP + TIE_PAD + TIE_GAP
-slots = []
-x = row_left
-for node, dimensions in row:
-    width, length = dimensions or (STRAP + MIM_GAP, 0.0)
-    slots.append((node, x, width, length))
-    x += width + MIM_GAP
-row_right = x - MIM_GAP + TIE_GAP + TIE_PAD + TIE_GAP
+# node places: (x, y) of the pair's centre and the edge that its ports reach
+place = {}
+for index in range(3):
+    place[index] = (column[index], ROW, "bottom")
+    place[NODES - 1 - index] = (column[index], HEIGHT - ROW, "top")
+node_3_x = right_edge - 4.0 - PLATE_MARGIN - widest / 2
+place[3] = (node_3_x, HEIGHT / 2, "right")
 
-# place both rows, N mirrored under P
-plates = []
-ports_only = []
-for node, x0, width, length in slots:
-    if length == 0.0:
-        ports_only.append((node, x0 + width / 2))
-        continue
+
+def capacitor(x, y, dimensions):
+    """A cap_cmim centred on (x, y); returns its TopMetal1 plate box."""
+    width, length = dimensions
     master = kit.device("cmim", w=f"{width:g}u", l=f"{length:g}u")
-    for sign in (1, -1):
-        placed = kit.place(cell, master, x0, sign * row_middle - length / 2)
-        plates.append((node, sign, x0, width, kit.shapes(placed, "TopMetal1")[0]))
+    placed = kit.place(cell, master, x - width / 2, y - length / 2)
+    return kit.shapes(placed, "TopMetal1")[0]
 
-# join the bottom plates into one GND plane a row
-plane_outer = row_middle + row_height / 2 + PLATE_MARGIN
-for sign in (1, -1):
-    kit.rect(cell, "Metal5", row_left - TIE_GAP - TIE_PAD, sign * CHANNEL, row_right, sign * plane_outer)
 
-# strap each top plate and run its coil port out to the edge
-top_rail = plane_outer + RAIL_GAP
-top_edge = top_rail + RAIL
-centres = {}
-for node, sign, x0, width, (px0, py0, px1, py1) in plates:
-    if node == "dummy":
+def tie_dummy(plate, side):
+    """Tie a dummy's top plate to the Metal5 plane with a pad on the given side."""
+    px0, py0, px1, py1 = plate
+    mx, my = (px0 + px1) / 2, (py0 + py1) / 2
+    if side in ("left", "right"):
+        pad = px0 - TIE_GAP - TIE_PAD if side == "left" else px1 + TIE_GAP
+        kit.via(cell, "Metal5", "TopMetal2", pad, my - TIE_PAD / 2, pad + TIE_PAD, my + TIE_PAD / 2)
+        kit.via(cell, "TopMetal1", "TopMetal2", px0, my - STRAP / 2, px1, my + STRAP / 2)
+        kit.rect(cell, "TopMetal2", pad, my - STRAP / 2, px0 if side == "left" else px1, my + STRAP / 2)
+        return pad, pad + TIE_PAD
+    pad = py0 - TIE_GAP - TIE_PAD if side == "below" else py1 + TIE_GAP
+    kit.via(cell, "Metal5", "TopMetal2", mx - TIE_PAD / 2, pad, mx + TIE_PAD / 2, pad + TIE_PAD)
+    kit.via(cell, "TopMetal1", "TopMetal2", mx - STRAP / 2, py0, mx + STRAP / 2, py1)
+    kit.rect(cell, "TopMetal2", mx - STRAP / 2, pad, mx + STRAP / 2, py0 if side == "below" else py1)
+    return pad, pad + TIE_PAD
+
+
+def rail_via(x0, x1, y0, y1):
+    """Join a Metal5 plane to the Metal2 rail under it."""
+    kit.via(cell, "Metal2", "Metal5", x0, y0, x1, y1)
+
+
+# draw each node: N left of P on the edges, P over N on the right, a dummy outside each
+plates = {}
+for node in range(NODES):
+    x, y, edge = place[node]
+    name = f"XCP{node}"
+    if name not in size:
         continue
-    centre = centres[node] = (px0 + px1) / 2
-    kit.via(cell, "TopMetal1", "TopMetal2", centre - STRAP / 2, py0, centre + STRAP / 2, py1)
-    kit.rect(cell, "TopMetal2", centre - STRAP / 2, (py0 + py1) / 2, centre + STRAP / 2, sign * top_edge)
-    kit.label(cell, "TopMetal2", f"{'P' if sign > 0 else 'N'}{node}", centre, sign * (top_edge - STRAP / 2))
+    dimensions = size[name]
+    width, length = dimensions
+    if edge == "right":
+        centres = {"dummy_top": (x, y + 1.5 * SPACING), "P": (x, y + 0.5 * SPACING),
+                   "N": (x, y - 0.5 * SPACING), "dummy_bottom": (x, y - 1.5 * SPACING)}
+    else:
+        centres = {"dummy_left": (x - 1.5 * SPACING, y), "N": (x - 0.5 * SPACING, y),
+                   "P": (x + 0.5 * SPACING, y), "dummy_right": (x + 1.5 * SPACING, y)}
+    boxes = {part: capacitor(cx, cy, dimensions) for part, (cx, cy) in centres.items()}
+    plates[node] = boxes
 
-# run the coil ports of a node without a capacitor from its return track
-for node, centre in ports_only:
-    centres[node] = centre
-    for sign, side in ((1, "P"), (-1, "N")):
-        kit.rect(cell, "TopMetal2", centre - STRAP / 2, sign * TRACK_FAR, centre + STRAP / 2, sign * top_edge)
-        kit.label(cell, "TopMetal2", f"{side}{node}", centre, sign * (top_edge - STRAP / 2))
+    # tie the dummies, then lay the Metal5 plane under the group and down to its rail
+    if edge == "right":
+        low, _ = tie_dummy(boxes["dummy_bottom"], "below")
+        _, high = tie_dummy(boxes["dummy_top"], "above")
+        plane = (x - width / 2 - PLATE_MARGIN, 0.0, x + width / 2 + PLATE_MARGIN, HEIGHT)
+        kit.rect(cell, "Metal5", *plane)
+        rail_via(plane[0], plane[2], 0.0, RAIL)
+        rail_via(plane[0], plane[2], HEIGHT - RAIL, HEIGHT)
+    else:
+        left, _ = tie_dummy(boxes["dummy_left"], "left")
+        _, right = tie_dummy(boxes["dummy_right"], "right")
+        half = length / 2 + PLATE_MARGIN
+        if edge == "bottom":
+            plane = (left - PLATE_MARGIN, 0.0, right + PLATE_MARGIN, y + half)
+            rail_via(plane[0], plane[2], 0.0, RAIL)
+        else:
+            plane = (left - PLATE_MARGIN, y - half, right + PLATE_MARGIN, HEIGHT)
+            rail_via(plane[0], plane[2], HEIGHT - RAIL, HEIGHT)
+        kit.rect(cell, "Metal5", *plane)
 
-# tie each dummy's top plate to the plane beside it
-for node, sign, x0, width, (px0, py0, px1, py1) in plates:
-    if node != "dummy":
-        continue
-    left_end = x0 < row_left + 1
-    pad = x0 - TIE_GAP - TIE_PAD if left_end else x0 + width + TIE_GAP
-    middle = (py0 + py1) / 2
-    kit.via(cell, "Metal5", "TopMetal2", pad, middle - TIE_PAD / 2, pad + TIE_PAD, middle + TIE_PAD / 2)
-    kit.via(cell, "TopMetal1", "TopMetal2", px0, middle - STRAP / 2, px1, middle + STRAP / 2)
-    kit.rect(cell, "TopMetal2", pad, middle - STRAP / 2, px0 if left_end else px1, middle + STRAP / 2)
+# strap each plate to TopMetal2 and run its port out to the edge
+ports = {}
+for node, boxes in plates.items():
+    _, _, edge = place[node]
+    for side in ("P", "N"):
+        px0, py0, px1, py1 = boxes[side]
+        mx, my = (px0 + px1) / 2, (py0 + py1) / 2
+        if edge == "right":
+            kit.via(cell, "TopMetal1", "TopMetal2", px0, my - STRAP / 2, px1, my + STRAP / 2)
+            kit.rect(cell, "TopMetal2", mx, my - STRAP / 2, right_edge, my + STRAP / 2)
+            kit.label(cell, "TopMetal2", f"{side}{node}", right_edge - STRAP / 2, my)
+        else:
+            kit.via(cell, "TopMetal1", "TopMetal2", mx - STRAP / 2, py0, mx + STRAP / 2, py1)
+            end = 0.0 if edge == "bottom" else HEIGHT
+            kit.rect(cell, "TopMetal2", mx - STRAP / 2, my, mx + STRAP / 2, end)
+            kit.label(cell, "TopMetal2", f"{side}{node}", mx, end + (STRAP / 2 if end == 0.0 else -STRAP / 2))
+        ports[side, node] = (mx, my)
 
-# place the terminations past the right dummies
-# Their bodies turn along the row, so the return track meets one end and VCC the other.
-terminations = {}
-resistor_x = row_right + RESISTOR_GAP
-for sign, name in ((1, "XRP6"), (-1, "XRN6")):
-    width, length = size[name]
-    master = kit.device("rppd", w=f"{width:g}u", l=f"{length:g}u")
-    placed = kit.place(cell, master, 0, 0, rotation=1)
+# far end: no capacitor, its ports run down from the top edge
+far = NODES - 1
+x6 = column[0]
+if ("P", far) not in ports:
+    for side, offset in (("N", -0.5), ("P", 0.5)):
+        mx = x6 + offset * SPACING
+        kit.label(cell, "TopMetal2", f"{side}{far}", mx, HEIGHT - STRAP / 2)
+        ports[side, far] = (mx, HEIGHT)
+
+# exits of both ends to the left edge
+# N sits left of P, so P turns past N's end and runs EXIT_STEP plus SPACING further;
+# N carries a dead-end spur of that length beside its exit, so both lines hold the same metal.
+exits = {
+    0: {"N": NEAR_EXIT - EXIT_STEP / 2, "P": NEAR_EXIT + EXIT_STEP / 2, "spur": NEAR_EXIT - 1.5 * EXIT_STEP},
+    far: {"N": FAR_EXIT + EXIT_STEP / 2, "P": FAR_EXIT - EXIT_STEP / 2, "spur": FAR_EXIT + 1.5 * EXIT_STEP},
+}
+if exits[0]["spur"] - STRAP / 2 < max(box[3] for box in plates[0].values()) + STRAP:
+    sys.exit("error: the near exits sit too close over the node 0 plates")
+line_length = {}
+for node, levels in exits.items():
+    for side in ("N", "P"):
+        mx, my = ports[side, node]
+        level = levels[side]
+        kit.rect(cell, "TopMetal2", mx - STRAP / 2, max(0.0, min(my, level) - STRAP / 2),
+                 mx + STRAP / 2, min(HEIGHT, max(my, level) + STRAP / 2))
+        kit.rect(cell, "TopMetal2", 0.0, level - STRAP / 2, mx + STRAP / 2, level + STRAP / 2)
+        kit.label(cell, "TopMetal2", f"{side}{node}", STRAP / 2, level)
+        line_length[side, node] = abs(my - level) + mx
+    # the spur leaves N's own stub where it passes
+    mx, _ = ports["N", node]
+    spur = levels["spur"]
+    kit.rect(cell, "TopMetal2", mx - spur_length, spur - STRAP / 2, mx + STRAP / 2, spur + STRAP / 2)
+    line_length["N", node] += spur_length
+for node in exits:
+    difference = line_length["P", node] - line_length["N", node]
+    print(f"node {node} exits: P {line_length['P', node]:.2f} um, N {line_length['N', node]:.2f} um with its spur")
+    if abs(difference) > 0.5:
+        sys.exit(f"error: P{node} and N{node} exits differ by {difference:.2f} um")
+
+# rails: GND along both edges, VCC under the top one over the terminations
+vcc_top = HEIGHT - RAIL - RAIL_GAP
+vcc_bottom = vcc_top - RAIL
+for y0, y1 in ((0.0, RAIL), (HEIGHT - RAIL, HEIGHT)):
+    kit.via(cell, "Metal1", "Metal2", 0.0, y0, right_edge, y1)
+    kit.ptap(cell, 0.5, y0 + (RAIL - TIE) / 2, right_edge - 0.5, y1 - (RAIL - TIE) / 2)
+
+# terminations beside the far end's stubs, N's to the left and P's to the right
+width, length = size["XRP6"]
+master = kit.device("rppd", w=f"{width:g}u", l=f"{length:g}u")
+vcc_right = 0.0
+for side, direction in (("N", -1), ("P", 1)):
+    mx, _ = ports[side, far]
+    placed = kit.place(cell, master, 0, 0)
     x0, y0, x1, y1 = kit.bbox(placed)
-    placed.origin = (kit.snap(resistor_x - x0), kit.snap(sign * TRACK_FAR - (y0 + y1) / 2))
-    terminations[sign] = kit.shapes(placed, "Metal1")
+    body = x1 - x0
+    left = mx + STACK / 2 + 1.0 if direction > 0 else mx - STACK / 2 - 1.0 - body
+    bottom = exits[far]["spur"] + STRAP / 2 + 3.0
+    placed.origin = (kit.snap(left - x0), kit.snap(bottom - y0))
+    (bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1) = kit.shapes(placed, "Metal1")
+    # bottom head to the stub through a stack, top head up to VCC
+    stack_y = (by0 + by1) / 2
+    kit.via(cell, "Metal1", "TopMetal2", mx - STACK / 2, stack_y - STACK / 2, mx + STACK / 2, stack_y + STACK / 2)
+    kit.rect(cell, "Metal1", min(bx0, mx - STACK / 2), by0, max(bx1, mx + STACK / 2), by1)
+    kit.rect(cell, "Metal1", tx0, ty0, tx1, vcc_bottom)
+    vcc_right = max(vcc_right, x1 - x0 + left)
+vcc_right += 2.0
+kit.via(cell, "Metal1", "Metal2", 0.0, vcc_bottom, vcc_right, vcc_top)
 
-# run the far-end returns and the near-end exits to the left edge
-far_end = NODES - 1
-for sign, side in ((1, "P"), (-1, "N")):
-    (ax0, ay0, ax1, ay1), _ = terminations[sign]
-    far = sign * TRACK_FAR
-    near = sign * TRACK_NEAR
-    stack = ax0 - STACK_GAP
-    kit.rect(cell, "TopMetal2", 0, far - STRAP / 2, stack, far + STRAP / 2)
-    kit.via(cell, "Metal1", "TopMetal2", stack - STRAP, far - STRAP / 2, stack, far + STRAP / 2)
-    kit.rect(cell, "Metal1", stack - STRAP, ay0, ax1, ay1)
-    kit.rect(cell, "TopMetal2", 0, near - STRAP / 2, centres[0] + STRAP / 2, near + STRAP / 2)
-    for node, level in ((0, near), (far_end, far)):
-        if node in dict(ports_only):
-            continue
-        kit.rect(cell, "TopMetal2", centres[node] - STRAP / 2, level, centres[node] + STRAP / 2,
-                 sign * row_middle)
-    kit.label(cell, "TopMetal2", f"{side}0", STRAP / 2, near)
-    kit.label(cell, "TopMetal2", f"{side}{far_end}", STRAP / 2, far)
-
-# bring VCC down to the terminations
-supply_x = max(box[2] for boxes in terminations.values() for box in boxes) + 1.0
-for sign in (1, -1):
-    _, (bx0, by0, bx1, by1) = terminations[sign]
-    kit.rect(cell, "Metal1", bx0, by0, supply_x + SUPPLY_STRAP, by1)
-    kit.via(cell, "Metal1", "Metal2", supply_x, by0, supply_x + SUPPLY_STRAP, by1)
-kit.rect(cell, "Metal2", supply_x, -TRACK_FAR - RESISTOR_GAP - 0.5, supply_x + SUPPLY_STRAP, top_rail)
-
-# join both planes to the GND rail on the right
-ground_x = supply_x + SUPPLY_STRAP + 1.0
-right_edge = ground_x + SUPPLY_STRAP
-for sign in (1, -1):
-    kit.rect(cell, "Metal5", row_right, sign * CHANNEL, right_edge, sign * plane_outer)
-kit.rect(cell, "Metal5", ground_x, -top_edge, right_edge, plane_outer)
-kit.via(cell, "Metal2", "Metal5", ground_x, -top_edge, right_edge, -top_rail)
-
-# draw the rails and the substrate tie
-kit.via(cell, "Metal1", "Metal2", 0, top_rail, right_edge, top_edge)
-kit.via(cell, "Metal1", "Metal2", 0, -top_edge, right_edge, -top_rail)
-kit.ptap(cell, 0.5, -top_edge + (RAIL - TIE) / 2, right_edge - 0.5, -top_rail - (RAIL - TIE) / 2)
-kit.label(cell, "Metal2", "VCC", RAIL / 2, top_edge - RAIL / 2)
-kit.label(cell, "Metal2", "GND", RAIL / 2, -top_edge + RAIL / 2)
-
-# move the origin to the lower left corner
-leaf = gdstk.Cell("jali_ladder")
-leaf.add(gdstk.Reference(cell, (0, top_edge)))
-kit.write(leaf)
+# labels of the supplies
+kit.label(cell, "Metal2", "VCC", RAIL / 2, (vcc_bottom + vcc_top) / 2)
+kit.label(cell, "Metal2", "GND", RAIL / 2, RAIL / 2)
+print(f"coil ports at {PITCH:g} um pitch: bottom {', '.join(f'{x:.1f}' for x in column)}, right edge at {right_edge:.1f}")
+kit.write(cell)
