@@ -12,23 +12,143 @@ class ModelError(Exception):
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+TOKEN = re.compile(r"(?P<number>(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpfa])?(?![\w.]))"
+                   r"|(?P<name>[a-z_]\w*)|(?P<op>[-+*/()])")
+ASSIGNMENT = re.compile(r"\s*([a-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}'=]+)")
+
+
+def number(text, where=""):
+    """Read one SPICE number with its scale suffix."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise ModelError(f"{where}: '{text}' is not a number")
+    found = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    if not math.isfinite(found):
+        raise ModelError(f"{where}: '{text}' is not finite")
+    return found
+
+
+def expression(text, params=None, where=""):
+    """Evaluate numbers, parameter names, + - * / and parentheses; nothing else."""
+    source, tokens, position = text.lower(), [], 0
+    while position < len(source):
+        if source[position].isspace():
+            position += 1
+            continue
+        match = TOKEN.match(source, position)
+        if not match:
+            raise ModelError(f"{where}: cannot read '{text}' from '{text[position:]}'")
+        tokens.append((match.lastgroup, match.group()))
+        position = match.end()
+    tokens.append(("end", ""))
+    index = 0
+
+    def take():
+        nonlocal index
+        index += 1
+        return tokens[index - 1]
+
+    def atom():
+        kind, word = take()
+        if kind == "number":
+            return number(word, where)
+        if kind == "name":
+            if tokens[index][1] == "(":
+                raise ModelError(f"{where}: function {word} in '{text}' is not read")
+            if params is None or word not in params:
+                raise ModelError(f"{where}: parameter {word} has no value")
+            if isinstance(params[word], ModelError):
+                raise ModelError(f"{where}: parameter {word}: {params[word]}")
+            return params[word]
+        if word == "(":
+            inner = sum_of()
+            if take()[1] != ")":
+                raise ModelError(f"{where}: unbalanced parentheses in '{text}'")
+            return inner
+        if word in "+-" and kind == "op":
+            return -atom() if word == "-" else atom()
+        raise ModelError(f"{where}: '{word or 'end'}' out of place in '{text}'")
+
+    def product():
+        result = atom()
+        while tokens[index][1] in ("*", "/"):
+            operator, right = take()[1], atom()
+            if operator == "/" and right == 0:
+                raise ModelError(f"{where}: division by zero in '{text}'")
+            result = result * right if operator == "*" else result / right
+        return result
+
+    def sum_of():
+        result = product()
+        while tokens[index][1] in ("+", "-"):
+            operator, right = take()[1], product()
+            result = result + right if operator == "+" else result - right
+        return result
+
+    result = sum_of()
+    if tokens[index][0] != "end":
+        raise ModelError(f"{where}: '{tokens[index][1]}' out of place in '{text}'")
+    if not math.isfinite(result):
+        raise ModelError(f"{where}: '{text}' is not finite")
+    return float(result)
 
 
 def value(text, params=None, where=""):
-    """Read a SPICE number with its scale suffix, or a {name} from params."""
-    token = text.strip().lower()
+    """Read a SPICE number with its scale suffix, or a {expression} of numbers and params."""
+    token = text.strip()
     if token.startswith("{") and token.endswith("}"):
-        name = token[1:-1].strip()
-        if params is None or name not in params:
-            raise ModelError(f"{where}: parameter {name} has no value")
-        return params[name]
-    match = NUMBER.match(token)
-    if not match:
-        raise ModelError(f"{where}: '{text}' is not a number")
-    number = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-    if not math.isfinite(number):
-        raise ModelError(f"{where}: '{text}' is not finite")
-    return number
+        return expression(token[1:-1], params, where)
+    return number(token, where)
+
+
+def split_words(line):
+    """Split a line at blanks outside braces and quotes."""
+    words, current, depth, quoted = [], "", 0, False
+    for char in line:
+        if char == "'":
+            quoted = not quoted
+        elif char in "{}" and not quoted:
+            depth += 1 if char == "{" else -1
+            if depth < 0:
+                break
+        if char.isspace() and depth == 0 and not quoted:
+            if current:
+                words.append(current)
+            current = ""
+        else:
+            current += char
+    if depth or quoted:
+        raise ModelError(f"unbalanced braces or quotes in '{line}'")
+    if current:
+        words.append(current)
+    return words
+
+
+def read_params(text, params, where="", defer=False):
+    """Add the name=value pairs of one .param line to params, in order.
+
+    A value is a number, or an expression bare, in braces or in quotes. With defer, a
+    value that cannot be read is kept as its error, raised only where the name is used,
+    and the rest of a line that cannot be read is passed over.
+    """
+    position = 0
+    while text[position:].strip():
+        match = ASSIGNMENT.match(text.lower(), position)
+        if not match:
+            if defer:
+                break
+            raise ModelError(f"{where}: cannot read '.param {text.strip()}'")
+        name, body = match.group(1), match.group(2)
+        if body[0] + body[-1] in ("{}", "''"):
+            body = body[1:-1]
+        try:
+            params[name] = expression(body, params, where)
+        except ModelError as error:
+            if not defer:
+                raise
+            params[name] = error
+        position = match.end()
+    return params
 
 
 def logical_lines(text):
@@ -100,6 +220,27 @@ def find_subcircuit(paths, name):
         except OSError:
             continue
     raise ModelError(f"no subcircuit {name} in {paths}")
+
+
+def file_params(paths):
+    """Parameters of the .param lines outside any subcircuit, file by file; later wins."""
+    params = {}
+    for path in paths:
+        try:
+            with open(path) as handle:
+                lines = logical_lines(handle.read())
+        except OSError as error:
+            raise ModelError(f"cannot read {path}: {error}") from error
+        inside = False
+        for line in lines:
+            keyword = line.split()[0].lower()
+            if keyword == ".subckt":
+                inside = True
+            elif keyword == ".ends":
+                inside = False
+            elif keyword == ".param" and not inside:
+                read_params(line[len(keyword):], params, str(path), defer=True)
+    return params
 
 
 def keywords(words, where, params=None):

@@ -8,7 +8,7 @@ import pytest
 import loop
 import noise
 from ladder import Ladder
-from netlist import ModelError, Section, read_coils, read_ladder, subcircuits, value
+from netlist import ModelError, Section, file_params, read_coils, read_ladder, subcircuits, value
 
 L_SECTION = 1.0e-9
 C_SECTION = 100e-15
@@ -169,6 +169,32 @@ def test_values_with_suffixes():
     assert value("{lcoil}", {"lcoil": 2e-9}) == pytest.approx(2e-9)
 
 
+@pytest.mark.parametrize("text, expected", [
+    ("{(1+0.4)*1.41n}", 1.974e-9),
+    ("{2*coil_route*cshort}", 1.44e-15),
+    ("{ 2 * coil_route * cshort }", 1.44e-15),
+    ("{-2*-3}", 6.0),
+    ("{1/4 - 0.5}", -0.25),
+    ("{2meg/(1k+1k)}", 1e3),
+    ("{4.6p - 0.36*4.6p}", 0.64 * 4.6e-12),
+    ("{1e-3*2}", 2e-3),
+])
+def test_value_expressions(text, expected):
+    assert value(text, {"coil_route": 1.5, "cshort": 0.48e-15}) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["{2**3}", "{abs(1)}", "{__import__('os')}", "{1 +}", "{(1}", "{1)}",
+                                  "{1/0}", "{2 3}", "{1.41nh}", "{x.y}", "{}"])
+def test_expression_outside_arithmetic_fails(text):
+    with pytest.raises(ModelError):
+        value(text, {"x": 1.0}, "test")
+
+
+def test_unknown_name_in_expression_fails():
+    with pytest.raises(ModelError, match="coil_route"):
+        value("{2*coil_route*cshort}", {"cshort": 0.48e-15}, "test")
+
+
 @pytest.mark.parametrize("text", ["1..4n", "abc", "", "n1"])
 def test_garbled_value_fails(text):
     with pytest.raises(ModelError):
@@ -188,6 +214,20 @@ def test_missing_coupling_fails():
 def test_broken_winding_fails():
     with pytest.raises(ModelError, match="series paths"):
         parse_coils(coils_text().replace("RP1 pc1 P1 0.001", "RP1 pc1 P9 0.001"))
+
+
+def test_file_parameters_outside_subcircuits_in_order(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".param coil_route=3 scale={2*coil_route}\n"
+                     ".subckt other A\n.param coil_route=7\n.ends other\n"
+                     ".param odd=agauss(0,1,3)\n")
+    second.write_text("* scale\n.param coil_route = 1\n")
+    params = file_params([first, second])
+    assert params["coil_route"] == 1.0
+    assert params["scale"] == 6.0
+    # a global that cannot be read fails only where it is used
+    with pytest.raises(ModelError, match="odd"):
+        value("{odd}", params, "test")
 
 
 def test_ladder_capacitors_and_wiring():
