@@ -18,8 +18,8 @@ import figures
 import loop
 import noise
 from ladder import Ladder
-from netlist import (ModelError, find_subcircuit, included_files, read_coils, read_ladder,
-                     read_subcircuit, value)
+from netlist import (ModelError, file_params, find_subcircuit, included_files, read_coils,
+                     read_ladder, read_subcircuit, value)
 
 SUPPLY_ENDS = (2.375, 2.625)
 HARMONICS = 9
@@ -81,10 +81,10 @@ def echoed(output, key, count=None):
 # netlist terms
 
 def line_terms(env):
-    """Coil sections, ladder sizes and wiring, and the joins between leaves."""
-    coil_file = find_subcircuit(included_files(env["SIGNOFF_HEADER"]) + [env["SIGNOFF_NETLIST"]],
-                                "jali_coils")
-    sections = read_coils(*read_subcircuit(coil_file, "jali_coils"))
+    """Coil sections and port capacitors, ladder sizes and wiring, and the joins between leaves."""
+    included = included_files(env["SIGNOFF_HEADER"])
+    coil_file = find_subcircuit(included + [env["SIGNOFF_NETLIST"]], "jali_coils")
+    sections, coil_caps = read_coils(*read_subcircuit(coil_file, "jali_coils"), file_params(included))
     mim, wiring, terminations = read_ladder(*read_subcircuit(env["SIGNOFF_NETLIST"], "jali_ladder"))
     ports, lines = read_subcircuit(ROOT / "cells" / "jali_joins.spice", "jali_line_joins")
     joins = {port: 0.0 for port in ports}
@@ -98,7 +98,7 @@ def line_terms(env):
         joins[next(iter(node))] += value(words[3], None, "jali_line_joins")
     if len(sections) + 1 != len(mim) // 2:
         raise ModelError(f"{len(sections)} coil sections against {len(mim) // 2} ladder nodes a side")
-    return sections, mim, wiring, terminations, joins
+    return sections, coil_caps, mim, wiring, terminations, joins
 
 
 def device_values(env, folder, mim, terminations):
@@ -114,14 +114,15 @@ def device_values(env, folder, mim, terminations):
     return cap_of, ohm_of
 
 
-def node_capacitance(sections, mim, wiring, joins, cap_of):
+def node_capacitance(sections, mim, wiring, joins, coil_caps, cap_of):
     """Mean of P and N capacitance at each node, from the near end."""
     values = []
     for index in range(len(sections) + 1):
         per_side = []
         for side in "PN":
             node = f"{side}{index}"
-            per_side.append(sum(cap_of[size] for size in mim[node]) + wiring[node] + joins.get(node, 0.0))
+            per_side.append(sum(cap_of[size] for size in mim[node]) + wiring[node] + joins.get(node, 0.0)
+                            + coil_caps.get(node, 0.0))
         values.append(0.5 * sum(per_side))
     return values
 
@@ -312,9 +313,9 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     say("reading the coil and ladder netlists")
-    sections, mim, wiring, terminations, joins = line_terms(env)
+    sections, coil_caps, mim, wiring, terminations, joins = line_terms(env)
     cap_of, ohm_of = device_values(env, folder, mim, terminations)
-    capacitance = node_capacitance(sections, mim, wiring, joins, cap_of)
+    capacitance = node_capacitance(sections, mim, wiring, joins, coil_caps, cap_of)
     termination = np.mean([ohm_of[terminations[node]] for node in ("P6", "N6")])
     say(f"node capacitance {[round(c * 1e15, 1) for c in capacitance]} fF, "
         f"termination {termination:.1f} ohm")

@@ -15,6 +15,7 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])
 TOKEN = re.compile(r"(?P<number>(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpfa])?(?![\w.]))"
                    r"|(?P<name>[a-z_]\w*)|(?P<op>[-+*/()])")
 ASSIGNMENT = re.compile(r"\s*([a-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}'=]+)")
+GROUND = {"0", "GND"}
 
 
 def number(text, where=""):
@@ -257,7 +258,7 @@ def keywords(words, where, params=None):
 
 @dataclass
 class Coil:
-    """One winding between two nodes: inductance, sense and series loss."""
+    """One inductor between two nodes."""
     name: str
     start: str
     end: str
@@ -281,38 +282,56 @@ class Section:
         return 0.5 * (self.r_p + self.r_n) + 1j * omega * inductance
 
 
-def read_coils(ports, lines, where="jali_coils"):
-    """Six coupled sections from the coil subcircuit, walked from each port to the next."""
-    params = {}
-    inductors, resistors, couplings = {}, [], []
-    for line in lines:
-        words = line.split()
-        kind = words[0][0].lower()
+def read_coils(ports, lines, params=None, where="jali_coils"):
+    """Coupled sections and port capacitance of the coil subcircuit.
+
+    Each winding is walked from one port to the next through its inductors and resistors
+    in series. params holds the global parameters, which the subcircuit's own .param
+    lines override. Returns (sections, port_capacitance): port_capacitance maps each
+    port to the sum of its capacitors to ground.
+    """
+    params = dict(params or {})
+    elements = [split_words(line) for line in lines]
+    for line, words in zip(lines, elements):
         if words[0].lower() == ".param":
-            for key, number in keywords(words[1:], where).items():
-                params[key] = number
-        elif kind == "l":
-            if len(words) < 4:
-                raise ModelError(f"{where}: short inductor line '{line}'")
-            inductors[words[0].upper()] = Coil(words[0].upper(), words[1].upper(), words[2].upper(),
-                                               value(words[3], params, f"{where} {words[0]}"))
-        elif kind == "r":
-            if len(words) < 4:
-                raise ModelError(f"{where}: short resistor line '{line}'")
-            resistors.append((words[1].upper(), words[2].upper(), value(words[3], params, f"{where} {words[0]}")))
-        elif kind == "k":
-            if len(words) < 4:
-                raise ModelError(f"{where}: short coupling line '{line}'")
-            couplings.append((words[1].upper(), words[2].upper(), value(words[3], params, f"{where} {words[0]}")))
+            read_params(line.split(None, 1)[1] if len(words) > 1 else "", params, where)
+
+    inductors, edges, couplings = {}, [], []
+    port_capacitance = {port: 0.0 for port in ports}
+    names = set()
+    for line, words in zip(lines, elements):
+        name = words[0].upper()
+        if name == ".PARAM":
+            continue
+        if len(words) < 4:
+            raise ModelError(f"{where}: short element line '{line}'")
+        if name in names:
+            raise ModelError(f"{where}: element {name} appears twice")
+        names.add(name)
+        a, b = words[1].upper(), words[2].upper()
+        amount = value(words[3], params, f"{where} {name}")
+        if name[0] in "LR" and {a, b} & GROUND:
+            raise ModelError(f"{where} {name}: {a} to {b} is not in series with a winding")
+        if name[0] == "L":
+            inductors[name] = Coil(name, a, b, amount)
+            edges.append(("L", a, b, name))
+        elif name[0] == "R":
+            edges.append(("R", a, b, amount))
+        elif name[0] == "K":
+            couplings.append((name, a, b, amount))
+        elif name[0] == "C":
+            port = ({a, b} - GROUND).pop() if len({a, b} - GROUND) == 1 else None
+            if port not in port_capacitance:
+                raise ModelError(f"{where} {name}: capacitor from {a} to {b} is not from a port to ground")
+            port_capacitance[port] += amount
         else:
-            raise ModelError(f"{where}: element '{words[0]}' is not a coil, resistor or coupling")
+            raise ModelError(f"{where}: element '{words[0]}' is not a coil, resistor, coupling "
+                             f"or port capacitor")
 
     p_ports = [port for port in ports if port.startswith("P")]
     n_ports = [port for port in ports if port.startswith("N")]
     if len(p_ports) < 2 or len(p_ports) != len(n_ports):
         raise ModelError(f"{where}: ports {ports} are not P0..Pn and N0..Nn")
-    edges = [("L", coil.start, coil.end, coil.name) for coil in inductors.values()]
-    edges += [("R", a, b, r) for a, b, r in resistors]
 
     # walk each winding from one port to the next through inner nodes only
     def walk(begin, finish):
@@ -338,26 +357,57 @@ def read_coils(ports, lines, where="jali_coils"):
             else:
                 resistance += item
             node = b if node == a else a
-        if len(coils) != 1:
-            raise ModelError(f"{where}: {len(coils)} coils from {begin} to {finish}")
-        return coils[0][0], coils[0][1], resistance
+        if not coils:
+            raise ModelError(f"{where}: no coil from {begin} to {finish}")
+        return coils, resistance, found[0]
+
+    windings, used, place = [], set(), {}
+    for index in range(1, len(p_ports)):
+        winding = {}
+        for side, side_ports in (("P", p_ports), ("N", n_ports)):
+            coils, resistance, taken = walk(side_ports[index - 1], side_ports[index])
+            winding[side] = (coils, resistance)
+            used.update(taken)
+            for coil, sense in coils:
+                place[coil.name] = (index, side, sense)
+        windings.append(winding)
+    for position, edge in enumerate(edges):
+        if position not in used:
+            label = edge[3] if edge[0] == "L" else f"resistor {edge[1]} to {edge[2]}"
+            raise ModelError(f"{where}: {label} lies on no winding from one port to the next")
+
+    # sum each coupling between the P and N windings of one section, signed by the walk
+    mutuals = {index: [] for index in range(1, len(p_ports))}
+    pairs = set()
+    for name, a, b, k in couplings:
+        if a not in place or b not in place:
+            raise ModelError(f"{where} {name}: couples {a} and {b}, not both inductors on a winding")
+        (section_a, side_a, sense_a), (section_b, side_b, sense_b) = place[a], place[b]
+        if section_a != section_b or side_a == side_b:
+            raise ModelError(f"{where} {name}: {a} and {b} are not on the P and N windings of one section")
+        if frozenset((a, b)) in pairs:
+            raise ModelError(f"{where} {name}: {a} and {b} are coupled twice")
+        pairs.add(frozenset((a, b)))
+        if not 0.0 <= abs(k) < 1.0:
+            raise ModelError(f"{where} {name}: coupling {k} is not below 1")
+        # A coil walked against its own node order carries the current the other way,
+        # so the differential mode adds flux when the two senses differ.
+        mutuals[section_a].append(-sense_a * sense_b * k
+                                  * math.sqrt(inductors[a].inductance * inductors[b].inductance))
 
     sections = []
-    for index in range(1, len(p_ports)):
-        coil_p, sense_p, r_p = walk(p_ports[index - 1], p_ports[index])
-        coil_n, sense_n, r_n = walk(n_ports[index - 1], n_ports[index])
-        pair = [k for a, b, k in couplings if {a, b} == {coil_p.name, coil_n.name}]
-        if len(pair) != 1:
-            raise ModelError(f"{where}: section {index} has {len(pair)} couplings between "
-                             f"{coil_p.name} and {coil_n.name}")
-        if not 0.0 <= abs(pair[0]) < 1.0:
-            raise ModelError(f"{where}: coupling {pair[0]} of section {index} is not below 1")
-        mutual = pair[0] * math.sqrt(coil_p.inductance * coil_n.inductance)
-        # A winding walked against its own node order carries the current the other way,
-        # so the differential mode adds flux when the two senses differ.
-        sense = -sense_p * sense_n
-        sections.append(Section(coil_p.inductance, coil_n.inductance, mutual, sense, r_p, r_n))
-    return sections
+    for index, winding in enumerate(windings, start=1):
+        (coils_p, r_p), (coils_n, r_n) = winding["P"], winding["N"]
+        l_p = sum(coil.inductance for coil, _ in coils_p)
+        l_n = sum(coil.inductance for coil, _ in coils_n)
+        if not mutuals[index]:
+            raise ModelError(f"{where}: section {index} has 0 couplings between its P and N windings")
+        mutual = sum(mutuals[index])
+        if abs(mutual) >= 0.5 * (l_p + l_n):
+            raise ModelError(f"{where}: section {index} couples {mutual:.4g} H against "
+                             f"{0.5 * (l_p + l_n):.4g} H a side")
+        sections.append(Section(l_p, l_n, abs(mutual), 1 if mutual >= 0 else -1, r_p, r_n))
+    return sections, port_capacitance
 
 
 # ladder capacitors

@@ -1,15 +1,18 @@
 """Loop model known answers."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import loop
 import noise
+from bench import node_capacitance
 from ladder import Ladder
 from netlist import ModelError, Section, file_params, read_coils, read_ladder, subcircuits, value
 
+CELLS = Path(__file__).resolve().parents[1] / "cells"
 L_SECTION = 1.0e-9
 C_SECTION = 100e-15
 COUPLING = 0.4
@@ -40,9 +43,27 @@ def coils_text(reverse_n=False):
     return "\n".join(lines)
 
 
-def parse_coils(text):
+def coil_terms(text, params=None):
     ports, lines = subcircuits(text)["JALI_COILS"]
-    return read_coils(ports, lines)
+    return read_coils(ports, lines, params)
+
+
+def parse_coils(text):
+    return coil_terms(text)[0]
+
+
+def leads_text(*extra):
+    """One section whose windings run through a lead at each end, N written far to near."""
+    return "\n".join([
+        ".subckt jali_coils P0 P1 N0 N1",
+        ".param lcoil=1n kcoil=0.4 lshort=10p kshort=0.3",
+        "LPA P0 pa {lshort}", "LP pa pc {lcoil}", "RP pc pb 1", "LPB P1 pb {2*lshort}",
+        "LNA N0 na {lshort}", "LN nb nc {lcoil}", "RN nc na 1", "LNB N1 nb {2*lshort}",
+        "K LP LN {kcoil}", *extra, ".ends jali_coils"])
+
+
+def inductance(section, mode):
+    return section.series_impedance(1.0, mode).imag
 
 
 def low_delay(ladder, omega=1e7):
@@ -216,6 +237,62 @@ def test_broken_winding_fails():
         parse_coils(coils_text().replace("RP1 pc1 P1 0.001", "RP1 pc1 P9 0.001"))
 
 
+def test_lead_inductors_add_in_series():
+    section = parse_coils(leads_text())
+    assert section[0].l_p == pytest.approx(1.03e-9) and section[0].l_n == pytest.approx(1.03e-9)
+    assert section[0].r_p == pytest.approx(1.0)
+    assert inductance(section[0], "differential") == pytest.approx(1.03e-9 + 0.4e-9)
+    assert inductance(section[0], "common") == pytest.approx(1.03e-9 - 0.4e-9)
+
+
+def test_lead_couplings_subtract_and_the_main_pair_adds():
+    # leads run port to coil on both sides, so differential current takes flux away
+    section = parse_coils(leads_text("KA LPA LNA {kshort}", "KB LPB LNB {kshort}"))[0]
+    leads = 0.3 * 10e-12 + 0.3 * 20e-12
+    assert inductance(section, "differential") == pytest.approx(1.03e-9 + 0.4e-9 - leads)
+    assert inductance(section, "common") == pytest.approx(1.03e-9 - 0.4e-9 + leads)
+
+
+def test_coupling_outside_one_section_fails():
+    with pytest.raises(ModelError, match="not on the P and N windings"):
+        parse_coils(leads_text("KA LPA LPB {kshort}"))
+
+
+def test_element_off_the_windings_fails():
+    with pytest.raises(ModelError, match="lies on no winding"):
+        parse_coils(leads_text("RX pa na 1k"))
+
+
+def test_port_capacitor_is_returned_at_its_port():
+    _, caps = coil_terms(leads_text("CP1 P1 0 {2*cshort}", "CN0 gnd N0 1f", "CP1b P1 0 0.5f"),
+                         {"cshort": 0.48e-15})
+    assert caps["P1"] == pytest.approx(0.96e-15 + 0.5e-15)
+    assert caps["N0"] == pytest.approx(1e-15)
+    assert caps["P0"] == 0.0 and caps["N1"] == 0.0
+
+
+def test_capacitor_between_inner_nodes_fails():
+    with pytest.raises(ModelError, match="capacitor"):
+        parse_coils(leads_text("CX pa pc 1f"))
+
+
+def test_capacitor_between_ports_fails():
+    with pytest.raises(ModelError, match="capacitor"):
+        parse_coils(leads_text("CX P1 N1 1f"))
+
+
+def test_global_parameter_scales_the_leads():
+    text = leads_text("CP0 P0 0 {2*coil_route*cshort}").replace("{lshort}", "{coil_route*lshort}")
+    sections, caps = coil_terms(text, {"coil_route": 2.0, "cshort": 0.48e-15})
+    assert sections[0].l_p == pytest.approx(1e-9 + 20e-12 + 20e-12)
+    assert caps["P0"] == pytest.approx(1.92e-15)
+
+
+def test_subcircuit_parameter_overrides_the_global_one():
+    sections = coil_terms(leads_text(), {"lcoil": 5e-9, "lshort": 1e-9})[0]
+    assert sections[0].l_p == pytest.approx(1.03e-9)
+
+
 def test_file_parameters_outside_subcircuits_in_order(tmp_path):
     first, second = tmp_path / "first.spice", tmp_path / "second.spice"
     first.write_text(".param coil_route=3 scale={2*coil_route}\n"
@@ -228,6 +305,28 @@ def test_file_parameters_outside_subcircuits_in_order(tmp_path):
     # a global that cannot be read fails only where it is used
     with pytest.raises(ModelError, match="odd"):
         value("{odd}", params, "test")
+
+
+def test_real_coils_at_their_route_scale():
+    params = file_params([CELLS / "jali_coils.spice", CELLS / "jali_coils_scale.spice"])
+    assert params["coil_route"] == 1.0
+    sections, caps = coil_terms((CELLS / "jali_coils.spice").read_text(), params)
+    assert len(sections) == 6
+    # per side: the coil pair with k = 0.4, and each lead end less its coupling
+    short, long = 4.6e-12 * (1 - 0.36), 63e-12 * (1 - 0.46)
+    assert inductance(sections[0], "differential") == pytest.approx((1 + 0.4) * 1.41e-9 + 2 * short)
+    assert inductance(sections[0], "common") == pytest.approx((1 - 0.4) * 1.41e-9 + 2 * 4.6e-12 * (1 + 0.36))
+    assert inductance(sections[2], "differential") == pytest.approx((1 + 0.4) * 1.41e-9 + short + long)
+    assert caps["P3"] == pytest.approx(6.8e-15) and caps["N0"] == pytest.approx(0.48e-15)
+
+
+def test_node_capacitance_adds_the_port_capacitors():
+    sections = [Section(1e-9, 1e-9, 0.4e-9, 1, 0.0, 0.0)]
+    mim = {"P0": [(1, 1)], "N0": [(1, 1)], "P1": [], "N1": []}
+    wiring = {"P0": 1e-15, "N0": 3e-15, "P1": 0.0, "N1": 0.0}
+    coil_caps = {"P0": 2e-15, "N0": 0.0, "P1": 1e-15, "N1": 3e-15}
+    values = node_capacitance(sections, mim, wiring, {"P1": 4e-15}, coil_caps, {(1, 1): 100e-15})
+    assert values == pytest.approx([103e-15, 4e-15])
 
 
 def test_ladder_capacitors_and_wiring():
