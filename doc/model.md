@@ -16,9 +16,9 @@ Each side of the ladder is a chain of ABCD matrices: a shunt admittance at each 
 
 | Term | Value | Read from |
 |---|---|---|
-| Series impedance per side, differential | R + j w ((L_P + L_N)/2 + s M), M = k sqrt(L_P L_N) | `jali_coils` as signoff includes it: each winding is followed from one port to the next through its series resistor, and s is +1 where the two windings run so that differential current adds flux |
-| Series impedance per side, common mode | the same with -s M | as above |
-| Node capacitance | the kit's cap_cmim at each drawn size, plus Magic's wiring capacitance, plus the joins between leaves | the extracted `jali_ladder` that signoff hands the bench, the cap_cmim and rppd values from a 1 GHz AC run of the kit devices at the corner, and `jali_line_joins` in `cells/jali_joins.spice`, written from the extraction of the drawn core |
+| Series impedance per side, differential | R + j w ((L_P + L_N)/2 + M), L_P and L_N the sums of the inductors on each winding, M the sum of s k sqrt(L_a L_b) | `jali_coils` as signoff includes it, with the file-level `.param` lines of the files the header includes (later wins): each winding is followed from one port to the next, so its leads add in series with its coil and resistor, M sums every coupling between an inductor of the P winding and one of the N winding, the leads' couplings with the coils', and s is +1 where a coupled pair runs so that differential current adds flux |
+| Series impedance per side, common mode | the same with -M | as above |
+| Node capacitance | the kit's cap_cmim at each drawn size, plus Magic's wiring capacitance, plus the joins between leaves, plus the port capacitors of the coil leads | the extracted `jali_ladder` that signoff hands the bench, the cap_cmim and rppd values from a 1 GHz AC run of the kit devices at the corner, `jali_line_joins` in `cells/jali_joins.spice`, written from the extraction of the drawn core, and the capacitors from each port to ground in `jali_coils` |
 | Far-end termination | the rppd of P6 and N6 at the corner | the same AC run |
 | Far-end inputs | the inverter's and buffer's input admittance at the fundamental, as a conductance and a capacitance | the gate run below, from the gate's current through its source resistor and the buffer's through 1 ohm |
 
