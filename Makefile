@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder jali_driver
 
-.PHONY: all tables sim layout lef joins joins-check schematic crossings plots iref mismatch unit rules signoff test clean
+.PHONY: routes all tables sim layout lef joins joins-check schematic crossings plots iref mismatch unit rules signoff test clean
 
 all: test
 
@@ -50,6 +50,10 @@ joins: layout
 
 joins-check: layout
 	$(PYTHON) tools/joins.py --check
+
+# loop and model with the coil route estimates at half and twice, once and outside CI, into build/routes/table.md
+routes: layout
+	$(PYTHON) tools/routes.py -j 2
 
 # crossing corners, once and outside CI, into doc/crossings.md
 crossings: layout
