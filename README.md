@@ -106,16 +106,16 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 | jali_buf | 44.6 x 49.7 | 2218 | pair P N N P, loads side by side, tail array with dummies, base shifts with their MIMs mirrored beside the pair |
 | jali_driver | 55.4 x 55.1 | 3052 | pair as two Nx=4 devices a side on one centroid, 16 tail units with a dummy column at each end |
 | jali_bias | 191.9 x 103.4 | 19847 | reference and copy side by side, mirror diode between the NB and VC outputs, NB replica as a tail unit with dummies |
-| jali_ladder | 118.3 x 61.9 | 7327 | P row over a mirrored N row with dummies, coil ports on TopMetal2 at the top and bottom edges |
-| jali_core | 459.8 x 141.7 | 65143 | the five leaves wired: bias block on the left, inverter under the driver and buffer in the middle column, ladder on the right |
+| jali_ladder | 535.0 x 141.7 | 75810 | one group a node at the coil pitch, N and P between two dummies on a Metal5 ground plane; nodes 0 to 2 on the bottom edge, 3 on the right, 4 to 6 on the top, coil ports on TopMetal2 |
+| jali_core | 876.5 x 141.7 | 124196 | the five leaves wired: bias block on the left, inverter under the driver and buffer in the middle column, ladder on the right over the core's whole height |
 
-The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near end centred on the inverter's outputs. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length; the lengths below are from `make layout` in the CI run on c4974be. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
+The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near-end exits centred on the inverter's outputs; the ladder spans the core's height, so its coil ports lie on the core's edges. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length; the lengths below are from `make layout` in the CI run on c4974be. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
 
 | Route | Layers | Drawn length (um) |
 |---|---|---|
 | NB, VC | Metal5 trunk in the left channel, Metal2 along the row gap, Metal3 down the driver gap, Metal2 and Metal1 links into the driver and buffer | 161.2, 167.8 |
 | NS, START | Metal5 trunks in the left channel, stubs on each port's metal | 97.4, 61.9 |
-| P0, N0 | Metal3 from the inverter, TopMetal1 trunk, TopMetal2 into the ladder | 30.5, 30.5 |
+| P0, N0 | Metal3 from the inverter, TopMetal1 trunk, TopMetal2 into the ladder | 22.5, 22.5 |
 | P6, N6 | TopMetal2 from the ladder, TopMetal1 trunk, stubs to the inverter (Metal2) and the buffer (Metal3) | 115.0, 115.0 (trees) |
 | BUFP, BUFN | Metal4 down from the buffer, Metal3 across the row gap, Metal4 up the driver gap | 65.9, 65.9 |
 | OUTP, OUTN | Metal3 out of the driver, Metal4 up to the top edge, 4 um wide | 27.4, 27.4 |
@@ -133,7 +133,28 @@ NB is a voltage bias, so the drop in the ground between the NB replica in jali_b
 | jali_buf | 3.0 | 95 | 0.29 |
 | jali_bias (replica) | 0.6 | 54 | 0.03 |
 
-The coil ports still sit at the ladder's own pitch of about 13 um, with P on its top edge and N on its bottom edge, far closer than a pair of 1.41 nH coils can sit. Ports at the coil pitch, with the routes from the coils estimated in `cells/jali_coils.spice` (finding 23), are not done yet.
+The coil ports sit on the core's edges at the pitch of the coil footprint that `cells/jali_coils.spice` states: interwound pairs 160 um across on TopMetal2 (1.44 nH a winding by the modified Wheeler formula), 170 um apart, 10 um off the core's edge. Sections 1 to 3 lie below the core and 4 to 6 above it, so the line runs out along the bottom edge, round the right edge at node 3 and back along the top edge to the inverter and buffer. Each node's N and P ports lie side by side, 13.27 um apart, with the node's two capacitors between a dummy on each side right behind them. The positions are from `make layout` on the commit of the CI run named above:
+
+| Node | Edge | N port (um) | P port (um) |
+|---|---|---|---|
+| 0 | bottom | x 364.8 | x 378.1 |
+| 1 | bottom | x 534.8 | x 548.1 |
+| 2 | bottom | x 704.8 | x 718.1 |
+| 3 | right | y 64.2 | y 77.5 |
+| 4 | top | x 704.8 | x 718.1 |
+| 5 | top | x 534.8 | x 548.1 |
+| 6 | top | x 364.8 | x 378.1 |
+
+Inside the ladder the near-end and far-end exits leave at the inverter's output level and between the inverter's and buffer's inputs. N lies left of P, so P runs 17.27 um further at each end, and N carries a dead-end spur of that length beside its exit; the script stops if a pair differs by more than 0.5 um. Each lead from a coil to its port is estimated in `cells/jali_coils.spice` with its length: 12 um across the gap for every node but node 3, and 85 um round the corner for the two pairs that meet at node 3 (self inductance by the straight-bar formula, the P-to-N coupling by the parallel-bar formula, 0.04 fF/um to the substrate). A parameter `coil_route` scales every estimate. `make routes` runs the loop and model benches at slow_cold and fast_hot with the estimates at half and at twice their value:
+
+| Route estimates | Corner | Loop (GHz) | Model (GHz) | Model error (%) |
+|---|---|---|---|---|
+| x0.5 | slow_cold | 3.7030 | 3.7173 | 0.38 |
+| x0.5 | fast_hot | 4.0768 | 4.0826 | 0.14 |
+| x2 | slow_cold | 3.6565 | 3.6698 | 0.36 |
+| x2 | fast_hot | 4.0224 | 4.0264 | 0.10 |
+
+The frequency falls by 1.3% at both corners from half to twice the estimates, and the model follows the loop within 0.4% throughout. The table is `build/routes/table.md` from `make routes` on commit ac4c7de, with the circuits and layout of the CI run named above; the estimates at their own value are the CI run's figures.
 
 The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`.
 

@@ -32,7 +32,7 @@ The macro (jali_top) has six pins.
 | IREF | input | 100 uA sunk by the macro from a source on VCC, present whether EN is high or low |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC outside the macro. OUTP rises with P6 |
 
-The drawn core (jali_core, 459.8 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
+The drawn core (jali_core, 876.5 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
 
 | Port | Function | Layer | Position (um) |
 |---|---|---|---|
@@ -41,10 +41,11 @@ The drawn core (jali_core, 459.8 x 141.7 um) has the ports below, which you conn
 | EN | enable input | Metal3 | left edge, (0.3, 78.2) |
 | IREF | reference current input | Metal3 | left edge, (0.3, 36.7) |
 | OUTP, OUTN | driver collectors, 4 um wide | Metal4 | top edge, (194.5, 141.2) and (204.5, 141.2) |
-| P0 to P6 | P side of the ladder, near end (P0) to far end (P6) | TopMetal2 | top edge of the ladder, x = 356.0 to 428.8, y = 84.3 |
-| N0 to N6 | N side of the ladder | TopMetal2 | bottom edge of the ladder, x = 356.0 to 428.8, y = 24.3 |
+| P0, N0 to P2, N2 | ladder nodes 0 (near end) to 2 | TopMetal2 | bottom edge, y = 1.0: N at x = 364.8, 534.8, 704.8 and P 13.3 um right of each |
+| P3, N3 | ladder node 3 | TopMetal2 | right edge, x = 875.5: N at y = 64.2, P at y = 77.5 |
+| P4, N4 to P6, N6 | ladder nodes 4 to 6 (far end) | TopMetal2 | top edge, y = 140.7: N at x = 704.8, 534.8, 364.8 and P 13.3 um right of each |
 
-Connect the ground at the GND band under the inverter and driver column (x = 208 to 320 um), where the tail rows return. The coil ports still sit at the ladder's own 13 um pitch, so each coil needs a route to its port that this datasheet does not yet model.
+Connect the ground at the GND band under the inverter and driver column (x = 208 to 320 um), where the tail rows return. The coil ports lie at the 170 um pitch of the coil footprint below (Coils).
 
 ## Operating conditions
 
@@ -134,7 +135,7 @@ The core's picture was drawn by `tools/layout_png.py` from the GDS that `make la
 
 The project draws no coils. Every bench uses the lumped model in `cells/jali_coils.spice`, and your coils must match it: 1.41 nH a side in each section, coupling k = 0.4 between the P and N coil of the same section, and Q = 10 at 4 GHz (4.96 ohm in series). The N coil of each pair runs from its far node back to its near node, so differential current adds flux and each side sees (1 + k)L = 1.97 nH. The loop runs on this differential inductance, so the frequency follows both L and k.
 
-Reach the P coils from the ladder's top edge and the N coils from its bottom edge, on TopMetal2. The space above and below the ladder is free of other metal. Wiring capacitance on the ladder nodes adds to the 192 fF section capacitors, and 1 fF on every node lowers the frequency by about 0.25%.
+The coil footprint that the model assumes is an interwound pair 160 um across on TopMetal2, 3 turns a winding, 6 um wide at 2 um spacing. Place the pairs at a 170 um pitch, 10 um off the core's edge: pairs 1 to 3 under the bottom edge, from node 0 to node 3, and pairs 4 to 6 over the top edge, from node 3 back to node 6. Each pair brings its four terminals to its edge facing the core, over the ports of its two nodes, and the two pairs at the right-hand corners reach node 3 on the core's right edge. `cells/jali_coils.spice` carries each lead as an estimate: 12 um for every node but node 3, 85 um for the leads to node 3. The frequency falls by 1.3% at slow_cold and fast_hot from half to twice every lead estimate (`make routes`, in the README). Wiring capacitance on the ladder nodes adds to the 192 fF section capacitors, and 1 fF on every node lowers the frequency by about 0.25%.
 
 ### Output loads
 
