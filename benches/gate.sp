@@ -1,5 +1,6 @@
 * jali_inv gate delay with its ladder load
 .include $ROOT/cells/jali_joins.spice
+.include $ROOT/benches/trim_code.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -40,7 +41,7 @@ Rinn innsrc inn 100
 Xinv inp inn p0 n0 nb vc ns start vcc 0 jali_inv
 
 * ladder load, with the drawn core's wiring at its ends
-Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 jali_ladder
+Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_ladder
 Xcoils p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
 Xjoins p0 n0 p6 n6 0 jali_line_joins
 
@@ -48,7 +49,7 @@ Xjoins p0 n0 p6 n6 0 jali_line_joins
 * The next inverter drives a ladder of its own, so its input carries the same
 * Miller load as in the loop. The buffer drives the driver into its pads.
 Xnext p6 n6 q0 n0next nb vc 0 0 vcc 0 jali_inv
-Xladdernext q0 q1 q2 q3 q4 q5 q6 n0next m1 m2 m3 m4 m5 m6 vcc 0 jali_ladder
+Xladdernext q0 q1 q2 q3 q4 q5 q6 n0next m1 m2 m3 m4 m5 m6 vcc 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_ladder
 Xcoilsnext q0 q1 q2 q3 q4 q5 q6 n0next m1 m2 m3 m4 m5 m6 jali_coils
 Xjoinsnext q0 n0next q6 m6 0 jali_line_joins
 Xbuf p6 n6 bufp bufn nb vc vcc 0 jali_buf

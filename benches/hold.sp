@@ -3,6 +3,7 @@
 * and hold bias NS come from the bench and stay on for the whole run. jali_bias
 * releases its own NS with its own START.
 .include $ROOT/cells/jali_joins.spice
+.include $ROOT/benches/trim_code.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -34,7 +35,7 @@ CPADN outn 0 150f
 * macro blocks, the bias block's own NS and START left on the core's wiring
 Xbias iref en nb vc ns_internal start_internal vcc 0 jali_bias
 Xinv p6 n6 p0 n0 nb vc ns start vcc 0 jali_inv
-Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 jali_ladder
+Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_ladder
 Xcoils p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
 Xbuf p6 n6 bufp bufn nb vc vcc 0 jali_buf
 Xdriver bufp bufn outp outn nb vc vcc 0 jali_driver

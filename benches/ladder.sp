@@ -1,4 +1,5 @@
 * jali_ladder and jali_coils differential and common-mode delay
+.include $ROOT/benches/trim_code.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -9,7 +10,7 @@ Vdp vcc dpsrc PWL(0 0 0.2n 0 0.21n 0.25)
 Vdn vcc dnsrc PWL(0 0.25 0.2n 0.25 0.21n 0)
 Rdp dpsrc dp0 100
 Rdn dnsrc dn0 100
-Xdladder dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 vcc 0 jali_ladder
+Xdladder dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 vcc 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_ladder
 Xdcoils dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 jali_coils
 
 * common-mode drive
@@ -17,7 +18,7 @@ Vcp vcc cpsrc PWL(0 0 0.2n 0 0.21n 0.25)
 Vcn vcc cnsrc PWL(0 0 0.2n 0 0.21n 0.25)
 Rcp cpsrc cp0 100
 Rcn cnsrc cn0 100
-Xcladder cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 vcc 0 jali_ladder
+Xcladder cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 vcc 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_ladder
 Xccoils cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 jali_coils
 
 .save v(vcc) v(dp0) v(dn0) v(dp6) v(dn6) v(cp0) v(cp6)

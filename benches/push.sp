@@ -1,5 +1,6 @@
 * jali-loop supply pushing bench
 .include $ROOT/cells/jali_core.spice
+.include $ROOT/benches/trim_code.spice
 
 * supply
 VCC vcc 0 {vdd}
@@ -21,7 +22,7 @@ CPADP outp 0 150f
 CPADN outn 0 150f
 
 * macro: drawn core, coils and the collector runs to the pads, as in jali_top
-XCORE vcc 0 en iref outp outn p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_core
+XCORE vcc 0 en iref outp outn p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_core
 XCOILS p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
 CwOUTP outp 0 15f
 CwOUTN outn 0 15f

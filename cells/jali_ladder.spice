@@ -1,6 +1,6 @@
 * jali_ladder constant-k ladder capacitors
 
-.subckt jali_ladder P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 VCC GND
+.subckt jali_ladder P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 VCC GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * near-end half section
 * 35 fF, 98 fF less 58 fF of drawn inverter output (ends bench, tt) and 5 fF of

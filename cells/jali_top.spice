@@ -1,8 +1,8 @@
 * jali_top oscillator macro
-.subckt jali_top VCC GND EN IREF OUTP OUTN
+.subckt jali_top VCC GND EN IREF OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * drawn core
-Xcore VCC GND EN IREF OUTP OUTN P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 jali_core
+Xcore VCC GND EN IREF OUTP OUTN P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 jali_core
 
 * coils off the core
 Xcoils P0 P1 P2 P3 P4 P5 P6 N0 N1 N2 N3 N4 N5 N6 jali_coils

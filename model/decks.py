@@ -7,7 +7,8 @@ def head(title, header, netlist, root):
     return (f"* {title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f".include {root}/cells/jali_joins.spice\n\n")
+            f".include {root}/cells/jali_joins.spice\n"
+            f".include {root}/benches/trim_code.spice\n\n")
 
 
 def bias(vdd, running=False):
@@ -34,12 +35,12 @@ def bias(vdd, running=False):
 def far_loads(buffer=True):
     """Far end of the gate's ladder loaded as in the loop."""
     text = ("* gate's ladder and coils\n"
-            "Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 jali_ladder\n"
+            "Xladder p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 vcc 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_ladder\n"
             "Xcoils p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils\n"
             "Xjoins p0 n0 p6 n6 0 jali_line_joins\n\n"
             "* far end: next inverter on its own ladder, buffer and driver\n"
             "Xnext p6 n6 q0 m0 nb vc ns start vcc 0 jali_inv\n"
-            "Xladdernext q0 q1 q2 q3 q4 q5 q6 m0 m1 m2 m3 m4 m5 m6 vcc 0 jali_ladder\n"
+            "Xladdernext q0 q1 q2 q3 q4 q5 q6 m0 m1 m2 m3 m4 m5 m6 vcc 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 jali_ladder\n"
             "Xcoilsnext q0 q1 q2 q3 q4 q5 q6 m0 m1 m2 m3 m4 m5 m6 jali_coils\n"
             "Xjoinsnext q0 m0 q6 m6 0 jali_line_joins\n")
     if not buffer:
