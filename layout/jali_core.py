@@ -393,6 +393,13 @@ def main():
         core.label(metal, text, port[0] + 0.3, middle(port))
     core.label("TopMetal2", "GND", (inverter[0] + inverter[2]) / 2, BAND / 2)
     core.label("TopMetal1", "VCC", (inverter[0] + inverter[2]) / 2, height - TOP_BAND / 2)
+    # trim inputs at the ladder's top edge, which is the core's
+    for bit in range(7):
+        metal, port = core.port("jali_ladder", f"TRIM{bit}")
+        if abs(port[3] - height) > 0.01:
+            sys.exit(f"error: TRIM{bit} does not reach the core's top edge")
+        core.label(metal, f"TRIM{bit}", (port[0] + port[2]) / 2, height - 0.5)
+
     # coil ports: each ladder port that lies on its bottom, top or right edge, run on to the core's edge
     coil_ports = {}
     for node in range(7):
