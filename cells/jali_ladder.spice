@@ -14,20 +14,21 @@ XCN0 N0 GND cap_cmim w=4.78u l=4.78u
 * The trim bank below adds 2.76 fF of switched capacitance a step a side, 127
 * steps over the five inner nodes (70 fF a node), so that code 0 runs at least
 * 1% over 3993.6 MHz at the slowest case and full code 1% under it at the
-* fastest. At code 0 a node carries its fixed MIM, 7 fF of wiring and leads
-* (extraction at tt), about 4 fF of bank wiring and 21 fF of bank off
-* capacitance, 151 fF in all; 119 fF of fixed MIM makes up the rest.
-XCP1 P1 GND cap_cmim w=8.84u l=8.84u
-XCN1 N1 GND cap_cmim w=8.84u l=8.84u
-XCP2 P2 GND cap_cmim w=8.84u l=8.84u
-XCN2 N2 GND cap_cmim w=8.84u l=8.84u
-* node 3 also holds bits 0 to 2, whose off capacitance takes 6.7 fF more
-XCP3 P3 GND cap_cmim w=8.58u l=8.58u
-XCN3 N3 GND cap_cmim w=8.58u l=8.58u
-XCP4 P4 GND cap_cmim w=8.84u l=8.84u
-XCN4 N4 GND cap_cmim w=8.84u l=8.84u
-XCP5 P5 GND cap_cmim w=8.84u l=8.84u
-XCN5 N5 GND cap_cmim w=8.84u l=8.84u
+* fastest. With 119 fF of fixed MIM the extracted loop at tt ran 4.324 GHz at
+* code 0, 4.008 at mid-scale and 3.753 at full code, so the range sat 1.5% too
+* high against the corners' spread (0.958 to 1.058 of tt); 8 fF more, at about
+* 0.19% of f a femtofarad, sets both ends' margins alike.
+XCP1 P1 GND cap_cmim w=9.13u l=9.13u
+XCN1 N1 GND cap_cmim w=9.13u l=9.13u
+XCP2 P2 GND cap_cmim w=9.13u l=9.13u
+XCN2 N2 GND cap_cmim w=9.13u l=9.13u
+* node 3 also holds bits 0 to 2, whose off capacitance takes 6.7 fF off its fixed MIM
+XCP3 P3 GND cap_cmim w=8.89u l=8.89u
+XCN3 N3 GND cap_cmim w=8.89u l=8.89u
+XCP4 P4 GND cap_cmim w=9.13u l=9.13u
+XCN4 N4 GND cap_cmim w=9.13u l=9.13u
+XCP5 P5 GND cap_cmim w=9.13u l=9.13u
+XCN5 N5 GND cap_cmim w=9.13u l=9.13u
 
 * trim bank, TRIM[6:0] binary, P and N alike
 * Each branch is a MIM from the line to its bottom plate and an hv nmos switch
