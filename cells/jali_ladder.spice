@@ -15,20 +15,21 @@ XCN0 N0 GND cap_cmim w=4.78u l=4.78u
 * steps over the five inner nodes (70 fF a node), so that code 0 runs at least
 * 1% over 3993.6 MHz at the slowest case and full code 1% under it at the
 * fastest. With 119 fF of fixed MIM the extracted loop at tt ran 4.324 GHz at
-* code 0, 4.008 at mid-scale and 3.753 at full code, so the range sat 1.5% too
-* high against the corners' spread (0.958 to 1.058 of tt); 8 fF more, at about
-* 0.19% of f a femtofarad, sets both ends' margins alike.
-XCP1 P1 GND cap_cmim w=9.13u l=9.13u
-XCN1 N1 GND cap_cmim w=9.13u l=9.13u
-XCP2 P2 GND cap_cmim w=9.13u l=9.13u
-XCN2 N2 GND cap_cmim w=9.13u l=9.13u
+* code 0, 4.008 at mid-scale and 3.753 at full code, which left the fast end
+* short. With 127 fF the loop ran 4.067 GHz at slow_cold and code 0 and 3.880 GHz
+* at fast_hot and full code, margins of 1.25% and 2.29% with three sigma of
+* mismatch taken off; 124 fF, at about 0.19% of f a femtofarad, evens them.
+XCP1 P1 GND cap_cmim w=9.04u l=9.04u
+XCN1 N1 GND cap_cmim w=9.04u l=9.04u
+XCP2 P2 GND cap_cmim w=9.04u l=9.04u
+XCN2 N2 GND cap_cmim w=9.04u l=9.04u
 * node 3 also holds bits 0 to 2, whose off capacitance takes 6.7 fF off its fixed MIM
-XCP3 P3 GND cap_cmim w=8.89u l=8.89u
-XCN3 N3 GND cap_cmim w=8.89u l=8.89u
-XCP4 P4 GND cap_cmim w=9.13u l=9.13u
-XCN4 N4 GND cap_cmim w=9.13u l=9.13u
-XCP5 P5 GND cap_cmim w=9.13u l=9.13u
-XCN5 N5 GND cap_cmim w=9.13u l=9.13u
+XCP3 P3 GND cap_cmim w=8.79u l=8.79u
+XCN3 N3 GND cap_cmim w=8.79u l=8.79u
+XCP4 P4 GND cap_cmim w=9.04u l=9.04u
+XCN4 N4 GND cap_cmim w=9.04u l=9.04u
+XCP5 P5 GND cap_cmim w=9.04u l=9.04u
+XCN5 N5 GND cap_cmim w=9.04u l=9.04u
 
 * trim bank, TRIM[6:0] binary, P and N alike
 * Each branch is a MIM from the line to its bottom plate and an hv nmos switch
