@@ -56,6 +56,22 @@ Three faults are planted. Each is a patch under `tests/faults/` that signoff app
 
 Still listed in `signoff/pending`: the agreement of the gate bench with the loop. In this run T_D + t_g from the gate bench lies within 1% of the loop's half period at the three corners (-0.08% at tt, +0.07% at slow_cold, +0.85% at fast_hot), but the crossings, where it reached 1.87% before, have not been run since the level shifts were drawn.
 
+## Trim
+
+A seven-bit bank of switched cap_cmim capacitors on the ladder's inner nodes, P and N alike, sets the frequency by code, so that a calibration can bring the loop to a UWB channel centre such as 3993.6 MHz (104 times a 38.4 MHz crystal). Code 0 is the fastest. Each branch is a MIM from the line to its bottom plate and an hv nmos switch from the plate to GND, gated by its TRIM bit at VCC level; with the bit low the plate rests at GND through the off switch, and no path carries DC in either state. Bits 0 to 2 sit at node 3, bits 3 to 6 are split over nodes 1 to 5, and each branch's MIM is sized so that its on-off step at 4 GHz is its binary share of 2.76 fF a step (`tools/trim_sizes.py`, AC runs of the kit devices at tt). Each switch keeps the branch's Q at 15 at 4 GHz. `cells/jali_ladder.spice` gives the reason beside each size.
+
+| Bit | Nodes | Step a branch (fF) | MIM (um) | Switch w (um), fingers | Branch on / off at tt (fF) |
+|---|---|---|---|---|---|
+| 0 | 3 | 2.76 | 1.60 | 2.6, 1 | 4.06 / 1.30 |
+| 1 | 3 | 5.52 | 2.17 | 4.7, 2 | 7.35 / 1.82 |
+| 2 | 3 | 11.04 | 3.08 | 9.3, 2 | 14.61 / 3.60 |
+| 3 | 1 to 5 | 4.42 | 2.01 | 4.0, 2 | 6.33 / 1.55 |
+| 4 | 1 to 5 | 8.83 | 2.75 | 7.4, 2 | 11.69 / 2.87 |
+| 5 | 1 to 5 | 17.66 | 3.91 | 14.9, 2 | 23.38 / 5.77 |
+| 6 | 1 to 5 | 35.33 | 5.51 | 29.3, 4 | 46.07 / 10.82 |
+
+TRIM_TABLE
+
 ## Loop model
 
 The model in `model/` predicts the frequency from the ladder's terms and the gate's lag, both at the corner being judged, and `doc/model.md` gives its equations. It reads L, k and the coil loss from `jali_coils`, the capacitors and wiring from the extracted `jali_ladder` that signoff hands it, and the wiring at the line's ends from `cells/jali_joins.spice`, chains the six sections as ABCD matrices, and solves the loop's phase condition theta_L(f) + 2 pi f t_g = pi. The gate's lag t_g comes from transient runs of jali_inv with the real bias block and real loads, driven by the far-end waveform that the model itself predicts, repeated until the frequency settles. The `model` bench then runs the loop bench's own deck on the same netlists and prints the error. The figures below are from the CI run named above.
@@ -169,6 +185,7 @@ The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`.
 | EN | input | CMOS level referred to GND and VCC. High runs the loop. Low stops it with every tail off, and the macro then draws only IREF |
 | IREF | input | 100 uA sunk by the macro from a source on VCC, present whether or not EN is high. Every row holds from 85 to 100 uA (see below) |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC off the macro. OUTP rises with P6 |
+| TRIM0 to TRIM6 | input | trim code, binary, TRIM6 the most significant bit, CMOS level referred to GND and VCC. Code 0 runs fastest; each step adds 2.76 fF a side to the ladder's inner nodes. Every bench ties the code to mid-scale, 64. Metal3 at the core's top edge |
 
 IREF range. Every row held from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`, run before the core was wired and the level shifts drawn, and not run since) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
 
