@@ -254,10 +254,16 @@ extracted, unless a row says otherwise.
      - The coil ports sit about 13 um apart on the ladder's edges, far closer than
        a 1.41 nH pair, and neither the routes' capacitance nor their inductance is
        modelled.
-     - None yet.
+     - The ladder is drawn at the coil pitch: nodes 0 to 2 on the core's bottom
+       edge, 3 on its right edge and 4 to 6 on its top edge, N beside P 13.27 um
+       apart. ``cells/jali_coils.spice`` states the footprint (interwound pairs 160
+       um across at a 170 um pitch) and each lead's inductance, coupling and
+       capacitance with its length, scaled by ``coil_route``.
      - Loop and model benches at slow_cold and fast_hot with route estimates at
-       half and twice their value.
-     - Open. The ports are unchanged and no route estimate exists yet.
+       half and twice their value (``make routes``).
+     - Met. From half to twice the estimates the loop moves from 3.703 to 3.657 GHz
+       at slow_cold and from 4.077 to 4.022 GHz at fast_hot, and the model follows
+       within 0.4% (``make routes`` on ac4c7de, before the trim bank).
    * - 24
      - medium
      - The IREF range is 85 to 100 uA with 100 uA nominal, its top.
