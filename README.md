@@ -217,9 +217,9 @@ make sim          # the loop bench at typical, printing its figures
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: jali_inv, jali_ladder, jali_coils, jali_buf, jali_driver, jali_bias, and the levels above, jali_core (the five leaves wired) and jali_top (the core with its coils), and `jali_joins.spice`, the core's wiring as lumped loads for the benches that drive single leaves, written by `make joins` |
+| `cells/` | one SPICE subcircuit a block: jali_inv, jali_ladder, jali_coils, jali_buf, jali_driver, jali_bias, jali_div (the divided output, not yet wired or drawn), and the levels above, jali_core (the five leaves wired) and jali_top (the core with its coils), and `jali_joins.spice`, the core's wiring as lumped loads for the benches that drive single leaves, written by `make joins` |
 | `layout/` | the layout kit, the tail row and base level shift shared by several leaves, one gdstk script a drawn leaf, and the core's floorplan and routes |
-| `benches/` | ngspice decks: loop, push, ripple, enable, hold and gate, and the cell benches ladder, output, bias, ends and bufin |
+| `benches/` | ngspice decks: loop, push, ripple, enable, hold and gate, and the cell benches ladder, output, bias, ends, bufin and div |
 | `model/` | the loop model: netlist reader, ABCD ladder, phase condition, phase-noise estimate, and the `model` bench that runs its decks |
 | `tools/` | measurement code that turns a run's waveforms into figures, the layout rule script, the level table, the HBT tables, the crossings, curves, IREF and mismatch scripts, the layout picture, the LEF writer, the joins writer and the schematic column |
 | `tests/` | unit tests of the measurement code, the model and the rule script on synthetic inputs and small layouts generated in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -239,8 +239,9 @@ make sim          # the loop bench at typical, printing its figures
 | gate | jali_inv driving the ladder, fed through 100 ohm, its far end loaded by a second inverter with its own ladder and by the buffer and driver | inverts, tg_ps, td_ladder_ps, half_period_ps, hold_gain |
 | ends, bufin | the line's ends forced at their mid level with a differential AC drive at 4 GHz | c_near_ff, c_far_inv_ff, c_buf_ff, the device and leaf wiring capacitance of each end |
 | bias | EN low for 2, 10 and 50 ns, runs at both supply ends, 100 MHz ripple | settling and release margin after every enable, tail current at 2.375 and 2.625 V and its slope, tail ripple |
+| div | jali_div alone, on its schematic: BUFP and BUFN levels through the buffer's own loads at 5 GHz, then 4 GHz; DIVEN high for 3 ns and 16 DIV periods, then low for 2 ns | div_edges and in_cycles of each run, div_ratio_ok, div_off_ua, div_on_ma and pre_ma (the divider's and the pre-amp's supply current), div_start_ns, div_rest_ok, vce_max_v, vbc_max_v |
 
-Every bench feeds EN through 50 ohm with 100 ps edges, takes IREF from a 100 uA source on VCC with 1 Mohm and 1 pF across it, and loads each output with 50 ohm to VCC and 150 fF of pad. Power counts the supply current of the macro, its output loads and the IREF source.
+Every bench but div feeds EN through 50 ohm with 100 ps edges, takes IREF from a 100 uA source on VCC with 1 Mohm and 1 pF across it, and loads each output with 50 ohm to VCC and 150 fF of pad. Power counts the supply current of the macro, its output loads and the IREF source.
 
 The ripple bench's operating point, which sizes the source's DC, converged only through ngspice's transient fallback. The pin mean that it then prints (within 0.2 mV of the supply at every corner) shows that the correction held.
 
