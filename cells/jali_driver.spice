@@ -2,10 +2,14 @@
 .subckt jali_driver INP INN OUTP OUTN NB VC VCC GND
 
 * output pair
-* Nx=8 at 1 mA/Nx, under half the peak-fT density of 2.2 mA/Nx (hbt tables, tt)
-* The INN device drives OUTP, so OUTP rises with INP.
-XQP OUTN INP TAIL GND npn13G2 Nx=8
-XQN OUTP INN TAIL GND npn13G2 Nx=8
+* two Nx=4 a side at 1 mA/Nx, under half the peak-fT density of 2.2 mA/Nx (hbt tables, tt)
+* Written as drawn, P N N P on one centroid: the kit draws one area mismatch
+* for each instance, so a single Nx=8 a side would see one draw for two devices.
+* The INN devices drive OUTP, so OUTP rises with INP.
+XQP1 OUTN INP TAIL GND npn13G2 Nx=4
+XQP2 OUTN INP TAIL GND npn13G2 Nx=4
+XQN1 OUTP INN TAIL GND npn13G2 Nx=4
+XQN2 OUTP INN TAIL GND npn13G2 Nx=4
 
 * cascodes
 * unit devices, 16 x 0.5 mA
