@@ -3,14 +3,12 @@
 
 * supply through 1 ohm and 1 nH, ripple at 100 MHz
 VSUPPLY supply_dc 0 DC {vdd}
-VRIPPLE supply supply_dc DC 0 AC 1 SIN(0 20m 100meg)
+VRIPPLE supply supply_dc DC 0 SIN(0 20m 100meg)
 RSUPPLY supply supply_r 1
 LSUPPLY supply_r vcc 1n
 
 * enable at 1 ns, 100 ps edges through 50 ohm
-* VENOP lifts EN for the operating point that sizes the supply, then drops to 0.
-VEN en_pulse 0 PULSE(0 {vdd} 1n 100p 100p 1u 2u)
-VENOP en_drive en_pulse DC {vdd}
+VEN en_drive 0 PULSE(0 {vdd} 1n 100p 100p 1u 2u)
 REN en_drive en 50
 
 * reference current from a source on VCC
@@ -31,32 +29,41 @@ XCOILS p0 p1 p2 p3 p4 p5 p6 n0 n1 n2 n3 n4 n5 n6 jali_coils
 CwOUTP outp 0 15f
 CwOUTN outn 0 15f
 
-* The operating point of the enabled loop sits at its unstable balance. It converges at
-* every corner only with 10 Gohm from each node to ground, which the run keeps throughout.
-* KLU then fails the transient's own operating point, so this bench keeps the default solver.
-.option rshunt=1e10
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(outp) v(outn) v(vcc) v(supply) i(vsupply)
 
-* supply current and pin transfer, enabled
-op
-let source_dc = v(supply_dc) - i(vsupply) * 1
+* supply current and pin transfer, on the running loop
+* The enabled operating point sits at the loop's unstable balance, so run the
+* loop instead: 30 ns at 10 ps steps and reltol 1e-3, averaged over the ripple
+* period from 20 to 30 ns. The 1 ps run then sees the pin's ripple within 0.05%
+* of 20 mV and its mean within 0.05 mV of the supply.
+* Send the measures to /dev/null, so that the log names only the bench's figures.
+option klu reltol=1e-3
+tran 1p 30n 0 10p
+meas tran source_mean avg v(supply) from=20n to=30n > /dev/null
+meas tran source_i avg i(vsupply) from=20n to=30n > /dev/null
+meas tran pin_mean avg v(vcc) from=20n to=30n > /dev/null
+let pin_sin = (v(vcc) - pin_mean) * sin(2 * pi * 100meg * time)
+let pin_cos = (v(vcc) - pin_mean) * cos(2 * pi * 100meg * time)
+meas tran pin_sin_mean avg pin_sin from=20n to=30n > /dev/null
+meas tran pin_cos_mean avg pin_cos from=20n to=30n > /dev/null
+let source_dc = source_mean - source_i * 1
+let amplitude = 0.02 * 0.02 / (2 * sqrt(pin_sin_mean^2 + pin_cos_mean^2))
 set source_dc = "$&source_dc"
-ac lin 1 100meg 100meg
-let amplitude = 0.02 / abs(v(vcc))
 set amplitude = "$&amplitude"
 echo "source_dc_v = $source_dc"
 
 * raise the source by its own drop, set 20 mV at the pin
+* reset restores the configured reltol and drops KLU, so set KLU again
+reset
+option klu
 alter VSUPPLY dc = $source_dc
 alter @VRIPPLE[sin] = [ 0 $amplitude 100meg ]
-alter VENOP dc = 0
 * Run three ripple periods after the 20 ns start. Keep the 1 ps step: at 2 ps
 * the period modulation reads a fifth high.
-save v(outp) v(outn) v(vcc) v(en)
 tran 1p 50n 0 1p
 
 * driver tail from its 50 ohm loads
