@@ -32,10 +32,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(vcc) v(xcore.nb) v(xcore.vc) v(xcore.start)
-* Take 5 ps steps: the figures follow NB, VC and START, and the restarts only
-* need their first periods in range. Most of the run is the 50 ns EN low.
+* Take 10 ps steps: the figures follow NB, VC and START, and the restarts only
+* need their first periods in range. The 50 ns EN low takes the longest step
+* throughout, so it was 40% of the steps at 5 ps; at 10 ps the release margin
+* moves 0.1%. Stop 12.9 ns after the last EN rise, as long as the two enables
+* before it, so that each settles against its value at the same instant.
 option klu
-tran 1p 116n 0 5p
+tran 1p 116n 0 10p
 let nb = v(xcore.nb)
 let vc = v(xcore.vc)
 let start = v(xcore.start)

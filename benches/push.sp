@@ -31,27 +31,31 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * reset drops the solver option, so each run sets KLU again
+* Stop at 22 ns: the frequencies come from the second half of each run, and the
+* loop has started by 10 ns at every corner. Against 25 ns the slope moves 0.5%
+* at most, less than the 1 to 2% between the two halves of its window. Keep the
+* 2 ps step, as the loop bench does.
 save v(outp) v(outn) v(vcc)
 
 * low supply
 alterparam vdd = 2.375
 reset
 option klu
-tran 1p 25n 0 2p
+tran 1p 22n 0 2p
 wrdata push_low.dat v(outp) v(outn) v(vcc)
 
 * middle supply
 alterparam vdd = 2.5
 reset
 option klu
-tran 1p 25n 0 2p
+tran 1p 22n 0 2p
 wrdata push_middle.dat v(outp) v(outn) v(vcc)
 
 * high supply
 alterparam vdd = 2.625
 reset
 option klu
-tran 1p 25n 0 2p
+tran 1p 22n 0 2p
 wrdata push_high.dat v(outp) v(outn) v(vcc)
 .endc
 .end
