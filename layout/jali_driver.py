@@ -10,7 +10,7 @@ import kit  # noqa: E402
 import tailrow  # noqa: E402
 
 UNITS = 16             # 16 x 0.5 mA, the 8 mA tail
-NX = 4                 # two Nx=4 a side make the schematic's Nx=8
+NX = 4                 # two Nx=4 a side, as the schematic has them
 NPN_PITCH = 10.55      # emitter strip 7.4 um, rings overlapping as in jali_buf
 NPN_CENTRE = 2.775     # emitter strip centre from the device origin
 PAIR_GAP = 8.0         # TAIL bus to the pair, room for the base buses
