@@ -17,23 +17,33 @@ import decks
 import figures
 import loop
 import noise
-from ladder import Ladder
+from ladder import Admittance, Ladder
 from netlist import (ModelError, file_params, find_subcircuit, included_files, read_coils,
                      read_ladder, read_subcircuit, value)
 
 SUPPLY_ENDS = (2.375, 2.625)
 HARMONICS = 9
-PERIODS = 4
-T_RUNNING = 1.6e-9
+PERIODS = 2             # gate runs measure two periods from T_RUNNING, settled by then
+T_RUNNING = 1.4e-9
 T_REST = 8.7e-9
 START = {"running": True}
 EDGE = 30e-12
 OFFSET = 1e6
 NGSPICE_SECONDS = 1800
-MAX_PASSES = 6
+MAX_PASSES = 8
+END_TOLERANCE = 1e-4    # supply ends settle finer, since pushing is their difference
 SOURCE_OHMS = (50.0, 30.0, 100.0)
 SUPPLY_TRIES = 3
 TOLERANCE = 1e-3
+LINE_MEAN = -0.14       # line's mean level against VCC, V
+CODES = 128
+MID_CODE = 64           # code that every bench ties TRIM to
+TARGET_HZ = 3993.6e6    # UWB channel centre, 104 times a 38.4 MHz crystal
+# three sigma of frequency over mean from mismatch: 3 x 0.19% at tt, the mismatch row of
+# the CI run on c4974be (README, Results)
+MISMATCH_3SIGMA = 0.0057
+LOOP_STOP = 24.5e-9     # loop runs stop once their window closes
+LOOP_WINDOW = (14e-9, 24e-9)    # frequency window, well after start-up at about 9 ns
 
 
 def say(text):
@@ -81,11 +91,12 @@ def echoed(output, key, count=None):
 # netlist terms
 
 def line_terms(env):
-    """Coil sections and port capacitors, ladder sizes and wiring, and the joins between leaves."""
+    """Coil sections and port capacitors, ladder sizes, wiring and bank, and the joins between leaves."""
     included = included_files(env["SIGNOFF_HEADER"])
     coil_file = find_subcircuit(included + [env["SIGNOFF_NETLIST"]], "jali_coils")
     sections, coil_caps = read_coils(*read_subcircuit(coil_file, "jali_coils"), file_params(included))
-    mim, wiring, terminations = read_ladder(*read_subcircuit(env["SIGNOFF_NETLIST"], "jali_ladder"))
+    ladder_ports, ladder_lines = read_subcircuit(env["SIGNOFF_NETLIST"], "jali_ladder")
+    mim, wiring, terminations, bank = read_ladder(ladder_ports, ladder_lines)
     ports, lines = read_subcircuit(ROOT / "cells" / "jali_joins.spice", "jali_line_joins")
     joins = {port: 0.0 for port in ports}
     for line in lines:
@@ -98,7 +109,8 @@ def line_terms(env):
         joins[next(iter(node))] += value(words[3], None, "jali_line_joins")
     if len(sections) + 1 != len(mim) // 2:
         raise ModelError(f"{len(sections)} coil sections against {len(mim) // 2} ladder nodes a side")
-    return sections, coil_caps, mim, wiring, terminations, joins
+    return {"sections": sections, "coil_caps": coil_caps, "mim": mim, "wiring": wiring,
+            "terminations": terminations, "joins": joins, "bank": bank, "ports": ladder_ports}
 
 
 def device_values(env, folder, mim, terminations):
@@ -112,6 +124,46 @@ def device_values(env, folder, mim, terminations):
     cap_of = {size: caps[str(index)] for index, size in enumerate(sizes)}
     ohm_of = {size: ohms[str(index)] for index, size in enumerate(resistors)}
     return cap_of, ohm_of
+
+
+def bank_values(env, folder, bank, ports, vdd, name="branches"):
+    """Admittance of each distinct trim branch with its switch on and off at this corner.
+
+    The switch's gate is at vdd when on. Returns a map from each branch's key to its
+    'on' and 'off' Admittance.
+    """
+    bits = {int(port[4:]) for port in ports if re.fullmatch(r"TRIM\d+", port)}
+    if not bank:
+        raise ModelError("jali_ladder has no trim bank, so the model cannot give f over the codes")
+    if {branch.bit for branch in bank} != bits:
+        raise ModelError(f"trim bank switches bits {sorted({branch.bit for branch in bank})}, "
+                         f"not every TRIM port {sorted(bits)}")
+    distinct = {}
+    for branch in bank:
+        distinct.setdefault(branch.key(), branch)
+    keys = list(distinct)
+    ngspice(folder, name, decks.branches(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT,
+                                         [distinct[key] for key in keys], vdd, vdd + LINE_MEAN, f"{name}.dat"))
+    waves = figures.measure.read_wrdata(Path(folder) / f"{name}.dat")
+    omega = 2 * math.pi * waves["frequency"]
+    values = {}
+    for index, key in enumerate(keys):
+        values[key] = {state: Admittance.from_admittance(omega, waves[f"y{index}{state}_re"]
+                                                         + 1j * waves[f"y{index}{state}_im"])
+                       for state in ("on", "off")}
+    return values
+
+
+def bank_shunts(bank, values, code, count):
+    """Mean of the P and N bank admittance at each of count nodes for one code; None where none."""
+    shunts = [None] * count
+    for branch in bank:
+        index = int(branch.node[1:])
+        if index >= count:
+            raise ModelError(f"trim branch at {branch.node} lies past the ladder's {count} nodes")
+        part = values[branch.key()]["on" if code >> branch.bit & 1 else "off"].scaled(0.5)
+        shunts[index] = part if shunts[index] is None else shunts[index] + part
+    return shunts
 
 
 def node_capacitance(sections, mim, wiring, joins, coil_caps, cap_of):
@@ -129,12 +181,18 @@ def node_capacitance(sections, mim, wiring, joins, coil_caps, cap_of):
 
 # gate runs
 
-def gate_run(env, folder, name, supply, frequency, drive_diff, drive_common, source_load=(0.0, 0.0)):
+def gate_run(env, folder, name, supply, frequency, drive_diff, drive_common, source_load=(0.0, 0.0),
+             code=None):
     """Run the gate on a drive and return its input and output harmonics.
 
     The drive is raised by its drop across the source resistor, from the gate's input
     admittance in the last run, so the gate's inputs carry the waveform asked for.
+    The run is at mid-scale unless a trim code is given, and TRIM's high level is the
+    run's supply, as in the push bench.
     """
+    params = {} if code is None else {"trim_code": code}
+    if supply != float(env["SIGNOFF_VDD"]):
+        params["vdd"] = supply
     conductance, farads = source_load
     orders = np.arange(len(drive_diff))
     tries = [(True, SOURCE_OHMS[0])] if START["running"] else []
@@ -148,7 +206,7 @@ def gate_run(env, folder, name, supply, frequency, drive_diff, drive_common, sou
         try:
             ngspice(folder, name, decks.gate(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], ROOT, supply,
                                              frequency, drive_p, drive_n, t_from + (PERIODS + 0.5) / frequency,
-                                             t_from - 0.1e-9, f"{name}.dat", resistance, running))
+                                             t_from - 0.1e-9, f"{name}.dat", resistance, running, params))
             break
         except ModelError as error:
             if "operating point" not in str(error) or index == len(tries) - 1:
@@ -176,6 +234,7 @@ def gate_run(env, folder, name, supply, frequency, drive_diff, drive_common, sou
     admittance = gate_admittance + (far_diff[1] - buffer_diff[1]) / buffer_diff[1]
     omega = 2 * math.pi * frequency
     return {"frequency": frequency,
+            "asked": (drive_diff, drive_common, source_load),
             "load": (admittance.real, admittance.imag / omega),
             "gate_load": (gate_admittance.real, gate_admittance.imag / omega),
             "in": spectrum("v(inp)", "v(inn)"),
@@ -193,11 +252,17 @@ def trapezoid(fundamental, edge, frequency):
     return shape * fundamental / shape[1]
 
 
-def line(sections, capacitance, termination, load):
-    """The ladder with its termination and the far-end inputs as conductance and capacitance."""
+def line(terms, load, shunts=None):
+    """The ladder with its bank, termination and the far-end inputs as conductance and capacitance.
+
+    terms holds the sections, node capacitance, termination and the bank's shunts at
+    mid-scale; shunts replaces those for another code.
+    """
     conductance, farads = load
-    return Ladder(sections, capacitance, far_conductance=1.0 / termination + conductance,
-                  far_admittance=lambda omega: 1j * omega * farads)
+    return Ladder(terms["sections"], terms["capacitance"],
+                  far_conductance=1.0 / terms["termination"] + conductance,
+                  far_admittance=lambda omega: 1j * omega * farads,
+                  admittance=terms["shunts"] if shunts is None else shunts)
 
 
 def far_drive(run, ladder, frequency):
@@ -234,15 +299,22 @@ def supply_end_run(env, folder, end, settled):
             say(f"{tag}: operating point failed")
 
 
-def close_loop(env, folder, tag, supply, run, sections, capacitance, termination, passes, tolerance):
-    """Solve the phase condition and rerun the gate on the far end it implies, until settled."""
-    previous = None
+def close_loop(env, folder, tag, supply, run, terms, passes, tolerance, first=3):
+    """Solve the phase condition and rerun the gate on the far end it implies, until settled.
+
+    Settling is judged from pass first on. From the start the first two passes stand
+    on runs driven by another waveform or at another frequency, and can agree by chance;
+    at a supply end the first change can be small while later ones are not. The result
+    holds the solved frequencies' limit (loop.settled_limit) beside the last.
+    """
+    previous, solved = None, []
     for iteration in range(1, passes + 1):
-        ladder = line(sections, capacitance, termination, run["load"])
+        ladder = line(terms, run["load"])
         frequency = loop.solve_frequency(ladder, gate_delay(run))
-        say(f"{supply} V, pass {iteration}: {frequency / 1e9:.4f} GHz, gate delay "
+        solved.append(frequency)
+        say(f"{supply} V, pass {iteration}: {frequency / 1e9:.5f} GHz, gate delay "
             f"{gate_delay(run) * 1e12:.2f} ps, far load {run['load'][1] * 1e15:.1f} fF")
-        if previous is not None and abs(frequency / previous - 1) < tolerance:
+        if iteration >= first and abs(frequency / previous - 1) < tolerance:
             break
         previous = frequency
         run = gate_run(env, folder, f"{tag}_{iteration}", supply, frequency, *far_drive(run, ladder, frequency),
@@ -250,10 +322,13 @@ def close_loop(env, folder, tag, supply, run, sections, capacitance, termination
     else:
         if tolerance > 0:
             raise ModelError(f"{supply} V: frequency still moving after {passes} passes")
-    ladder = line(sections, capacitance, termination, run["load"])
+    ladder = line(terms, run["load"])
     frequency = loop.solve_frequency(ladder, gate_delay(run))
     say(f"{supply} V: {frequency / 1e9:.4f} GHz, gate delay {gate_delay(run) * 1e12:.2f} ps")
-    return {"frequency": frequency, "drive": far_drive(run, ladder, frequency), "run": run, "ladder": ladder}
+    if frequency != solved[-1]:
+        solved.append(frequency)
+    return {"frequency": frequency, "drive": far_drive(run, ladder, frequency), "run": run, "ladder": ladder,
+            "limit": loop.settled_limit(solved)}
 
 
 def crossing_slew(diff, frequency):
@@ -267,17 +342,46 @@ def crossing_slew(diff, frequency):
     return float((wave[index + 1] - wave[index]) / (time[index + 1] - time[index]))
 
 
-def loop_frequency(env, folder):
-    """Frequency of the loop bench's own deck on this corner's netlist."""
+def loop_deck(env, name, code=None):
+    """The loop bench's own deck, stopped at LOOP_STOP, writing name.dat, at a trim code."""
     deck = (ROOT / "benches" / "loop.sp").read_text().replace("$ROOT", str(ROOT))
     # name the core's inner nets as Magic's flat extraction does (xinv/emitter becomes xinv_emitter)
     if "xinv_" in Path(env["SIGNOFF_NETLIST"]).read_text():
         deck = re.sub(r"v\(xcore\.(x\w+)\.(\w+)\)", r"v(xcore.\1_\2)", deck)
+    # stop once the frequency window closes
+    deck, stops = re.subn(r"^(tran\s+\S+\s+)\S+", rf"\g<1>{LOOP_STOP * 1e9:g}n", deck, flags=re.MULTILINE)
+    deck, writes = re.subn(r"^wrdata loop\.dat", f"wrdata {name}.dat", deck, flags=re.MULTILINE)
+    controls = deck.count("\n.control\n")
+    if (stops, writes, controls) != (1, 1, 1):
+        raise ModelError(f"benches/loop.sp: {stops} tran, {writes} 'wrdata loop.dat' and {controls} "
+                         f".control lines, not one each")
+    if code is not None:
+        # set the code before the run's own settings, since reset drops them
+        deck = deck.replace("\n.control\n", f"\n.control\nalterparam trim_code={code}\nreset\n")
     title, body = deck.split("\n", 1)
-    ngspice(folder, "loop", f"{title}\n.include {env['SIGNOFF_HEADER']}\n"
-                            f".include {env['SIGNOFF_NETLIST']}\n{body}")
-    values = dict(figures.loop_figures(folder)[0])
-    return values["freq_ghz"] * 1e9
+    return f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{body}"
+
+
+def window_frequency(path, t_from, t_to):
+    """Mean frequency of a loop run's cycles in a window, each at full swing and one period."""
+    waves = figures.measure.read_wrdata(path)
+    table = figures.measure.cycles(figures.column(waves, "time"), figures.differential(waves))
+    inside = (table[:, 0] >= t_from) & (table[:, 0] < t_to)
+    if np.count_nonzero(inside) < 10:
+        raise ModelError(f"{path}: {np.count_nonzero(inside)} cycles from {t_from * 1e9:g} to "
+                         f"{t_to * 1e9:g} ns")
+    period, peak = table[inside, 1], table[inside, 2]
+    if peak.min() < figures.PEAK_MIN or np.ptp(period) > 0.02 * np.median(period):
+        raise ModelError(f"{path}: cycles from {t_from * 1e9:g} ns are not steady at full swing "
+                         f"(least peak {peak.min() * 1e3:.0f} mV, periods {period.min() * 1e12:.1f} "
+                         f"to {period.max() * 1e12:.1f} ps)")
+    return figures.measure.mean_frequency(table, t_from, t_to)
+
+
+def loop_frequency(env, folder, name="loop", code=None):
+    """Frequency of the loop bench's own deck on this corner's netlist, at a trim code."""
+    ngspice(folder, name, loop_deck(env, name, code))
+    return window_frequency(Path(folder) / f"{name}.dat", *LOOP_WINDOW)
 
 
 def report(model, found, vdd):
@@ -300,11 +404,41 @@ def report(model, found, vdd):
         ("far_load_ohm", 1.0 / run["load"][0] if run["load"][0] else math.inf),
     ]
     low, high = sorted(found)
-    figures_out.append(("model_mhz_per_v", abs(found[high]["frequency"] - found[low]["frequency"])
+    figures_out.append(("model_mhz_per_v", abs(found[high]["limit"] - found[low]["limit"])
                         / (high - low) / 1e6))
     figures_out.append(("model_supply_low_v", low))
     figures_out.append(("model_supply_high_v", high))
     return figures_out
+
+
+def gate_source(env, folder, supply, settled, terms, values, code=0):
+    """The gate's output admittance at the near end, as conductance and capacitance.
+
+    The settled run's drive is run again with the gate's ladder at another code. The
+    same input gives the same output current, so the change of the near-end voltage
+    with the ladder's input admittance gives the admittance that the gate itself adds.
+    """
+    run = settled["run"]
+    frequency = run["frequency"]
+    drive_diff, drive_common, source_load = run["asked"]
+    other = gate_run(env, folder, f"gate_code{code}", supply, frequency, drive_diff, drive_common,
+                     source_load=source_load, code=code)
+    omega = np.array([2 * math.pi * frequency])
+    count = len(terms["capacitance"])
+    line_mid = line(terms, run["load"]).input_admittance(omega)[0]
+    line_other = line(terms, other["load"], bank_shunts(terms["bank"], values, code, count)).input_admittance(omega)[0]
+    ratio = (other["out"][0][1] / other["in"][0][1]) / (run["out"][0][1] / run["in"][0][1])
+    found = loop.source_admittance(line_mid, line_other, ratio)
+    if not found.real > 0:
+        raise ModelError(f"gate output admittance {found:.4g} S from the code {code} run has no positive conductance")
+    return found.real, found.imag / omega[0]
+
+
+def code_frequencies(terms, values, load, delay, source):
+    """Model frequency at every code, from the bank's shunts at that code, one gate delay and its source."""
+    count = len(terms["capacitance"])
+    return np.array([loop.solve_frequency(line(terms, load, bank_shunts(terms["bank"], values, code, count)),
+                                          delay, source=source) for code in range(CODES)])
 
 
 def main():
@@ -313,35 +447,60 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     say("reading the coil and ladder netlists")
-    sections, coil_caps, mim, wiring, terminations, joins = line_terms(env)
-    cap_of, ohm_of = device_values(env, folder, mim, terminations)
-    capacitance = node_capacitance(sections, mim, wiring, joins, coil_caps, cap_of)
-    termination = np.mean([ohm_of[terminations[node]] for node in ("P6", "N6")])
-    say(f"node capacitance {[round(c * 1e15, 1) for c in capacitance]} fF, "
-        f"termination {termination:.1f} ohm")
+    terms = line_terms(env)
+    cap_of, ohm_of = device_values(env, folder, terms["mim"], terms["terminations"])
+    terms["capacitance"] = node_capacitance(terms["sections"], terms["mim"], terms["wiring"], terms["joins"],
+                                            terms["coil_caps"], cap_of)
+    terms["termination"] = np.mean([ohm_of[terms["terminations"][node]] for node in ("P6", "N6")])
+    say(f"node capacitance {[round(c * 1e15, 1) for c in terms['capacitance']]} fF, "
+        f"termination {terms['termination']:.1f} ohm")
+    values = bank_values(env, folder, terms["bank"], terms["ports"], vdd)
+    terms["shunts"] = bank_shunts(terms["bank"], values, MID_CODE, len(terms["capacitance"]))
+    say(f"trim bank: {len(terms['bank'])} branches, {len(values)} distinct; at code {MID_CODE} "
+        + ", ".join(f"{shunt(2 * math.pi * 4e9).imag / (2 * math.pi * 4e9) * 1e15:.1f}"
+                    for shunt in terms["shunts"] if shunt is not None) + " fF at 4 GHz")
 
     # converge at the corner's supply
     say(f"gate at {vdd} V on a trapezoid through the ladder")
-    ladder = line(sections, capacitance, termination, (0.0, 0.0))
+    ladder = line(terms, (0.0, 0.0))
     start = {"out": (trapezoid(0.3, EDGE, 4e9), np.zeros(HARMONICS + 1, dtype=complex))}
-    start["out"][1][0] = -0.14
+    start["out"][1][0] = LINE_MEAN
     run = gate_run(env, folder, "gate_0", vdd, 4e9, *far_drive(start, ladder, 4e9))
 
     # restart from the far end of the gate's own transistor ladder, a closer first guess
     say(f"gate at {vdd} V on the far end of its own ladder")
     run = gate_run(env, folder, "gate_start", vdd, 4e9, *run["far"], source_load=run["gate_load"])
-    settled = close_loop(env, folder, "gate", vdd, run, sections, capacitance, termination,
-                         MAX_PASSES, TOLERANCE)
+    settled = close_loop(env, folder, "gate", vdd, run, terms, MAX_PASSES, TOLERANCE)
 
-    # run both supply ends from the settled drive with one pass each, so the far-end swing
-    # follows the supply while the remainder of the settling is the same at both ends
+    # settle both supply ends from the settled drive, with TRIM's high level and so the
+    # bank's switches at each end; the frequency follows the supply over several passes,
+    # so pushing takes where each end's passes lead
     found = {}
     for end in SUPPLY_ENDS:
         run, supply = supply_end_run(env, folder, end, settled)
         tag = f"supply_{supply:.3f}".replace(".", "p")
-        found[supply] = close_loop(env, folder, tag, supply, run, sections, capacitance, termination, 1, 0.0)
+        end_values = bank_values(env, folder, terms["bank"], terms["ports"], supply, f"branches_{tag}")
+        end_terms = dict(terms, shunts=bank_shunts(terms["bank"], end_values, MID_CODE, len(terms["capacitance"])))
+        found[supply] = close_loop(env, folder, tag, supply, run, end_terms, MAX_PASSES, END_TOLERANCE)
+        say(f"{supply} V: {found[supply]['limit'] / 1e9:.5f} GHz where the passes lead")
 
     model = settled
+
+    # every code on the gate delay of mid-scale, referred to the gate's output current
+    say("gate at code 0 on the settled drive, for its output admittance")
+    conductance, farads = gate_source(env, folder, vdd, model, terms, values)
+    source = lambda omega: conductance + 1j * omega * farads
+    delay = loop.current_delay(model["ladder"], source, model["frequency"], gate_delay(model["run"]))
+    codes = code_frequencies(terms, values, model["run"]["load"], delay, source)
+    if abs(codes[MID_CODE] / model["frequency"] - 1) > 1e-6:
+        raise ModelError(f"code {MID_CODE} solves at {codes[MID_CODE] / 1e9:.6f} GHz, not at the model's "
+                         f"{model['frequency'] / 1e9:.6f} GHz")
+    step, monotonic = loop.trim_steps(codes)
+    # write the table beside the run
+    (Path(folder) / "trim_codes.csv").write_text("code,freq_ghz\n" + "".join(
+        f"{code},{frequency / 1e9:.6f}\n" for code, frequency in enumerate(codes)))
+    say(f"codes 0, {MID_CODE}, {CODES - 1}: " + ", ".join(f"{codes[code] / 1e9:.4f}"
+                                                         for code in (0, MID_CODE, CODES - 1)) + " GHz")
 
     # estimate phase noise from the far end's noise at the switching point
     say("gate noise at its switching point")
@@ -352,15 +511,31 @@ def main():
     slew = crossing_slew(model["drive"][0], model["frequency"])
     phase_noise = noise.phase_noise_dbc(noise_rms, slew, model["frequency"], OFFSET)
 
-    # run the transistor loop that the model is compared with
+    # run the transistor loop that the model is compared with, at mid-scale and the range ends
     say("transistor loop")
     loop_hz = loop_frequency(env, folder)
+    say(f"transistor loop at code 0 and {CODES - 1}")
+    low_hz = loop_frequency(env, folder, "loop_code0", 0)
+    full_hz = loop_frequency(env, folder, f"loop_code{CODES - 1}", CODES - 1)
     figures_out = report(model, found, vdd) + [
         ("far_noise_uv", noise_rms * 1e6),
         ("far_slew_mv_per_ps", slew * 1e-9),
         ("loop_freq_ghz", loop_hz / 1e9),
         ("pn_1mhz_dbc", phase_noise),
         ("freq_err_pct", loop.error_pct(model["frequency"], loop_hz)),
+        ("near_source_ohm", 1 / conductance),
+        ("near_source_ff", farads * 1e15),
+        ("model_current_delay_ps", delay * 1e12),
+        ("model_code0_ghz", codes[0] / 1e9),
+        ("model_full_ghz", codes[-1] / 1e9),
+        ("trim_step_pct", step),
+        ("trim_monotonic", monotonic),
+        ("loop_code0_ghz", low_hz / 1e9),
+        ("loop_full_ghz", full_hz / 1e9),
+        ("freq_err_code0_pct", loop.error_pct(codes[0], low_hz)),
+        ("freq_err_full_pct", loop.error_pct(codes[-1], full_hz)),
+        ("trim_low_margin_pct", 100 * (low_hz * (1 - MISMATCH_3SIGMA) / TARGET_HZ - 1)),
+        ("trim_high_margin_pct", 100 * (1 - full_hz * (1 + MISMATCH_3SIGMA) / TARGET_HZ)),
     ]
     for name, number in figures_out:
         print(f"{name} = {number:.6g}")

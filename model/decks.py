@@ -72,13 +72,16 @@ def harmonic_source(name, node, coefficients, frequency, resistance):
 
 
 def gate(header, netlist, root, vdd, frequency, drive_p, drive_n, t_stop, t_from, data, resistance,
-         running=False):
+         running=False, params=None):
     """The loop's gate with its real bias and loads, its inputs driven by harmonic sums.
 
     The gate's own ladder ends in a second inverter on a ladder of its own and in the
     buffer and driver, as the far end does in the loop. The drive's current gives the
-    gate's input admittance, and the buffer's current through 1 ohm its own.
+    gate's input admittance, and the buffer's current through 1 ohm its own. params
+    sets file parameters before the run, such as trim_code, or vdd for TRIM's level.
     """
+    settings = "".join(f"alterparam {name}={number:g}\n" for name, number in (params or {}).items())
+    settings += "reset\n" if settings else ""
     nodes = "v(vcc) v(inp) v(inn) v(inpsrc) v(innsrc) v(p0) v(n0) v(p6) v(n6) v(bufinp) v(bufinn)"
     return (head("jali-loop model gate run", header, netlist, root) + bias(vdd, running)
             + "* far-end waveform from the model\n"
@@ -87,7 +90,7 @@ def gate(header, netlist, root, vdd, frequency, drive_p, drive_n, t_stop, t_from
             + "* gate\nXinv inp inn p0 n0 nb vc ns start vcc 0 jali_inv\n\n"
             + far_loads()
             + f".save {nodes}\n\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption klu\n"
+            + ".control\n" + settings + "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption klu\n"
             + f"tran 0.5p {t_stop:.4g} {t_from:.4g} 2p\n"
             + f"wrdata {data} {nodes}\n"
             + ".endc\n.end\n")
@@ -110,6 +113,32 @@ def devices(header, netlist, root, caps, resistors):
         lines.append(f"let r{index} = 1 / abs(real(i(vr{index})))\n"
                      f"echo \"res {index} = $&r{index}\"\n")
     lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def branches(header, netlist, root, bank, vdd, line_level, data, points=10, f_low=1e7, f_high=1e11):
+    """AC runs of trim branches with the switch on and off, from their own device lines.
+
+    Each branch hangs from a source at the line's mean level with its gate at VDD or
+    GND, as TRIM drives it; the source's current gives the branch's admittance.
+    """
+    lines = [head("jali-loop model trim branches", header, netlist, root)]
+    names = []
+    for index, branch in enumerate(bank):
+        for state, gate in (("on", vdd), ("off", 0.0)):
+            tag = f"{index}{state}"
+            lines.append(f"* branch {index}, {branch.node} bit {branch.bit}, switch {state}\n"
+                         f"VL{tag} l{tag} 0 DC {line_level:.6g} AC 1\n"
+                         f"VG{tag} g{tag} 0 DC {gate:.6g}\n"
+                         + "".join(f"{text}\n" for text in branch.devices(f"B{tag}_", f"l{tag}", f"b{tag}",
+                                                                         f"g{tag}")))
+            names.append(tag)
+    lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                 f"ac dec {points} {f_low:.6g} {f_high:.6g}\n")
+    for tag in names:
+        lines.append(f"let y{tag}_re = real(-i(vl{tag}))\nlet y{tag}_im = imag(-i(vl{tag}))\n")
+    lines.append(f"wrdata {data}\n" + "".join(f"+ y{tag}_re y{tag}_im\n" for tag in names)
+                 + ".endc\n.end\n")
     return "".join(lines)
 
 

@@ -412,18 +412,129 @@ def read_coils(ports, lines, params=None, where="jali_coils"):
 
 # ladder capacitors
 
-def read_ladder(ports, lines, where="jali_ladder"):
-    """Capacitor sizes and wiring capacitance at each ladder node, and the terminations.
+GROUNDS = {"GND", "VCC", "0"}
+SWITCH_GROUND = {"GND", "0"}
 
-    Returns (mim, wiring, terminations): mim maps node to a list of (w, l) cap_cmim
-    sizes, wiring maps node to farads, terminations maps node to (w, l) of an rppd to VCC.
+
+@dataclass
+class Branch:
+    """One trim branch: MIM from a line node to its bottom plate, switched to ground by a bit.
+
+    lines holds every device line on the plate as the netlist writes it: the MIMs, the
+    switches and any wiring capacitance.
+    """
+    node: str
+    bit: int
+    plate: str
+    lines: list
+
+    def devices(self, prefix, line, plate, gate, ground="0"):
+        """Device lines renamed for a bench: the line node, plate and gate on given nets.
+
+        Wiring capacitance from the plate to a net outside the branch is taken to ground.
+        """
+        rename = {self.node: line, self.plate: plate, f"TRIM{self.bit}": gate}
+        found = []
+        for text in self.lines:
+            words = text.split()
+            name = words[0]
+            if name[0].upper() == "X":
+                nets = [index for index, word in enumerate(words[1:], start=1) if "=" not in word][:-1]
+            else:
+                nets = [1, 2]
+            for index in nets:
+                words[index] = rename.get(words[index].upper(), ground)
+            words[0] = f"{name[0]}{prefix}{name[1:]}"
+            found.append(" ".join(words))
+        return found
+
+    def key(self):
+        """Device lines by role, without names or order, so equal branches compare equal."""
+        return tuple(sorted(" ".join(line.split()[1:]).upper()
+                            for line in self.devices("", "LINE", "PLATE", "GATE")))
+
+
+def device_nets(words):
+    """Model and nets of an X line."""
+    positional = [word for word in words[1:] if "=" not in word]
+    return positional[-1].lower(), [word.upper() for word in positional[:-1]]
+
+
+def read_bank(ports, lines, line_nodes, where="jali_ladder"):
+    """Trim branches found by structure, and the lines that belong to none.
+
+    A branch is a cap_cmim from a line node to a net that is neither ground nor a line
+    node, with an nmos from that net to ground gated by a TRIM port.
+    """
+    trims = {port: int(port[4:]) for port in ports if re.fullmatch(r"TRIM\d+", port)}
+    plates = {}
+    for line in lines:
+        words = line.split()
+        if words[0].upper().startswith("X"):
+            model, nodes = device_nets(words)
+            ends = set(nodes[:2])
+            if model == "cap_cmim" and len(ends) == 2 and len(ends & set(line_nodes)) == 1:
+                node, plate = sorted(ends, key=lambda net: net not in line_nodes)
+                if plate in GROUNDS:
+                    continue
+                if plates.setdefault(plate, node) != node:
+                    raise ModelError(f"{where}: plate {plate} hangs from {plates[plate]} and {node}")
+
+    owned, rest = {plate: [] for plate in plates}, []
+    for line in lines:
+        words = line.split()
+        kind = words[0].upper()[0]
+        nets = device_nets(words)[1] if kind == "X" else [word.upper() for word in words[1:3]]
+        touched = sorted(set(nets) & set(plates))
+        if len(touched) > 1:
+            raise ModelError(f"{where} {words[0]}: joins the plates {touched}")
+        if touched:
+            owned[touched[0]].append(line)
+        else:
+            rest.append(line)
+
+    bank = []
+    for plate, node in plates.items():
+        bits, switches = set(), 0
+        for line in owned[plate]:
+            words = line.split()
+            name = words[0].upper()
+            if name[0] == "C":
+                continue
+            model, nets = device_nets(words) if name[0] == "X" else ("", [])
+            if model == "cap_cmim" and set(nets[:2]) == {node, plate}:
+                continue
+            if "nmos" in model and len(nets) == 4:
+                drain, gate, source, bulk = nets
+                if ({drain, source} - {plate}) <= SWITCH_GROUND and plate in (drain, source) \
+                        and drain != source and gate in trims and bulk in SWITCH_GROUND:
+                    bits.add(trims[gate])
+                    switches += 1
+                    continue
+            raise ModelError(f"{where} {name}: '{line}' on the plate {plate} of {node} is no part of "
+                             f"a trim branch")
+        if not switches:
+            raise ModelError(f"{where}: cap_cmim from {node} to {plate} has no switch to ground on a TRIM port")
+        if len(bits) != 1:
+            raise ModelError(f"{where}: plate {plate} of {node} is switched by bits {sorted(bits)}")
+        bank.append(Branch(node, bits.pop(), plate, owned[plate]))
+    return bank, rest
+
+
+def read_ladder(ports, lines, where="jali_ladder"):
+    """Capacitor sizes and wiring capacitance at each ladder node, the terminations and the bank.
+
+    Returns (mim, wiring, terminations, bank): mim maps node to a list of (w, l) cap_cmim
+    sizes, wiring maps node to farads, terminations maps node to (w, l) of an rppd to VCC,
+    and bank lists the trim branches (read_bank).
     Capacitance between two line nodes is counted at both, as if to ground; between a
     P node and the N node of the same section it counts twice, as in differential drive.
     """
     line_nodes = [port for port in ports if port[0] in "PN" and port[1:].isdigit()]
     if not line_nodes:
         raise ModelError(f"{where}: no P and N ports in {ports}")
-    ground = {"GND", "VCC", "0"}
+    bank, lines = read_bank(ports, lines, line_nodes, where)
+    ground = GROUNDS
     mim = {node: [] for node in line_nodes}
     wiring = {node: 0.0 for node in line_nodes}
     terminations = {}
@@ -431,8 +542,7 @@ def read_ladder(ports, lines, where="jali_ladder"):
         words = line.split()
         name = words[0].upper()
         if name.startswith("X"):
-            model = [word for word in words[1:] if "=" not in word][-1].lower()
-            nodes = [word.upper() for word in words[1:] if "=" not in word][:-1]
+            model, nodes = device_nets(words)
             sizes = keywords(words[1:], f"{where} {name}")
             if model == "cap_cmim":
                 if "w" not in sizes or "l" not in sizes:
@@ -452,6 +562,8 @@ def read_ladder(ports, lines, where="jali_ladder"):
                 if node not in mim:
                     raise ModelError(f"{where} {name}: rppd between {nodes[:2]} is not a termination")
                 terminations[node] = (sizes.get("w"), sizes.get("l"))
+            elif "nmos" in model and all(net in ground or net.startswith("TRIM") for net in nodes):
+                continue
             else:
                 raise ModelError(f"{where} {name}: device {model} has no place in the ladder")
         elif name.startswith("C"):
@@ -468,4 +580,4 @@ def read_ladder(ports, lines, where="jali_ladder"):
                 raise ModelError(f"{where} {name}: resistor on a line node")
         else:
             raise ModelError(f"{where}: element '{words[0]}' has no place in the ladder")
-    return mim, wiring, terminations
+    return mim, wiring, terminations, bank

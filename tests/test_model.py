@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import bench
 import loop
 import noise
 from bench import node_capacitance
-from ladder import Ladder
+from ladder import Admittance, Ladder
 from netlist import ModelError, Section, file_params, read_coils, read_ladder, subcircuits, value
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -341,7 +342,7 @@ def test_ladder_capacitors_and_wiring():
         "Cw2 P0 P1 0.5f",
         ".ends jali_ladder"])
     ports, lines = subcircuits(text)["JALI_LADDER"]
-    mim, wiring, terminations = read_ladder(ports, lines)
+    mim, wiring, terminations, bank = read_ladder(ports, lines)
     assert mim["P1"] == [(pytest.approx(11.27e-6), pytest.approx(11.27e-6))]
     assert mim["P0"] == []
     assert wiring["P1"] == pytest.approx(3e-15 + 2e-15 + 0.5e-15)
@@ -361,3 +362,210 @@ def test_unknown_device_in_ladder_fails():
     ports, lines = subcircuits(text)["JALI_LADDER"]
     with pytest.raises(ModelError):
         read_ladder(ports, lines)
+
+
+# trim bank
+
+def bank_text(*extra):
+    """One inner node a side with a MIM, and one trim branch a side on bit 3.
+
+    The N branch is written as an extraction writes it: source and drain swapped, the
+    switch in two fingers and wiring on its plate.
+    """
+    return "\n".join([
+        ".subckt jali_ladder P0 P1 P2 N0 N1 N2 VCC GND TRIM0 TRIM3",
+        "XCP1 P1 GND cap_cmim w=8.84u l=8.84u",
+        "XCN1 N1 GND cap_cmim w=8.84u l=8.84u",
+        "XTP1 P1 bp1 cap_cmim w=2.01u l=2.01u",
+        "XSP1 bp1 TRIM3 GND GND sg13_hv_nmos w=4u l=0.45u ng=2",
+        "X7 N1 a_12_40# cap_cmim w=2.01u l=2.01u",
+        "X8 GND TRIM3 a_12_40# GND sg13_hv_nmos w=2u l=0.45u pre_layout=0",
+        "X9 a_12_40# TRIM3 GND GND sg13_hv_nmos w=2u l=0.45u pre_layout=0",
+        "C3 a_12_40# GND 0.3f",
+        "C4 N1 GND 2f",
+        *extra,
+        ".ends jali_ladder"])
+
+
+def read_bank_text(text):
+    return read_ladder(*subcircuits(text)["JALI_LADDER"])
+
+
+def test_bank_branch_is_read_by_structure():
+    mim, wiring, _, bank = read_bank_text(bank_text())
+    assert mim["P1"] == [(pytest.approx(8.84e-6), pytest.approx(8.84e-6))]
+    assert mim["N1"] == [(pytest.approx(8.84e-6), pytest.approx(8.84e-6))]
+    assert wiring["N1"] == pytest.approx(2e-15)
+    found = {branch.node: branch for branch in bank}
+    assert sorted(found) == ["N1", "P1"]
+    assert found["P1"].bit == 3 and found["N1"].bit == 3
+    assert found["P1"].plate == "BP1" and found["N1"].plate == "A_12_40#"
+    assert len(found["P1"].lines) == 2 and len(found["N1"].lines) == 4
+    assert found["N1"].devices("B_", "line", "plate", "gate") == [
+        "XB_7 line plate cap_cmim w=2.01u l=2.01u",
+        "XB_8 0 gate plate 0 sg13_hv_nmos w=2u l=0.45u pre_layout=0",
+        "XB_9 plate gate 0 0 sg13_hv_nmos w=2u l=0.45u pre_layout=0",
+        "CB_3 plate 0 0.3f"]
+
+
+def test_equal_branches_share_a_key():
+    text = bank_text().replace("XTP1 P1 bp1", "XTP1 P1 bp9").replace("XSP1 bp1", "XSP1 bp9")
+    text = text.replace(".ends", "XTP2 P2 bp2 cap_cmim w=2.01u l=2.01u\n"
+                                 "XSP2 bp2 TRIM3 GND GND sg13_hv_nmos w=4u l=0.45u ng=2\n.ends")
+    bank = {branch.node: branch for branch in read_bank_text(text)[3]}
+    assert bank["P1"].key() == bank["P2"].key()
+    assert bank["P1"].key() != bank["N1"].key()
+
+
+@pytest.mark.parametrize("extra, message", [
+    (("XTP2 P2 bp2 cap_cmim w=2u l=2u",), "no switch"),
+    (("XTP2 P2 bp2 cap_cmim w=2u l=2u", "XSP2 bp2 VCC GND GND sg13_hv_nmos w=2u l=0.45u"), "no part"),
+    (("XTP2 P2 bp2 cap_cmim w=2u l=2u", "XSP2 bp2 TRIM3 GND GND sg13_hv_nmos w=2u l=0.45u",
+      "XSQ2 bp2 TRIM0 GND GND sg13_hv_nmos w=2u l=0.45u"), "bits"),
+    (("XTP2 P2 bp1 cap_cmim w=2u l=2u",), "hangs from"),
+    (("XR bp1 P2 GND rppd w=1u l=1u",), "no part"),
+])
+def test_bank_branch_out_of_shape_fails(extra, message):
+    with pytest.raises(ModelError, match=message):
+        read_bank_text(bank_text(*extra))
+
+
+def test_admittance_table_holds_a_capacitor():
+    omega = 2 * math.pi * np.array([1e8, 1e9, 1e10])
+    table = Admittance.from_admittance(omega, 1j * omega * 50e-15)
+    probe = 2 * math.pi * np.array([5e7, 3e9, 2e11])
+    assert table(probe) == pytest.approx(1j * probe * 50e-15)
+    assert (table + table.scaled(0.5))(probe) == pytest.approx(1j * probe * 75e-15)
+
+
+def test_admittance_table_holds_an_rc_branch_between_its_points():
+    # 46 fF through 57 ohm: Y/(j w) = C (1 - j w R C) / (1 + (w R C)^2)
+    def branch(omega):
+        return 1j * omega * 46e-15 / (1 + 1j * omega * 57 * 46e-15)
+    grid = 2 * math.pi * np.logspace(7, 11, 41)
+    probe = 2 * math.pi * np.array([4.3e9, 4.7e9])
+    assert Admittance.from_admittance(grid, branch(grid))(probe) == pytest.approx(branch(probe), rel=1e-3)
+
+
+def test_shunt_admittance_enters_the_ladder_as_a_capacitor_would():
+    grid = 2 * math.pi * np.logspace(6, 11, 51)
+    omega = 2 * math.pi * np.array([1e9, 3e9, 5e9])
+    reference = lossless()
+    shunts = [None] * 7
+    shunts[3] = Admittance.from_admittance(grid, 1j * grid * 40e-15)
+    nodes = list(reference.capacitance)
+    nodes[3] -= 40e-15
+    split = Ladder(reference.sections, nodes, far_conductance=reference.far_conductance, admittance=shunts)
+    assert split.transfer(omega) == pytest.approx(reference.transfer(omega), rel=1e-9)
+    assert split.input_admittance(omega) == pytest.approx(reference.input_admittance(omega), rel=1e-9)
+
+
+def test_shunt_conductance_divides_with_the_series_resistance():
+    # one section of 10 ohm into 100 ohm at the far node, with 1 mS more beside it
+    grid = np.array([1e3, 1e6, 1e9, 1e12])
+    section = Section(1e-12, 1e-12, 0.0, 1, 10.0, 10.0)
+    shunts = [None, Admittance.from_admittance(grid, np.full(grid.shape, 1e-3 + 0j))]
+    ladder = Ladder([section], [0.0, 0.0], far_conductance=0.01, admittance=shunts)
+    assert ladder.transfer(np.array([1e3]))[0] == pytest.approx(1 / (1 + 10 * 0.011), rel=1e-6)
+
+
+def test_ladder_refuses_a_shunt_list_of_the_wrong_length():
+    with pytest.raises(ModelError, match="shunt admittances"):
+        Ladder(lossless().sections, lossless().capacitance, admittance=[None] * 3)
+
+
+def test_bank_shunts_follow_the_code():
+    _, _, _, bank = read_bank_text(bank_text())
+    grid = 2 * math.pi * np.array([1e8, 1e11])
+    values = {branch.key(): {"on": Admittance(grid, np.full(2, 6e-15 + 0j)),
+                             "off": Admittance(grid, np.full(2, 1.5e-15 + 0j))} for branch in bank}
+    omega = np.array([1e10])
+    on = bench.bank_shunts(bank, values, 0b1000, 3)
+    off = bench.bank_shunts(bank, values, 0b0111, 3)
+    assert on[0] is None and on[2] is None
+    assert on[1](omega) / (1j * omega) == pytest.approx(6e-15)
+    assert off[1](omega) / (1j * omega) == pytest.approx(1.5e-15)
+
+
+# trim steps
+
+def test_trim_steps_of_a_falling_table():
+    table = 4e9 * 0.999 ** np.arange(128)
+    step, monotonic = loop.trim_steps(table)
+    assert step == pytest.approx(0.1) and monotonic == 1
+
+
+def test_trim_steps_catch_a_carry_that_rises():
+    table = 4e9 * 0.999 ** np.arange(128)
+    table[64:] *= 1.004
+    step, monotonic = loop.trim_steps(table)
+    assert step == pytest.approx((1.004 * 0.999 - 1) * 100) and monotonic == 0
+
+
+def test_trim_steps_catch_a_flat_step():
+    assert loop.trim_steps([4.0e9, 3.99e9, 3.99e9, 3.98e9])[1] == 0
+
+
+# near end
+
+def test_source_admittance_from_two_loads():
+    source, line_a, line_b = 0.011 + 0.002j, 0.0098 - 0.0013j, 0.0093 + 0.0005j
+    ratio = (source + line_a) / (source + line_b)
+    assert loop.source_admittance(line_a, line_b, ratio) == pytest.approx(source)
+
+
+def test_current_delay_keeps_the_solution_of_its_own_ladder():
+    ladder = lossless(inductance=2e-9, capacitance=200e-15)
+    ladder.far_conductance = 1 / 80.0
+    source = lambda omega: 0.011 + 1j * omega * 20e-15
+    frequency = loop.solve_frequency(ladder, 5e-12)
+    delay = loop.current_delay(ladder, source, frequency, 5e-12)
+    assert delay != pytest.approx(5e-12, abs=1e-13)
+    assert loop.solve_frequency(ladder, delay, source=source) == pytest.approx(frequency, abs=10)
+
+
+def test_matched_source_adds_no_lag():
+    ladder = lossless()
+    omega = 2 * math.pi * 1e8
+    source = lambda w: 1 / math.sqrt(L_SECTION / C_SECTION)
+    assert loop.near_lag(ladder, source, omega) == pytest.approx(0.0, abs=2e-3)
+    assert loop.near_lag(ladder, None, omega) == 0.0
+
+
+# loop runs
+
+def test_loop_deck_stops_early_at_the_code(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = bench.loop_deck({"SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": "header.spice"}, "loop_code0", 0)
+    assert "\ntran 1p 24.5n 0 2p\n" in deck
+    assert "\nwrdata loop_code0.dat " in deck and "loop.dat" not in deck
+    control = deck.split("\n.control\n", 1)[1].splitlines()
+    assert control[:2] == ["alterparam trim_code=0", "reset"]
+    assert "option klu" in control[2:]
+
+
+def test_window_frequency_of_a_steady_wave(tmp_path):
+    time = np.arange(0, 24.5e-9, 2e-12)
+    wave = 0.2 * np.sin(2 * math.pi * 4.1e9 * time)
+    path = tmp_path / "loop.dat"
+    rows = "\n".join(f"{t:.6e} {w:.6e} {-w:.6e}" for t, w in zip(time, wave))
+    path.write_text("time v(outp) v(outn)\n" + rows + "\n")
+    assert bench.window_frequency(path, 14e-9, 24e-9) == pytest.approx(4.1e9, rel=1e-5)
+    path.write_text("time v(outp) v(outn)\n" + rows.replace("e-01", "e-02") + "\n")
+    with pytest.raises(ModelError, match="not steady"):
+        bench.window_frequency(path, 14e-9, 24e-9)
+
+
+# settling
+
+def test_settled_limit_of_a_geometric_sequence():
+    solved = [4.0e9 + 8e6 * (1 - 0.5 ** k) for k in range(4)]
+    assert loop.settled_limit(solved) == pytest.approx(4.008e9, abs=1.0)
+
+
+def test_settled_limit_keeps_the_last_value_where_the_sequence_does_not_settle_steadily():
+    assert loop.settled_limit([4.0e9, 4.001e9]) == 4.001e9
+    assert loop.settled_limit([4.0e9, 4.001e9, 4.0005e9]) == 4.0005e9
+    assert loop.settled_limit([4.0e9, 4.001e9, 4.0019e9]) == 4.0019e9
