@@ -40,7 +40,8 @@ XCN5 N5 GND cap_cmim w=9.04u l=9.04u
 * Bottom plate's DC level: the off switch holds the plate at GND through its own
 * leakage. The line's 0.2 V swing reaches the plate divided by the two
 * capacitances, about 0.16 V, which neither forwards the drain junction nor
-* turns the switch on, so the plate rests near GND with no device of its own.
+* turns the switch on, so the plate rests near GND with no device of its own:
+* -0.08 V at 2.375 V and +0.005 V at 2.625 V on bit 5 in loop runs at tt.
 * Switch: w = 0.63 um per fF of MIM. R_on w = 1.67 kohm um at tt, so R_on w
 *   C_mim = 1/15 and a switched branch keeps a Q of 15 at 4 GHz (13.3 at slow_cold).
 * MIM: sized so that each branch's on-off step at 4 GHz is its share of the
