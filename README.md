@@ -225,6 +225,9 @@ make sim          # the loop bench at typical, printing its figures
 | `make mismatch` | 30 fixed-seed mismatch samples of the loop bench at slow_cold and fast_hot | prints sigma over mean |
 | `make iref` | every row at several IREF values | `doc/iref_range.md` |
 | `make schematic` | the loop, push, ripple and model benches on the schematic at tt, slow_cold and fast_hot, two cores; the mismatch row is left out | `build/schematic/table.md`, the locked rows' schematic column |
+| `make routes` | the loop and model benches at slow_cold and fast_hot with the coil lead estimates at half and twice their value | `build/routes/table.md` |
+| `python3 tools/trim_sizes.py` | AC runs at 4 GHz of each trim branch at tt, slow_cold and fast_hot, sizing each MIM for its binary step | prints the trim table |
+| `python3 tools/trim_plot.py --run-name NAME` | the model bench's f over every code at three corners, from a sign-off run's folders | `doc/trim_codes.png` |
 | `make lef` | `tools/lef.py` on the core's GDS: pins from the port labels in the top cell, other metal as OBS; it stops, naming them, while any port of `cells/jali_core.spice` has no label | `build/lef/jali_core.lef` |
 | `make joins` | `signoff extract` of the core and its leaves; the core's capacitance on each join less its leaves' (`make test` runs `make joins-check`, which fails when the file no longer matches the layout) | `cells/jali_joins.spice` |
 
