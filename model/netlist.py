@@ -486,11 +486,12 @@ def read_bank(ports, lines, line_nodes, where="jali_ladder"):
         kind = words[0].upper()[0]
         nets = device_nets(words)[1] if kind == "X" else [word.upper() for word in words[1:3]]
         touched = sorted(set(nets) & set(plates))
-        if len(touched) > 1:
+        if len(touched) > 1 and kind != "C":
             raise ModelError(f"{where} {words[0]}: joins the plates {touched}")
-        if touched:
-            owned[touched[0]].append(line)
-        else:
+        # wiring between two plates counts at each, taken to ground from either
+        for plate in touched:
+            owned[plate].append(line)
+        if not touched:
             rest.append(line)
 
     bank = []
