@@ -11,7 +11,9 @@ crossings or outside runs where named. Finding 9 came from a second reading of t
 plan, findings 10 to 15 from the review of the first landing, and finding 16 from
 the drawn bias block. Findings 17 to 24 came from the review of the drawn leaves,
 and their results are from the CI run on c4974be, with the whole core drawn and
-extracted, unless a row says otherwise.
+extracted, unless a row says otherwise. Findings 27 and 28 came from the review of the
+calibration plan; the results of 20, 27 and 28 are from the CI run on 94f6418, with
+the trim bank drawn.
 
 .. list-table::
    :header-rows: 1
@@ -222,10 +224,11 @@ extracted, unless a row says otherwise.
        take four periods. Each change was checked at tt and slow_cold against the
        figures before it.
      - The CI time of the final run, in the README.
-     - Met once, not reliably. CI on 6c3be31 took 21 min 59 s in a clean clone with
-       an empty HOME, and CI on c4974be, with the same circuits, benches and layout,
-       29 min 16 s. The ripple runs, which keep the default solver, end the stage
-       (README).
+     - Not met. CI on 6c3be31 took 21 min 59 s and CI on c4974be, with the same
+       circuits, 29 min 16 s. With the trim bank, the divider's bench and the
+       faults that guard them, CI on 94f6418 took 42 min 57 s, although the ripple
+       bench now sizes its source from a short transient and runs on KLU and the
+       push and enable benches are 20 and 33% cheaper (README).
    * - 21
      - low
      - The README's schematic column was the first landing's run, and the power
@@ -271,3 +274,31 @@ extracted, unless a row says otherwise.
      - ``make iref`` at 80, 90, 110 and 120 uA at every corner.
      - Open, kept for the start-up work. ``doc/iref_range.md`` holds the last
        sweep, run before the level shifts were drawn.
+   * - 27
+     - medium-high
+     - A divider latch clocked straight from BUFP and BUFN has its clock pair's
+       base-collector junction forward by 0.67 to 0.82 V, and turning it off moved
+       f by up to 0.1%.
+     - A pre-amp of the divider's own on BUFP and BUFN, its outputs taken about 0.6
+       V down to the first clock pair, biased from NB and VC and never switched;
+       DIVEN switches only the latches, the converter and the CMOS flop.
+     - The div bench at every corner at 5 and 4 GHz, with VCE and VBC rows at 0 and
+       85 C; the loop bench with DIVEN high and low.
+     - Partly met in the CI run on 94f6418, on jali_div's schematic alone: it
+       divides by 16 at every corner, draws 1.25 to 1.35 mA with DIVEN high and
+       under 0.001 uA with it low beyond its 0.63 mA pre-amp, and its largest VBC
+       is 0.25 V. jali_div is not drawn or wired into the core, so the loop runs
+       with DIVEN (rows ``divider``, ``divider_pull``) are not built.
+   * - 28
+     - medium
+     - Six trim bits against a 0.25% step: the range needs f(code 0)/f(full code)
+       of 1.14, which puts the code-0 step at 0.24%.
+     - Seven bits, binary, on the ladder's inner nodes, P and N alike, each branch
+       a MIM and an hv nmos switch to GND sized from AC runs of the kit devices.
+     - Rows ``trim_low``, ``trim_high``, ``trim_step``, ``trim_monotonic`` and the
+       model's agreement at code 0 and full code, at every corner.
+     - Partly met in the CI run on 94f6418: the range is 1.147 to 1.148 and both
+       ends keep their 1% margin at every corner (1.92% at slow_cold, code 0; 1.83%
+       at fast_hot, full code). The largest step is 0.163 to 0.170% against 0.15%,
+       and the model rises at the carries into bits 3 and 4 at tt and fast_hot; both
+       rows are open after one attempt.

@@ -22,7 +22,7 @@ def read(path):
     with open(path) as handle:
         for row in csv.DictReader(handle):
             codes.append(int(row["code"]))
-            frequencies.append(float(row["model_ghz"]))
+            frequencies.append(float(row["freq_ghz"]))
     if len(codes) != 128:
         raise SystemExit(f"error: {path} holds {len(codes)} codes, not 128")
     return codes, frequencies

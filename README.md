@@ -14,47 +14,59 @@ Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-24 on commit c4974be in a clean clone with an empty HOME. Every row simulates Magic's extraction of the whole drawn core, jali_core, with its five leaves and the wiring between them, and the coils' lumped model around it. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. The schematic column comes from `make schematic` on the circuits of c4974be, run once outside CI: the benches of every locked row with `--schematic` at the three corners, each figure the worst over the row's temperature ends where it has them. The mismatch row was not run on the schematic. The schematic runs 4 to 7% faster than the extraction, because it carries none of the wiring's capacitance, and its model error is larger, because the model reads the ladder's wiring and joins from the extraction.
+Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-25 on commit 94f6418 in a clean clone with an empty HOME. Every row simulates Magic's extraction of the whole drawn core, jali_core, with its five leaves, the trim bank and the wiring between them, and the coils' lumped model with its lead estimates around it; the trim code is tied to mid-scale, 64. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. The schematic column comes from `make schematic` on the circuits of c4974be, before the ladder went to the coil pitch and gained its trim bank, and was not run again; it stands only as the schematic's last record. The mismatch row was not run on the schematic.
 
-| Row | Limit | tt | slow_cold | fast_hot | Schematic, `make schematic` (tt / slow_cold / fast_hot) |
+| Row | Limit | tt | slow_cold | fast_hot | Schematic, `make schematic` on c4974be (tt / slow_cold / fast_hot) |
 |---|---|---|---|---|---|
-| Frequency (GHz) | 3.5 to 4.5 | 3.902 (3.897 at 0 C, 3.935 at 85 C) | 3.736 (3.779 at 85 C) | 4.128 (4.086 at 0 C) | 4.182 / 3.965 / 4.390 |
+| Frequency (GHz) | 3.5 to 4.5 | 3.957 (3.947 at 0 C, 3.985 at 85 C) | 3.802 (3.839 at 85 C) | 4.160 (4.118 at 0 C) | 4.182 / 3.965 / 4.390 |
 | Frequency sigma over mean, 30 seeds | at most 0.5% | 0.19% | | | not run |
-| Supply pushing (MHz/V) | at most 80 | 10.5 | 5.8 | 39.9 | 17.8 / 13.6 / 31.3 |
-| Period modulation at 100 MHz (ps) | at most 0.3 | 0.032 | 0.032 | 0.090 | 0.049 / 0.061 / 0.065 |
-| Peak differential output swing (mV) | at least 300 | 392 | 388 | 386 | 395 / 391 / 391 |
+| Supply pushing (MHz/V) | at most 80 | 23.8 | 23.2 | 28.7 | 17.8 / 13.6 / 31.3 |
+| Period modulation at 100 MHz (ps) | at most 0.3 | 0.015 | 0.022 | 0.029 | 0.049 / 0.061 / 0.065 |
+| Peak differential output swing (mV) | at least 300 | 393 | 389 | 387 | 395 / 391 / 391 |
 | Time to 90% of swing after EN (ns) | at most 20 | 6.82 | 7.39 | 6.52 | 6.17 / 6.64 / 5.93 |
 | Power, enabled (mW) | at most 60 | 47.3 | | | 47.3 |
 | Largest HBT VCE (V) | at most 1.5 | 1.34 | 1.36 | 1.30 | 1.32 / 1.34 / 1.29 |
-| Good cycles from 20 to 40 ns | at least 70 | 78 | 74 | 82 | 83 / 80 / 87 |
-| Model frequency error | at most 2% | 0.10% | 0.15% | 0.44% | 1.12% / 1.05% / 1.16% |
-| Phase noise at 1 MHz (stretch, estimate) | at most -95 dBc/Hz | -95.0 | -96.0 | -93.0 | -93.2 / -94.2 / -90.8 |
+| Good cycles from 20 to 40 ns | at least 70 | 79 | 77 | 83 | 83 / 80 / 87 |
+| Model frequency error | at most 2% | 0.42% | 0.45% | 0.29% | 1.12% / 1.05% / 1.16% |
+| Phase noise at 1 MHz (stretch, estimate) | at most -95 dBc/Hz | -93.5 | -94.5 | -91.5 | -93.2 / -94.2 / -90.8 |
 
-The stretch row on phase noise is missed at tt (-94.99 dBc/Hz) and at fast_hot, where it was met before the level shifts were drawn (-96.9 and -95.3 dBc/Hz in the CI run on df82044). A stretch row gates nothing. The project's own rows pass at every corner in the same run:
+Supply pushing rose from 10.5, 5.8 and 39.9 MHz/V (CI on c4974be) because the trim bits' high level is VCC, so each switch's on resistance, and with it the ladder's phase, follows the supply. The stretch row on phase noise is missed at every corner; a stretch row gates nothing. The project's own rows in the same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | restart_polarity, restart_periods (EN low for 2, 10 and 50 ns) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| release_margin: NB and VC settled before START falls, every enable (ns) | at least 0 | 1.44 | 2.32 | 1.08 |
-| hold_still: output with START held high (mV peak to peak) | at most 30 | 1.98 | 1.78 | 2.29 |
-| swing_temperature_ends at 0 and 85 C (mV) | at least 300 | 396, 378 | 388, 368 | 405, 386 |
-| vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.38, 1.27 | 1.36, 1.27 | 1.40, 1.30 |
-| vbc_temperature_ends at 0 and 85 C (V) | at most 0.3 | 0.177, 0.164 | 0.189, 0.171 | 0.256, 0.196 |
+| release_margin: NB and VC settled before START falls, every enable (ns) | at least 0 | 1.44 | 2.35 | 1.06 |
+| hold_still: output with START held high (mV peak to peak) | at most 30 | 1.96 | 1.77 | 2.24 |
+| swing_temperature_ends at 0 and 85 C (mV) | at least 300 | 397, 379 | 389, 369 | 405, 387 |
+| vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.38, 1.28 | 1.36, 1.27 | 1.40, 1.30 |
+| vbc_temperature_ends at 0 and 85 C (V) | at most 0.3 | 0.170, 0.151 | 0.174, 0.156 | 0.256, 0.196 |
 | inverter_sign | 1 | 1 | 1 | 1 |
+| trim_low: loop at code 0, less three sigma, over 3993.6 MHz (%) | at least 1 | 6.02 | 1.92 | 11.43 |
+| trim_high: loop at full code, plus three sigma, under 3993.6 MHz (%) | at least 1 | 6.49 | 10.11 | 1.83 |
+| trim_step: largest step between codes, model (%) | at most 0.15 | 0.163, open | 0.168, open | 0.170, open |
+| trim_monotonic: model falls at every step | 1 | 0, open | 1 | 0, open |
+| trim_model_code0, trim_model_full: model against loop (%) | at most 1 | 1.09 open, 0.13 | 1.12 open, 0.10 | 0.86, 0.12 |
+| div_divides, div_rests (5 and 4 GHz) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| div_on_current, DIVEN high, pre-amp excluded (mA) | at most 3 | 1.33 | 1.25 | 1.35 |
+| div_off_current, DIVEN low, pre-amp excluded (uA) | at most 10 | 0.0001 | 0.0001 | 0.0006 |
+| div_vce, div_vbc at 0 and 85 C (V) | at most 1.5, 0.3 | 1.29, 0.25 | 1.38, 0.25 | 1.20, 0.21 |
 
-The drawn core (`signoff run signoff/jali_core.toml`, same CI run) ends SIGNOFF PASS: drc, lvs and pex of jali_core as one cell with its five leaves, its LEF, its function row on the extracted core at every corner, and its planted layout fault. jali_loop ends SIGNOFF PASS, with all 19 spec items met and both circuit faults caught. `make crossings` was last run before the core was wired and the level shifts drawn, so `doc/crossings.md` describes the earlier design.
+The rows marked open are in `signoff/pending` with their attempt. The divider's rows judge jali_div alone on its bench, on its schematic, since it is not drawn or wired into the core yet.
 
-CI on commit c4974be took 29 min 16 s in a clean clone with an empty HOME, with both configurations run at once, over the 25-minute aim. A second CI run on commit 6c3be31, with the same circuits, benches and layout, took 21 min 59 s (1319 s) in a clean clone with an empty HOME alone on the machine, under the aim, with the same verdicts. The two runs differ by 7 minutes on the same work, so the time depends on the machine's load. The sign-off stage of jali_loop took 1414 s and its faults 273 s, while jali_core's whole run (about 3 minutes) ran beside it. Most of the time goes to the 39 loop runs (about 2 minutes each: the corners, the temperature ends and the 30 mismatch samples), and the stage ends with the ripple runs (about 8 minutes each), which keep the default solver because KLU fails their transient's operating point with the shunt that their own operating point needs, and which signoff starts after the loop runs. The shorter runs and the KLU solver elsewhere cut the benches' own cost by about a third (see the design review's finding 20).
+The drawn core (`signoff run signoff/jali_core.toml`, same CI run) ends SIGNOFF PASS: drc, lvs and pex of jali_core as one cell with its five leaves and the trim bank, its LEF with the TRIM pins, its function row on the extracted core at every corner, and its planted layout fault. jali_loop ends SIGNOFF OPEN: 28 of 31 spec items met and the three trim rows above open, with the faults below. `make crossings` was last run before the core was wired, so `doc/crossings.md` describes the earlier design and does not hold the trim ends.
 
-Three faults are planted. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each was caught in the same CI run.
+CI on commit 94f6418 took 42 min 57 s (2577 s) in a clean clone with an empty HOME, alone on the machine's 8 cores, with both configurations run at once: far over the 25-minute aim. jali_loop's sign-off stage took 1590 s and its faults 934 s. The stage is CPU-bound: the 39 loop runs (the corners, the temperature ends and the 30 mismatch samples, whose 40.5 ns and 2 ps step the rows fix) take most of it, the model bench now runs the loop at three codes as well as its gate passes (about 8 minutes a corner), and the faults run the frequency row's seven loop runs and the model bench at three corners. The ripple bench now takes its supply current from a short transient and runs on KLU, and the push and enable benches were shortened where their figures allow (15 to 33% less each), which did not make up for the trim bank and the divider's benches. Earlier runs of the same benches varied by 7 minutes with the machine's load (21 min 59 s on 6c3be31, 29 min 16 s on c4974be).
+
+Four faults are planted. Each is a patch under `tests/faults/` that signoff applies to a copy of the project. In the same CI run three were caught and one is a listed miss:
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | inverter_double_inversion | jali_loop | the inverter's OUTP and OUTN labels swapped in its drawing, so the core's routes, which follow the labels, wire two inversions | row `inverter_sign` |
-| ladder_cap_copied | jali_loop | the third section's capacitors given the near-end size, which raises the loop's and the model's frequency by about 10% (4.62 GHz at fast_hot in a `signoff sim` run before the core was wired) | row `frequency` |
-| ladder_strap_without_via | jali_core | a via left out of the ladder's ground strap | lvs |
+| ladder_cap_copied | jali_loop | node 3's fixed capacitors given the near-end size, which raises the loop 4.8% at fast_hot, to 4.361 GHz | missed by row `frequency`, whose 3.5 to 4.5 GHz it stays inside; listed in `signoff/pending` |
+| ladder_cap_copied_trim | jali_loop | the same patch | row `trim_high`: -1.90% at fast_hot |
+| ladder_strap_without_via | jali_core | the TopMetal2 strap over each edge node's capacitor drawn without its TopVia2 cuts | lvs |
 
-Still listed in `signoff/pending`: the agreement of the gate bench with the loop. In this run T_D + t_g from the gate bench lies within 1% of the loop's half period at the three corners (-0.08% at tt, +0.07% at slow_cold, +0.85% at fast_hot), but the crossings, where it reached 1.87% before, have not been run since the level shifts were drawn.
+Still listed in `signoff/pending`: the agreement of the gate bench with the loop (last figures from the CI run on c4974be: -0.08% at tt, +0.07% at slow_cold, +0.85% at fast_hot, the crossings not run since the level shifts were drawn); the three trim rows above; the capacitor fault's miss against the frequency row; the divider's drawing and its two rows with the loop (`divider`, `divider_pull`), not built; and the trim fault, not entered until `trim_monotonic` is met.
 
 ## Trim
 
@@ -70,7 +82,17 @@ A seven-bit bank of switched cap_cmim capacitors on the ladder's inner nodes, P 
 | 5 | 1 to 5 | 17.66 | 3.91 | 14.9, 2 | 23.38 / 5.77 |
 | 6 | 1 to 5 | 35.33 | 5.51 | 29.3, 4 | 46.07 / 10.82 |
 
-TRIM_TABLE
+The model bench of the CI run named above gives f over every code at each corner (`trim_codes.csv` in each run folder), and runs the transistor loop at code 0 and full code:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Loop at code 0 / 64 / 127 (GHz) | 4.258 / 3.957 / 3.713 | 4.094 / 3.802 / 3.570 | 4.475 / 4.159 / 3.898 |
+| Model at code 0 / 64 / 127 (GHz) | 4.305 / 3.974 / 3.718 | 4.140 / 3.819 / 3.573 | 4.514 / 4.172 / 3.903 |
+| Range, loop code 0 over full code | 1.147 | 1.147 | 1.148 |
+
+![trim codes](doc/trim_codes.png)
+
+The curve is `doc/trim_codes.png`, drawn by `tools/trim_plot.py` from those tables. Both ends of the range keep their 1% margin at every corner, but the steps and the bit carries are not yet within the plan: the largest model step is 0.16 to 0.17% against 0.15%, at the low codes where the capacitance is least, and the model rises at the carries into bits 3 and 4 at tt and fast_hot. On the schematic the loop itself stepped 0.138% a code over codes 0 to 7 and 0.255% from 7 to 8, so the three bits at node 3 weigh less in the loop than their share. The model's error at code 0 is 0.86 to 1.12%, against 0.10 to 0.13% at full code. These rows stand in `signoff/pending`.
 
 ## Loop model
 
@@ -78,18 +100,18 @@ The model in `model/` predicts the frequency from the ladder's terms and the gat
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Model frequency (GHz) | 3.906 | 3.741 | 4.110 |
-| Loop frequency, same run (GHz) | 3.902 | 3.736 | 4.128 |
-| Error | 0.10% | 0.15% | 0.44% |
-| Gate lag t_g at the fundamental (ps) | 8.50 | 7.86 | 8.79 |
-| Ladder phase delay at f (ps) | 119.50 | 125.79 | 112.86 |
-| Model pushing, 2.375 to 2.625 V (MHz/V) | 6.2 | 5.1 | 8.2 |
-| Push bench, steeper segment, row `pushing` (MHz/V) | 10.5 | 5.8 | 39.9 |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | -95.0 | -96.0 | -93.0 |
+| Model frequency at mid-scale (GHz) | 3.974 | 3.819 | 4.172 |
+| Loop frequency, same run, 14 to 24 ns (GHz) | 3.957 | 3.802 | 4.159 |
+| Error | 0.42% | 0.45% | 0.29% |
+| Gate lag t_g at the fundamental (ps) | 7.13 | 6.64 | 7.04 |
+| Ladder phase delay at f (ps) | 118.68 | 124.28 | 112.82 |
+| Model pushing, 2.375 to 2.625 V (MHz/V) | 22.8 | 21.4 | 29.2 |
+| Push bench, steeper segment, row `pushing` (MHz/V) | 23.8 | 23.2 | 28.7 |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | -93.5 | -94.5 | -91.5 |
 
-The model's pushing has the push bench's sign but is nearly five times smaller at fast_hot. The model takes both supply ends from the drive settled at the corner's supply with one pass each, so part of the swing's change with the supply, which moves t_g, is left out. Both figures lie inside the 80 MHz/V row. The level shifts ahead of the pair add about 2 ps to the gate's lag, because each base now follows the line through a resistor bypassed by a MIM.
+The model's pushing now lies within 8% of the push bench at every corner. Two terms were missing: the trim bits' high level follows VCC, which moves each switch's on resistance and with it the phase of the ladder's third harmonic, and a supply end's frequency settles only by 0.4 to 0.7 of its error a pass, so the ends now take at least three passes and the limit of their passes. The model also treats the gate's near end as a current source with its own output admittance, from one gate run at code 0, which carries it across the range (`doc/model.md`).
 
-The gate bench times single edges from a settled line with 25 ps ramps, which gives t_g = 6.62 ps and T_D = 121.4 ps at tt in this run. In the loop the ladder runs periodically and delays the far end's third harmonic by more than three times the fundamental's lag, so the far-end waveform crosses zero later against its fundamental, and the model's fundamental lag is 8.50 ps. The half period is the ladder's phase delay plus that lag.
+The gate bench times single edges from a settled line with 25 ps ramps (t_g = 6.62 ps and T_D = 121.4 ps at tt in the CI run on c4974be). In the loop the ladder runs periodically and delays the far end's third harmonic by more than three times the fundamental's lag, so the far-end waveform crosses zero later against its fundamental, and the model's fundamental lag is the larger. The half period is the ladder's phase delay plus that lag.
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. A `.noise` run holds the gate at its switching point with its loads, and the far end's integrated noise over the slope of the far-end waveform gives one edge's timing error. `doc/model.md` lists what the estimate leaves out (flicker noise, the noise's change over the period, supply and IREF noise, the buffer and driver). The level shifts' resistors add noise at the bases, which is the likely cause of the 1.6 to 2.3 dB loss against the run on df82044.
 
@@ -116,7 +138,7 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 
 `make layout` runs one gdstk script a leaf under `layout/`, which places the kit's PCells (exported flat by KLayout through `layout/pcell.py`) and draws their wiring, and then `layout/jali_core.py`, which places the five leaves and draws every join between them. GDS goes to `build/gds/` and is never committed. `make lef` writes the core's abstract to `build/lef/`.
 
-| Leaf | Size (um) | Area (um2), signoff lvs in the CI run on c4974be | Drawn matching |
+| Leaf | Size (um) | Area (um2), signoff lvs in the CI run on 94f6418 | Drawn matching |
 |---|---|---|---|
 | jali_inv | 111.6 x 56.6 | 6317 | pair P N N P P N N P with crossed output tracks, hold path mirrored, tail and sink arrays with dummies, base shifts with their MIMs mirrored in a column beside the pair |
 | jali_buf | 44.6 x 49.7 | 2218 | pair P N N P, loads side by side, tail array with dummies, base shifts with their MIMs mirrored beside the pair |
@@ -125,7 +147,7 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 | jali_ladder | 535.0 x 141.7 | 75810 | one group a node at the coil pitch, N and P between two dummies on a Metal5 ground plane; nodes 0 to 2 on the bottom edge, 3 on the right, 4 to 6 on the top, coil ports on TopMetal2 |
 | jali_core | 876.5 x 141.7 | 124196 | the five leaves wired: bias block on the left, inverter under the driver and buffer in the middle column, ladder on the right over the core's whole height |
 
-The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near-end exits centred on the inverter's outputs; the ladder spans the core's height, so its coil ports lie on the core's edges. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length; the lengths below are from `make layout` in the CI run on c4974be. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
+The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near-end exits centred on the inverter's outputs; the ladder spans the core's height, so its coil ports lie on the core's edges. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length; the lengths below are from `make layout` in the CI run on 94f6418. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
 
 | Route | Layers | Drawn length (um) |
 |---|---|---|
@@ -138,7 +160,7 @@ The core places jali_bias at the left edge, jali_inv at the foot of the middle c
 | VCC | TopMetal1 band along the top edge, straps down to the bias block, buffer and (through the driver gap) inverter | |
 | GND | TopMetal2 band along the bottom edge, TopMetal2 straps down from the driver row | |
 
-The inverter takes INP under INN, and the buffer's inputs are spread wider than the ladder's far end, so the two trunks span different heights. The shorter trunk runs on past its top by the difference, which evens the two trees' length, and their extracted wiring is 18.6 and 19.5 fF (`cells/jali_joins.spice`).
+The inverter takes INP under INN, and the buffer's inputs are spread wider than the ladder's far end, so the two trunks span different heights. The shorter trunk runs on past its top by the difference, which evens the two trees' length, and their extracted wiring is 18.7 and 19.5 fF (`cells/jali_joins.spice`).
 
 NB is a voltage bias, so the drop in the ground between the NB replica in jali_bias and each tail row adds to that row's VGS (finding 22 of the design review). Each tail row's ground rail reaches the TopMetal2 band through via stacks along its whole free length, and the driver row through TopMetal1 plates with wide TopVia2 arrays. `layout/jali_core.py` adds up the cuts and sheets of each path with the kit's Magic extraction values (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1, 1.1 ohm a TopVia2, 11 mohm/sq TopMetal2) and stops if any drop reaches 1 mV at running current. The table is its output in the same CI run. The drops are a hand estimate, since the extraction carries no wire resistance, and they leave out each leaf's own rail.
 
@@ -195,12 +217,12 @@ The table gives each HBT's collector-emitter and base-collector voltage over the
 
 | HBT | VCE max (V) | VCE min (V) | VBC max (V) |
 |---|---|---|---|
-| jali_inv input pair, INP side | 1.15 | 0.81 | 0.14 |
-| jali_inv input pair, INN side | 1.15 | 0.81 | 0.09 |
-| jali_inv hold cascode on OUTP | 1.33 | 0.87 | 0.01 |
+| jali_inv input pair, INP side | 1.16 | 0.83 | 0.14 |
+| jali_inv input pair, INN side | 1.15 | 0.82 | 0.07 |
+| jali_inv hold cascode on OUTP | 1.33 | 0.88 | 0.01 |
 | jali_inv matched off cascode on OUTN | 0.41 | 0.10 | 0.01 |
-| jali_buf pair, INP side | 1.24 | 0.71 | 0.17 |
-| jali_buf pair, INN side | 1.03 | 0.71 | 0.17 |
+| jali_buf pair, INP side | 1.24 | 0.72 | 0.16 |
+| jali_buf pair, INN side | 1.03 | 0.72 | 0.16 |
 | jali_driver pair, INP side | 1.34 | 0.78 | 0.10 |
 | jali_driver pair, INN side | 1.20 | 0.78 | 0.16 |
 
@@ -215,7 +237,7 @@ bash .ci/run      # installs the Python packages, then runs make test
 make sim          # the loop bench at typical, printing its figures
 ```
 
-`make test` runs the unit tests of the measurement code and the model, builds the layout, measures the layout rules with `tools/rules.py`, checks `cells/jali_joins.spice` against the core's extraction, and then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It runs both configurations at once, and the CI run named above took 29 min 16 s on 8 cores. These targets run outside CI:
+`make test` runs the unit tests of the measurement code and the model, builds the layout, measures the layout rules with `tools/rules.py`, checks `cells/jali_joins.spice` against the core's extraction, and then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. It runs both configurations at once, and the CI run named above took 42 min 57 s on 8 cores. These targets run outside CI:
 
 | Target | Runs | Writes |
 |---|---|---|

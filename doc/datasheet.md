@@ -31,6 +31,7 @@ The macro (jali_top) has six pins.
 | EN | input | CMOS level between GND and VCC. High runs the loop. Low turns every tail off, and the macro then draws only IREF |
 | IREF | input | 100 uA sunk by the macro from a source on VCC, present whether EN is high or low |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC outside the macro. OUTP rises with P6 |
+| TRIM0 to TRIM6 | input | trim code, binary, TRIM6 the most significant, CMOS level referred to GND and VCC; code 0 runs fastest. Tie or drive every bit; the benches hold mid-scale, 64 |
 
 The drawn core (jali_core, 876.5 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
 
@@ -41,6 +42,7 @@ The drawn core (jali_core, 876.5 x 141.7 um) has the ports below, which you conn
 | EN | enable input | Metal3 | left edge, (0.3, 78.2) |
 | IREF | reference current input | Metal3 | left edge, (0.3, 36.7) |
 | OUTP, OUTN | driver collectors, 4 um wide | Metal4 | top edge, (194.5, 141.2) and (204.5, 141.2) |
+| TRIM0 to TRIM6 | trim code inputs | Metal3 | top edge, y = 141.2: x = 343.5 to 347.1, 0.6 um apart, TRIM0 leftmost |
 | P0, N0 to P2, N2 | ladder nodes 0 (near end) to 2 | TopMetal2 | bottom edge, y = 1.0: N at x = 364.8, 534.8, 704.8 and P 13.3 um right of each |
 | P3, N3 | ladder node 3 | TopMetal2 | right edge, x = 875.5: N at y = 64.2, P at y = 77.5 |
 | P4, N4 to P6, N6 | ladder nodes 4 to 6 (far end) | TopMetal2 | top edge, y = 140.7: N at x = 704.8, 534.8, 364.8 and P 13.3 um right of each |
@@ -65,25 +67,27 @@ EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drive
 
 ## Electrical characteristics
 
-The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit c4974be, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
+The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit 94f6418, with the trim code at 64, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
 
 Every figure is simulated on Magic's extraction of the whole drawn core, jali_core, with the wiring between its five leaves, and on the lumped coil model. The output swing is measured directly at the driver's collectors. No figure here comes from the schematic of the whole macro.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency | every corner, 0 to 85 C | 3.736 | 3.902 | 4.128 | GHz | CI c4974be |
-| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.19 | | % | CI c4974be |
+| Frequency, code 64 | every corner, 0 to 85 C | 3.802 | 3.957 | 4.160 | GHz | CI 94f6418 |
+| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.19 | | % | CI 94f6418 |
 | Frequency spread, sigma over mean | slow_cold and fast_hot, 30 samples each, before the core was wired | 0.17 | | 0.23 | % | `make mismatch` on 1fe4416 |
-| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 5.8 | 10.5 | 39.9 | MHz/V | CI c4974be |
-| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.032 | 0.032 | 0.090 | ps | CI c4974be |
-| Peak differential output swing | every corner, 0 to 85 C | 368 | 392 | 405 | mV | CI c4974be |
-| Time to 90% of swing after EN | every corner | 6.52 | 6.82 | 7.39 | ns | CI c4974be |
-| Power, enabled | tt, with the output loads and the IREF source | | 47.3 | | mW | CI c4974be |
-| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.34 | 1.40 | V | CI c4974be |
-| Largest HBT base-collector voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 0.174 | 0.256 | V | CI c4974be |
-| Start-up energy, EN to 90% of swing | every corner | 413 | 457 | 499 | pJ | CI c4974be |
-| Model frequency error against the loop | every corner | 0.10 | 0.10 | 0.44 | % | model, CI c4974be |
-| Phase noise at 1 MHz offset, estimate | every corner | -96.0 | -95.0 | -93.0 | dBc/Hz | model, CI c4974be |
+| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 23.2 | 23.8 | 28.7 | MHz/V | CI 94f6418 |
+| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.015 | 0.022 | 0.029 | ps | CI 94f6418 |
+| Peak differential output swing | every corner, 0 to 85 C | 369 | 393 | 405 | mV | CI 94f6418 |
+| Time to 90% of swing after EN | every corner | 6.52 | 6.82 | 7.39 | ns | CI 94f6418 |
+| Power, enabled | tt, with the output loads and the IREF source | | 47.3 | | mW | CI 94f6418 |
+| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.34 | 1.40 | V | CI 94f6418 |
+| Largest HBT base-collector voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 0.161 | 0.256 | V | CI 94f6418 |
+| Start-up energy, EN to 90% of swing | every corner | 413 | 456 | 499 | pJ | CI 94f6418 |
+| Model frequency error against the loop | every corner | 0.29 | 0.42 | 0.45 | % | model, CI 94f6418 |
+| Phase noise at 1 MHz offset, estimate | every corner | -94.5 | -93.5 | -91.5 | dBc/Hz | model, CI 94f6418 |
+| Trim range, code 0 and full code | every corner, transistor loop | 3.570 | | 4.475 | GHz | CI 94f6418 |
+| Largest trim step, model | every corner | 0.163 | | 0.170 | % | model, CI 94f6418, over the plan's 0.15 |
 
 The power and the start-up energy count the whole current of the bench's supply source, which also feeds the two 50 ohm loads and the IREF source. About half of the running current flows through the loads, because the driver's 8 mA tail is drawn through them.
 
@@ -127,7 +131,7 @@ The ripple bench puts 20 mV at 100 MHz on the VCC pin, fed through 1 ohm and 1 n
 
 ![jali_core layout](jali_core.png)
 
-The core's picture was drawn by `tools/layout_png.py` from the GDS that `make layout` builds on commit c4974be, the layout of the CI run.
+The core's picture was drawn by `tools/layout_png.py` from the GDS that `make layout` builds on commit 94f6418, the layout of the CI run.
 
 ## Integration
 
@@ -143,12 +147,12 @@ The driver lies inside the core, and its collectors leave the core's top edge on
 
 ### Joins inside the core
 
-Every join between the leaves is drawn in `layout/jali_core.py` as a short list of named routes, and every row simulates Magic's extraction of the whole core. The benches and the model that drive single leaves take the same wiring as lumped loads in `cells/jali_joins.spice`, which `make joins` writes from the extraction of the drawn core less that of its leaves. The values below are from that file as `make joins` wrote it from the layout of the CI run on c4974be, and are extracted wiring capacitance.
+Every join between the leaves is drawn in `layout/jali_core.py` as a short list of named routes, and every row simulates Magic's extraction of the whole core. The benches and the model that drive single leaves take the same wiring as lumped loads in `cells/jali_joins.spice`, which `make joins` writes from the extraction of the drawn core less that of its leaves. The values below are from that file as `make joins` wrote it from the layout of the CI run on 94f6418, and are extracted wiring capacitance.
 
 | Net | From | To | Wiring |
 |---|---|---|---|
-| P0, N0 | jali_inv outputs | ladder near end | 6.42 and 6.23 fF |
-| P6, N6 | ladder far end | jali_inv and jali_buf inputs | 18.60 and 19.50 fF |
+| P0, N0 | jali_inv outputs | ladder near end | 5.35 and 5.39 fF |
+| P6, N6 | ladder far end | jali_inv and jali_buf inputs | 18.73 and 19.45 fF |
 | NB, VC | jali_bias | jali_inv, jali_buf, jali_driver | 18.00 and 16.05 fF |
 | NS, START | jali_bias | jali_inv hold | 8.04 and 5.11 fF |
 | BUFP, BUFN | jali_buf outputs | jali_driver inputs | 7.80 and 7.56 fF |
