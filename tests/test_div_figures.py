@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import div_figures
+import figures
 import synthetic
 
 
@@ -39,7 +40,7 @@ def div_waves(ghz, ratio=16, vdd=2.5, t_on=1e-9, step=5e-12, div_ma=1.2, pre_ma=
 
 
 def run(capsys, folder):
-    code = div_figures.main([str(folder)])
+    code = figures.main(["div", str(folder)])
     printed = capsys.readouterr().out
     values = dict(line.split(" = ") for line in printed.splitlines())
     return code, {name: float(value) for name, value in values.items()}

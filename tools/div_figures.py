@@ -1,8 +1,6 @@
 """Divider bench figures for jali-loop."""
 
-import argparse
 import os
-import sys
 
 import numpy as np
 
@@ -101,30 +99,3 @@ def div_figures(folder):
         ("in_low_drop_v", runs[0]["low_drop"]),
     ]
     return figures, notes
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args(argv)
-    if not arguments.folder:
-        print("error: no run folder given and SIGNOFF_DIR unset", file=sys.stderr)
-        return 2
-
-    # measure
-    try:
-        figures, notes = div_figures(arguments.folder)
-    except MeasureError as error:
-        print(f"error: div: {error}", file=sys.stderr)
-        return 1
-
-    # report
-    for note in notes:
-        print(f"# {note}", file=sys.stderr)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 import measure
+from div_figures import div_figures
 from measure import MeasureError, column
 
 # good cycle and windows
@@ -162,6 +163,7 @@ BENCHES = {
     "ripple": ripple_figures,
     "enable": enable_figures,
     "hold": hold_figures,
+    "div": div_figures,
 }
 
 
