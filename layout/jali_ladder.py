@@ -30,7 +30,6 @@ TIE_GAP = 1.7          # dummy tie pad to its MIM, keeps TopMetal1 1.64 um off t
 TIE_PAD = 2.0
 STRAP = 2.0            # TopMetal2 straps, stubs and exits, its minimum width
 EXIT_STEP = 4.0        # between the P and N exits, and from an exit to its spur
-EXIT_RISE = 8.0        # near exits over the node 0 plates, at least
 RAIL = 4.0
 RAIL_GAP = 1.5
 TIE = 1.0

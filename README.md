@@ -72,7 +72,7 @@ Still listed in `signoff/pending`: the agreement of the gate bench with the loop
 
 A seven-bit bank of switched cap_cmim capacitors on the ladder's inner nodes, P and N alike, sets the frequency by code, so that a calibration can bring the loop to a UWB channel centre such as 3993.6 MHz (104 times a 38.4 MHz crystal). Code 0 is the fastest. Each branch is a MIM from the line to its bottom plate and an hv nmos switch from the plate to GND, gated by its TRIM bit at VCC level; with the bit low the plate rests at GND through the off switch, and no path carries DC in either state. Bits 0 to 2 sit at node 3, bits 3 to 6 are split over nodes 1 to 5, and each branch's MIM is sized so that its on-off step at 4 GHz is its binary share of 2.76 fF a step (`tools/trim_sizes.py`, AC runs of the kit devices at tt). Each switch keeps the branch's Q at 15 at 4 GHz. `cells/jali_ladder.spice` gives the reason beside each size.
 
-| Bit | Nodes | Step a branch (fF) | MIM (um) | Switch w (um), fingers | Branch on / off at tt (fF) |
+| Bit | Nodes | Step a branch (fF) | MIM (um) | Switch w (um), fingers | Branch on / off at tt (fF), AC run of the kit devices by `tools/trim_sizes.py` on 8c944b3 |
 |---|---|---|---|---|---|
 | 0 | 3 | 2.76 | 1.60 | 2.6, 1 | 4.06 / 1.30 |
 | 1 | 3 | 5.52 | 2.17 | 4.7, 2 | 7.35 / 1.82 |
@@ -82,17 +82,17 @@ A seven-bit bank of switched cap_cmim capacitors on the ladder's inner nodes, P 
 | 5 | 1 to 5 | 17.66 | 3.91 | 14.9, 2 | 23.38 / 5.77 |
 | 6 | 1 to 5 | 35.33 | 5.51 | 29.3, 4 | 46.07 / 10.82 |
 
-The model bench of the CI run named above gives f over every code at each corner (`trim_codes.csv` in each run folder), and runs the transistor loop at code 0 and full code:
+The model bench of the CI run named above gives the loop model's f over every code at each corner, on the extracted core, (`trim_codes.csv` in each run folder), and runs the transistor loop at code 0 and full code:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Loop at code 0 / 64 / 127 (GHz) | 4.258 / 3.957 / 3.713 | 4.094 / 3.802 / 3.570 | 4.475 / 4.159 / 3.898 |
-| Model at code 0 / 64 / 127 (GHz) | 4.305 / 3.974 / 3.718 | 4.140 / 3.819 / 3.573 | 4.514 / 4.172 / 3.903 |
+| Transistor loop, extracted, at code 0 / 64 / 127 (GHz) | 4.258 / 3.957 / 3.713 | 4.094 / 3.802 / 3.570 | 4.475 / 4.159 / 3.898 |
+| Loop model at code 0 / 64 / 127 (GHz) | 4.305 / 3.974 / 3.718 | 4.140 / 3.819 / 3.573 | 4.514 / 4.172 / 3.903 |
 | Range, loop code 0 over full code | 1.147 | 1.147 | 1.148 |
 
 ![trim codes](doc/trim_codes.png)
 
-The curve is `doc/trim_codes.png`, drawn by `tools/trim_plot.py` from those tables. Both ends of the range keep their 1% margin at every corner, but the steps and the bit carries are not yet within the plan: the largest model step is 0.16 to 0.17% against 0.15%, at the low codes where the capacitance is least, and the model rises at the carries into bits 3 and 4 at tt and fast_hot. On the schematic the loop itself stepped 0.138% a code over codes 0 to 7 and 0.255% from 7 to 8, so the three bits at node 3 weigh less in the loop than their share. The model's error at code 0 is 0.86 to 1.12%, against 0.10 to 0.13% at full code. These rows stand in `signoff/pending`.
+The curve is `doc/trim_codes.png`, drawn by `tools/trim_plot.py` from those tables. Both ends of the range keep their 1% margin at every corner, but the steps and the bit carries are not yet within the plan: the largest model step is 0.16 to 0.17% against 0.15%, at the low codes where the capacitance is least, and the model rises at the carries into bits 3 and 4 at tt and fast_hot. In spot loop runs on the schematic before the bank was drawn (signoff sim at tt, while the model was extended) the loop itself stepped 0.138% a code over codes 0 to 7 and 0.255% from 7 to 8, so the three bits at node 3 weigh less in the loop than their share. The model's error at code 0 is 0.86 to 1.12%, against 0.10 to 0.13% at full code. These rows stand in `signoff/pending`.
 
 ## Loop model
 
@@ -183,7 +183,7 @@ The coil ports sit on the core's edges at the pitch of the coil footprint that `
 | 5 | top | x 534.8 | x 548.1 |
 | 6 | top | x 364.8 | x 378.1 |
 
-Inside the ladder the near-end and far-end exits leave at the inverter's output level and between the inverter's and buffer's inputs. N lies left of P, so P runs 17.27 um further at each end, and N carries a dead-end spur of that length beside its exit; the script stops if a pair differs by more than 0.5 um. Each lead from a coil to its port is estimated in `cells/jali_coils.spice` with its length: 12 um across the gap for every node but node 3, and 85 um round the corner for the two pairs that meet at node 3 (self inductance by the straight-bar formula, the P-to-N coupling by the parallel-bar formula, 0.04 fF/um to the substrate). A parameter `coil_route` scales every estimate. `make routes` runs the loop and model benches at slow_cold and fast_hot with the estimates at half and at twice their value:
+Inside the ladder the near-end and far-end exits leave at the inverter's output level and between the inverter's and buffer's inputs. N lies left of P, so P runs 17.27 um further at each end, and N carries a dead-end spur of that length beside its exit; the script stops if a pair differs by more than 0.5 um. Each lead from a coil to its port is estimated in `cells/jali_coils.spice` with its length: 12 um across the gap for every node but node 3, and 85 um round the corner for the two pairs that meet at node 3 (self inductance by the straight-bar formula, the P-to-N coupling by the parallel-bar formula, 0.04 fF/um to the substrate). A parameter `coil_route` scales every estimate. `make routes` runs the loop and model benches at slow_cold and fast_hot with the estimates at half and at twice their value, on the extracted core (loop) and the loop model (model):
 
 | Route estimates | Corner | Loop (GHz) | Model (GHz) | Model error (%) |
 |---|---|---|---|---|

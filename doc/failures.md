@@ -16,8 +16,8 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Hold gain read as 2.3 in the gate bench | The hold check drove the input to the standard low level, where the off device conducted in reverse. | The hold check drives the closed loop's held levels. |
 | Inverter pair VBC of 0.34 to 0.38 V every cycle | Its base is the far end P6 and its collector the near end P0, which are one DC net through the coils, so the on device's base sat a whole line swing above its collector. A shift in the loads moves both ends together, and a cascode cannot help a pair whose base sits at VCC. | Each base is taken 0.2 V under the line through 400 ohm carrying one tail unit, bypassed by 400 fF. The shift is DC-coupled, so the hold still reaches the pair. The pair's VBC is at most 0.16 V at slow_cold and fast_hot at 0 and 85 C, and the frequency at 0 C moved by under 0.5% (`signoff sim` of the loop bench on the schematic). |
 | Hold cascode VBC of 0.39 V through the hold at fast_hot and 0 C | The hold current reaches 15 mA there and pulls P0 0.86 V under VCC, while the base divider was referred to VCC. A lower VCC-referred base would have put VCE near 1.5 V while the hold current ramps with P0 still at VCC. | The base is taken from the common mode of P0 and N0, 0.4 V under it. Its VBC stays under 0.03 V, and its VCE at most 1.36 V (`signoff sim` of the loop bench on the schematic). |
-| Trim branches' off capacitance of 2.1 fF on a 3.9 fF MIM, and steps 1.85 to 2.4 times the next lower bit | A long hv pmos (0.3 x 5 um) pulled each bottom plate to VCC with the bit low; its channel, on and tied to the gate at AC ground, added some 3.8 fF to every plate whatever the bit's weight (AC runs of one branch at 4 GHz, tt). | The pull-up is gone. The off switch holds the plate at GND through its own leakage, and the line's swing reaches the plate at about 0.16 V, which forwards nothing. Off capacitance fell to 1.2 fF on the least bit, and each branch's MIM is sized for its share of the binary step from AC runs (`tools/trim_sizes.py`). |
-| Trim range 1.5% high against the corners' spread | The first fixed capacitors were sized from a hand estimate of 151 fF a node at code 0; the extracted loop at tt ran 4.324 GHz at code 0 and 3.753 GHz at full code, which left no margin at the fast end. | More fixed MIM an inner node, at about 0.19% of f a femtofarad from the same runs: 8 fF gave margins of 1.25% at slow_cold and code 0 and 2.29% at fast_hot and full code (loop runs on the extraction), so 5.4 fF was kept to even them. |
+| Trim branches' off capacitance of 2.1 fF on a 3.9 fF MIM, and steps 1.85 to 2.4 times the next lower bit | A long hv pmos (0.3 x 5 um) pulled each bottom plate to VCC with the bit low; its channel, on and tied to the gate at AC ground, added some 3.8 fF to every plate whatever the bit's weight (AC runs of one branch at 4 GHz, tt, on the kit devices while the bank was sized, before commit 8c944b3). | The pull-up is gone. The off switch holds the plate at GND through its own leakage, and the line's swing reaches the plate at about 0.16 V, which forwards nothing. Off capacitance fell to 1.2 fF on the least bit, and each branch's MIM is sized for its share of the binary step from AC runs (`tools/trim_sizes.py`). |
+| Trim range 1.5% high against the corners' spread | The first fixed capacitors were sized from a hand estimate of 151 fF a node at code 0; the loop on the extracted core of commit 541904e ran 4.324 GHz at tt at code 0 and 3.753 GHz at full code (standalone ngspice runs of the loop bench's deck at those codes), which left no margin at the fast end. | More fixed MIM an inner node, at about 0.19% of f a femtofarad from the same runs: 8 fF gave margins of 1.25% at slow_cold and code 0 and 2.29% at fast_hot and full code (the same runs on the extracted core of commit 1f38f1f), so 5.4 fF was kept to even them. |
 
 ## Bias and enable (jali_bias)
 
