@@ -73,17 +73,21 @@ XMwindow_p window window_low VCC VCC sg13_hv_pmos w=8u l=0.45u ng=1 ad=2.72p as=
 * the window, so each node starts near its final value. They are cut off
 * afterwards, so no rail couples in. Each reset completes within 2 ns of EN
 * falling, so a short EN-low time starts the same way as a long one.
-XCkick_gate VCC kick_gate cap_cmim w=18.8u l=18.8u
+* Each kick's charge follows VCC and the MIM corner while the settled levels
+* fall with fast MOS, so each is sized to land at or under its settled value
+* with fast MOS, the high MIM corner, 2.625 V and 0 C. Every other case lands
+* lower, and the mirror and replica close the gap from below.
+* 17 um holds the mirror gate's undershoot to about 0.1 V in that case.
+XCkick_gate VCC kick_gate cap_cmim w=17u l=17u
 XMkick_gate_reset kick_gate enable_low GND GND sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMkick_gate_share pmos_gate window kick_gate GND sg13_hv_nmos w=24u l=0.45u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
 * cancel the share switch's channel charge when the window closes
 XMkick_gate_dummy pmos_gate window_low pmos_gate GND sg13_hv_nmos w=12u l=0.45u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-XCkick_nb kick_nb GND cap_cmim w=24.5u l=24.5u
+XCkick_nb kick_nb GND cap_cmim w=12u l=12u
 XMkick_nb_reset kick_nb recharge VCC VCC sg13_hv_pmos w=32u l=0.45u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 XMkick_nb_share_n NB window kick_nb GND sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMkick_nb_share_p NB window_low kick_nb VCC sg13_hv_pmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-* 2.4 pF is balanced between overshoot at fast_hot and 0 C and shortfall at 85 C.
-XCkick_vc kick_vc GND cap_cmim w=40u l=40u
+XCkick_vc kick_vc GND cap_cmim w=26u l=26u
 XMkick_vc_reset kick_vc recharge VCC VCC sg13_hv_pmos w=48u l=0.45u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
 * Keep this switch at 16 um. A faster VC rise turns the hold cascode base
 * divider on before the hold current pulls P0 down, and the hold cascode VCE

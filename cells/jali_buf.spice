@@ -3,11 +3,9 @@
 
 * level shift
 * 150 ohm, 0.28 V below VCC at the 2 mA tail
-* The driver's tail overshoots to 1.8 times its current while the bias kick settles
-* at fast_hot and 0 C, pulling its on collector 0.74 V under VCC. The buffer's tail
-* overshoots with it, so this shift grows to 0.5 V and keeps the driver's VBC near
-* 0.23 V, while the driver's off device stays under 1.4 V of VCE. The two margins
-* are about equal, so extraction can move either.
+* The shift sets the driver's VBC against its off device's VCE. A tail that runs
+* above its current while the bias comes up lowers the buffer's outputs, and with
+* them the driver's emitters, so it adds VCE to the off device.
 XRSHIFT VCC SHIFT GND rppd w=8u l=4.34u
 
 * loads
