@@ -6,7 +6,7 @@ export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 LEAVES := jali_inv jali_buf jali_bias jali_ladder jali_driver
 
-.PHONY: routes all tables sim layout lef joins joins-check schematic crossings plots iref mismatch unit rules signoff test clean
+.PHONY: poweron routes all tables sim layout lef joins joins-check schematic crossings plots iref mismatch unit rules signoff test clean
 
 all: test
 
@@ -58,6 +58,12 @@ routes: layout
 # crossing corners, once and outside CI, into doc/crossings.md
 crossings: layout
 	$(PYTHON) tools/crossings.py
+
+# EN waits after power-up at each corner and temperature end, outside CI, into doc/poweron.md
+POWERON_WAITS := 200n 250n 300n
+
+poweron: layout
+	$(PYTHON) tools/poweron.py $(POWERON_WAITS)
 
 # datasheet curves into doc/, from signoff sim runs
 plots: layout

@@ -102,7 +102,7 @@ def test_push_figures_take_the_steeper_segment(tmp_path, capsys, order):
     assert values["mhz_per_v"] == pytest.approx(80.0, rel=0.01)
 
 
-@pytest.mark.parametrize("bench", ["loop", "ripple", "push", "enable", "hold"])
+@pytest.mark.parametrize("bench", ["loop", "ripple", "push", "enable", "hold", "poweron"])
 def test_missing_run_fails_with_no_figure(tmp_path, capsys, bench):
     code, values = run(capsys, bench, tmp_path)
     assert code != 0
@@ -226,5 +226,43 @@ def test_push_refuses_a_supply_off_the_fundamental(tmp_path, capsys, wrong, mode
         synthetic.write_wrdata(tmp_path / f"push_{supply:.3f}.dat",
                                synthetic.push_waves(settings["frequency"], supply, amplitude=settings["amplitude"]))
     code, values = run(capsys, "push", tmp_path)
+    assert code != 0
+    assert values == {}
+
+
+def test_poweron_figures_of_a_known_start(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "poweron.dat", synthetic.poweron_waves())
+    code, values = run(capsys, "poweron", tmp_path)
+    assert code == 0
+    assert values["swing_mv"] == pytest.approx(400, rel=2e-3)
+    assert values["start_delay_ns"] == pytest.approx(7.0, abs=0.01)
+    # 90% at the release plus tau ln 10 = 9.30 ns after EN, within the first cycle whose peaks hold it
+    assert 9.30 - 0.25 <= values["t90_ns"] <= 9.30
+    # 2% of final after tau ln 50 = 1.96 ns
+    assert values["tail_settle_ns"] == pytest.approx(1.96, abs=0.01)
+    assert values["release_margin_ns"] == pytest.approx(7.0 - 1.96, abs=0.01)
+
+
+@pytest.mark.parametrize("taus", [(0.5e-9, 1.5e-9), (1.5e-9, 0.5e-9)])
+def test_poweron_settling_takes_the_slower_node(tmp_path, capsys, taus):
+    waves = synthetic.poweron_waves(tau_nb=taus[0], tau_vc=taus[1])
+    synthetic.write_wrdata(tmp_path / "poweron.dat", waves)
+    code, values = run(capsys, "poweron", tmp_path)
+    assert code == 0
+    assert values["tail_settle_ns"] == pytest.approx(1.5 * np.log(50), abs=0.01)
+
+
+def test_poweron_release_margin_is_negative_when_start_falls_early(tmp_path, capsys):
+    synthetic.write_wrdata(tmp_path / "poweron.dat", synthetic.poweron_waves(delay=1.5e-9, tau_vc=1e-9))
+    code, values = run(capsys, "poweron", tmp_path)
+    assert code == 0
+    assert values["release_margin_ns"] == pytest.approx(1.5 - np.log(50), abs=0.01)
+
+
+def test_poweron_without_a_release_fails(tmp_path, capsys):
+    waves = synthetic.poweron_waves()
+    waves["start"] = waves["v(vcc)"].copy()
+    synthetic.write_wrdata(tmp_path / "poweron.dat", waves)
+    code, values = run(capsys, "poweron", tmp_path)
     assert code != 0
     assert values == {}

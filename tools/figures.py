@@ -15,6 +15,7 @@ F_MIN = 3.5e9
 F_MAX = 4.5e9
 PEAK_MIN = 0.300
 WINDOW = (20e-9, 40e-9)
+POWERON_WINDOW = (20e-9, 25e-9)
 RIPPLE_HZ = 100e6
 
 
@@ -149,6 +150,32 @@ def enable_figures(folder):
     return figures, notes
 
 
+def poweron_figures(folder):
+    waves = measure.read_wrdata(os.path.join(folder, "poweron.dat"))
+    time = column(waves, "time")
+    table = measure.cycles(time, differential(waves))
+    level = 0.5 * float(column(waves, "v(vcc)")[-1])
+    t_enable = measure.first_crossing(time, column(waves, "v(en)"), level, +1)
+    release = measure.first_crossing(time, column(waves, "start"), level, -1, after=t_enable)
+
+    # swing and start-up against the swing 20 to 25 ns after EN
+    swing_min, swing_median = measure.settled_swing(table, t_enable + POWERON_WINDOW[0],
+                                                    t_enable + POWERON_WINDOW[1])
+    t90 = measure.time_to_fraction(table, swing_median, 0.9, t_enable)
+
+    # settle NB and VC against their values at the end of the run
+    settle = max(measure.settling_time(time, column(waves, name), t_enable, time[-1], 0.02)
+                 for name in ("nb", "vc"))
+
+    return [
+        ("t90_ns", t90 * 1e9),
+        ("swing_mv", swing_min * 1e3),
+        ("start_delay_ns", (release - t_enable) * 1e9),
+        ("tail_settle_ns", settle * 1e9),
+        ("release_margin_ns", (release - t_enable - settle) * 1e9),
+    ], []
+
+
 def hold_figures(folder):
     waves = measure.read_wrdata(os.path.join(folder, "hold.dat"))
     time = column(waves, "time")
@@ -163,6 +190,7 @@ BENCHES = {
     "ripple": ripple_figures,
     "enable": enable_figures,
     "hold": hold_figures,
+    "poweron": poweron_figures,
     "div": div_figures,
 }
 

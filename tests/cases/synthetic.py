@@ -93,3 +93,27 @@ def enable_waves(frequency=4.0e9, vdd=2.5, tau=0.5e-9, delay=5e-9, step=2e-12,
         "vc": 1.4 * bias,
         "start": start,
     }
+
+
+def poweron_waves(frequency=4.0e9, vdd=2.5, ramp=10e-9, t_enable=40e-9, delay=7e-9, tau=1e-9,
+                  tau_nb=0.5e-9, tau_vc=0.5e-9, after=26e-9, step=2.5e-12):
+    """A supply ramp, EN after a wait, NB and VC settling from EN, START falling after delay,
+    then an oscillation that grows as 1 - exp(-(t - release)/tau)."""
+    time = np.arange(0.0, t_enable + after, step)
+    supply = vdd * np.clip(time / ramp, 0.0, 1.0)
+    enable = np.where(time >= t_enable, vdd, 0.0)
+    release = t_enable + delay
+    start = np.where(time >= release, 0.0, supply)
+    since = np.clip(time - t_enable, 0.0, None)
+    envelope = np.where(time > release, 1.0 - np.exp(-(time - release) / tau), 0.0)
+    vd = 0.4 * envelope * np.sin(2 * np.pi * frequency * (time - release))
+    return {
+        "time": time,
+        "v(outp)": supply - 0.2 + vd / 2,
+        "v(outn)": supply - 0.2 - vd / 2,
+        "v(en)": enable,
+        "v(vcc)": supply,
+        "nb": 1.3 * (1.0 - np.exp(-since / tau_nb)),
+        "vc": 1.85 * (1.0 - np.exp(-since / tau_vc)),
+        "start": start,
+    }
