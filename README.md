@@ -21,7 +21,7 @@ Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make
 | Frequency (GHz) | 3.5 to 4.5 | 3.957 (3.947 at 0 C, 3.985 at 85 C) | 3.802 (3.839 at 85 C) | 4.160 (4.118 at 0 C) | 4.182 / 3.965 / 4.390 |
 | Frequency sigma over mean, 30 seeds | at most 0.5% | 0.19% | | | not run |
 | Supply pushing (MHz/V) | at most 80 | 23.8 | 23.2 | 28.7 | 17.8 / 13.6 / 31.3 |
-| Period modulation at 100 MHz (ps) | at most 0.3 | 0.015 | 0.022 | 0.029 | 0.049 / 0.061 / 0.065 |
+| Period modulation at 100 MHz, TRIM inputs from a ripple-free supply (ps) | at most 0.3 | 0.015 | 0.022 | 0.029 | 0.049 / 0.061 / 0.065 |
 | Peak differential output swing (mV) | at least 300 | 393 | 389 | 387 | 395 / 391 / 391 |
 | Time to 90% of swing after EN (ns) | at most 20 | 6.82 | 7.39 | 6.52 | 6.17 / 6.64 / 5.93 |
 | Power, enabled (mW) | at most 60 | 47.3 | | | 47.3 |
@@ -205,11 +205,11 @@ The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`.
 | VCC | supply | 2.375 to 2.625 V |
 | GND | ground | substrate, tails and ladder return |
 | EN | input | CMOS level referred to GND and VCC. High runs the loop. Low stops it with every tail off, and the macro then draws only IREF |
-| IREF | input | 100 uA sunk by the macro from a source on VCC, present whether or not EN is high. Every row holds from 85 to 100 uA (see below) |
+| IREF | input | 100 uA into the pin, sunk by the macro from a source on VCC, present whether or not EN is high. At 85 uA the swing row fails at slow_cold and 85 C (see below) |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC off the macro. OUTP rises with P6 |
 | TRIM0 to TRIM6 | input | trim code, binary, TRIM6 the most significant bit, CMOS level referred to GND and VCC. Code 0 runs fastest; each step adds 2.76 fF a side to the ladder's inner nodes. Every bench ties the code to mid-scale, 64. Metal3 at the core's top edge |
 
-IREF range. Every row held from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`, run before the core was wired and the level shifts drawn, and not run since) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
+IREF range. The IREF figures are the current into the pin. Every bench feeds the pin from a 100 uA source with 1 Mohm and 1 pF across it, so the pin carries (VCC - 1.1 V)/1 Mohm more, 1.3 to 1.5 uA, and every row holds there at every corner. At 85 uA the swing row fails at slow_cold and 85 C. The IREF sweep (`make iref`, `doc/iref_range.md`, run before the core was wired and the level shifts drawn, and not run since) gave a swing of 289 mV at 80 uA at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established.
 
 ## Levels
 
@@ -246,6 +246,7 @@ make sim          # the loop bench at typical, printing its figures
 | `make plots` | the loop bench at three temperatures a corner, the push bench, the ripple bench | the datasheet's curves in `doc/` |
 | `make mismatch` | 30 fixed-seed mismatch samples of the loop bench at slow_cold and fast_hot | prints sigma over mean |
 | `make iref` | every row at several IREF values | `doc/iref_range.md` |
+| `make poweron` | the power-on bench with EN raised 200, 250, 300 and 1000 ns after the supply, at every corner at 0 and 85 C | `doc/poweron.md` |
 | `make schematic` | the loop, push, ripple and model benches on the schematic at tt, slow_cold and fast_hot, two cores; the mismatch row is left out | `build/schematic/table.md`, the locked rows' schematic column |
 | `make routes` | the loop and model benches at slow_cold and fast_hot with the coil lead estimates at half and twice their value | `build/routes/table.md` |
 | `python3 tools/trim_sizes.py` | AC runs at 4 GHz of each trim branch at tt, slow_cold and fast_hot, sizing each MIM for its binary step | prints the trim table |
@@ -265,7 +266,7 @@ make sim          # the loop bench at typical, printing its figures
 | `model/` | the loop model: netlist reader, ABCD ladder, phase condition, phase-noise estimate, and the `model` bench that runs its decks |
 | `tools/` | measurement code that turns a run's waveforms into figures, the layout rule script, the level table, the HBT tables, the crossings, curves, IREF and mismatch scripts, the layout picture, the LEF writer, the joins writer and the schematic column |
 | `tests/` | unit tests of the measurement code, the model and the rule script on synthetic inputs and small layouts generated in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the macro's and the drawn core's configurations, their locked limits and the pending list |
+| `signoff/` | the macro's and the drawn core's configurations, their locked limits, the enable crossing's configuration and the pending list |
 | `doc/` | the datasheet and its curves, the model's description, HBT tables, the crossings and IREF tables, the core's picture, the design review and the design failures |
 
 ## Benches
@@ -277,6 +278,7 @@ make sim          # the loop bench at typical, printing its figures
 | ripple | 20 mV at 100 MHz at the VCC pin through 1 ohm and 1 nH, 50 ns in all, the source raised by its own drop (operating point with a 10 Gohm shunt on every node), refused unless every cycle from 20 ns is at the fundamental with full swing | pm_pp_ps, pin_mean_v, pin_ripple_mv, tail_ripple_pp_pct (driver tail, from its loads) |
 | enable | EN low for 2, 10 and 50 ns between runs | same_polarity, first_periods_ok, start_delay_ns, tail_settle_ns and release_margin_ns over every enable |
 | hold | START and NS held on from the bench for 25 ns | hold_pp_mv |
+| poweron | VCC, the IREF source and TRIM6 rise from zero in 10 ns, and EN rises a wait later (`.param wait`, 300 ns), 25.5 ns before the end | t90_ns against the swing 20 to 25 ns after EN, swing_mv, start_delay_ns, tail_settle_ns, release_margin_ns against NB and VC at the end of the run |
 | model | the loop model's gate runs (real bias and loads, driven by the predicted far-end waveform), a `.noise` run and the loop bench's own deck, at each corner | freq_err_pct, model_freq_ghz, loop_freq_ghz, model_mhz_per_v, pn_1mhz_dbc and the model's terms |
 | gate | jali_inv driving the ladder, fed through 100 ohm, its far end loaded by a second inverter with its own ladder and by the buffer and driver | inverts, tg_ps, td_ladder_ps, half_period_ps, hold_gain |
 | ends, bufin | the line's ends forced at their mid level with a differential AC drive at 4 GHz | c_near_ff, c_far_inv_ff, c_buf_ff, the device and leaf wiring capacitance of each end |

@@ -2,7 +2,7 @@
 
 jali-loop is a 4 GHz oscillator hard macro for IHP SG13G2, built to time the pulse generator of an impulse-radio UWB transmitter. It runs only while EN is high. The loop is a six-section differential constant-k LC ladder closed by one inverting npn13G2 CML gate, so it oscillates at f = 1/(2(T_D + t_g)). The ladder delay T_D is set by the coils and the MIM capacitors, and the gate adds only 8 to 9 ps of fundamental lag to each half period of about 128 ps (loop model, CI run on commit c4974be), so the frequency moves little with the supply. The frequency is not trimmed.
 
-When you raise EN, a hold sink first pulls the loop into one defined state. When START falls a few nanoseconds later, the held edge is released and circulates at the fundamental, and the output has full swing from the first released cycle. Every start therefore begins with the same edge, after any EN-low time of 2 ns or more.
+When you raise EN, a hold sink first pulls the loop into one defined state. When START falls a few nanoseconds later, the held edge is released and circulates at the fundamental, and the output has full swing from the first released cycle. Every start therefore begins with the same edge, after any EN-low time of 2 ns or more. After VCC and IREF reach their levels, keep EN low for at least 300 ns. An EN raised sooner, or tied high, loses the held start and misses the 20 ns start-up.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ The macro (jali_top) has six pins.
 | VCC | supply | 2.375 to 2.625 V |
 | GND | ground | substrate, tails and the ladder return |
 | EN | input | CMOS level between GND and VCC. High runs the loop. Low turns every tail off, and the macro then draws only IREF |
-| IREF | input | 100 uA sunk by the macro from a source on VCC, present whether EN is high or low |
+| IREF | input | 100 uA into the pin, sunk by the macro from a source on VCC, present whether EN is high or low |
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC outside the macro. OUTP rises with P6 |
 | TRIM0 to TRIM6 | input | trim code, binary, TRIM6 the most significant, CMOS level referred to GND and VCC; code 0 runs fastest. Tie or drive every bit; the benches hold mid-scale, 64 |
 
@@ -55,15 +55,16 @@ Connect the ground at the GND band under the inverter and driver column (x = 208
 |---|---|---|---|---|
 | Supply VCC | 2.375 | 2.5 | 2.625 | V |
 | Temperature | 0 | 27 | 85 | C |
-| IREF, sunk by the macro | 85 | 100 | 100 | uA |
+| IREF, current into the pin | 85 (the swing row fails at slow_cold and 85 C) | 100 | 100 | uA |
 | EN low level | | 0 | | V |
 | EN high level | | VCC | | V |
 | EN low time for a full restart | 2 | | | ns |
+| EN low after VCC and IREF reach their levels, first enable | 300 | | | ns |
 | Output load, each side to VCC | | 50 | | ohm |
 
-Every row held from 85 to 100 uA: at 85 and 90 uA in the IREF sweep (`make iref`, `doc/iref_range.md`, run before the core was wired and the level shifts drawn, and not run since) and at 100 uA in the CI run. At 80 uA the swing falls to 289 mV at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established, although every other row held at both values.
+IREF figures are the current into the pin. Every bench feeds the pin from a 100 uA source with 1 Mohm and 1 pF across it, so the pin carries (VCC - 1.1 V)/1 Mohm more, 1.3 to 1.5 uA, and every row holds there at every corner. At 85 uA the swing row fails at slow_cold and 85 C. The IREF sweep (`make iref`, `doc/iref_range.md`, run before the core was wired and the level shifts drawn, and not run since) gave a swing of 289 mV at 80 uA at slow_cold and 85 C. At 115 uA the ripple bench's operating point did not converge at tt, and at 130 uA it had not finished after 30 minutes at slow_cold, so the range above 100 uA is not established.
 
-EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drives it between GND and VCC with 100 ps edges through 50 ohm, and only those levels are verified. The enable bench lowers EN for 2, 10 and 50 ns between runs. After each of them the loop restarts with the same first edge, and its first three periods lie within 3.5 to 4.5 GHz at every corner, so 2 ns is the shortest EN-low time known to give a full restart.
+EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drives it between GND and VCC with 100 ps edges through 50 ohm, and only those levels are verified. The enable bench lowers EN for 2, 10 and 50 ns between runs. After each of them the loop restarts with the same first edge, and its first three periods lie within 3.5 to 4.5 GHz at every corner, so 2 ns is the shortest EN-low time known to give a full restart. The first enable after power-up needs the longer wait in the table, because the IREF filter and the mirror start from zero and START's delay is charged by that mirror. The power-on bench ramps VCC, the IREF source and the trim code from zero in 10 ns and raises EN 300 ns later. `make poweron` runs it with other waits at every corner and temperature end (`doc/poweron.md`).
 
 ## Electrical characteristics
 
@@ -77,7 +78,7 @@ Every figure is simulated on Magic's extraction of the whole drawn core, jali_co
 | Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.19 | | % | CI 94f6418 |
 | Frequency spread, sigma over mean | slow_cold and fast_hot, 30 samples each, before the core was wired | 0.17 | | 0.23 | % | `make mismatch` on 1fe4416 |
 | Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 23.2 | 23.8 | 28.7 | MHz/V | CI 94f6418 |
-| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, every corner | 0.015 | 0.022 | 0.029 | ps | CI 94f6418 |
+| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, TRIM inputs from a ripple-free supply, every corner | 0.015 | 0.022 | 0.029 | ps | CI 94f6418 |
 | Peak differential output swing | every corner, 0 to 85 C | 369 | 393 | 405 | mV | CI 94f6418 |
 | Time to 90% of swing after EN | every corner | 6.52 | 6.82 | 7.39 | ns | CI 94f6418 |
 | Power, enabled | tt, with the output loads and the IREF source | | 47.3 | | mW | CI 94f6418 |
@@ -119,7 +120,7 @@ Every curve is drawn by `tools/plots.py` (`make plots`) on the extracted leaves,
 
 ![Frequency against temperature](frequency_temperature.png)
 
-The loop bench at 0, 27 and 85 C for each corner. The frequency rises by 0.3 to 0.6% from 0 to 85 C and stays inside the specification's 3.5 to 4.5 GHz at all nine points.
+The loop bench at 0, 27 and 85 C for each corner. The frequency rises by about 1% from 0 to 85 C (CI run on commit 94f6418: 3.947 to 3.985 GHz at tt, 3.802 to 3.839 GHz at slow_cold, 4.118 to 4.160 GHz at fast_hot) and stays inside the specification's 3.5 to 4.5 GHz.
 
 ![Frequency against supply](frequency_supply.png)
 
@@ -139,11 +140,11 @@ The core's picture was drawn by `tools/layout_png.py` from the GDS that `make la
 
 The project draws no coils. Every bench uses the lumped model in `cells/jali_coils.spice`, and your coils must match it: 1.41 nH a side in each section, coupling k = 0.4 between the P and N coil of the same section, and Q = 10 at 4 GHz (4.96 ohm in series). The N coil of each pair runs from its far node back to its near node, so differential current adds flux and each side sees (1 + k)L = 1.97 nH. The loop runs on this differential inductance, so the frequency follows both L and k.
 
-The coil footprint that the model assumes is an interwound pair 160 um across on TopMetal2, 3 turns a winding, 6 um wide at 2 um spacing. Place the pairs at a 170 um pitch, 10 um off the core's edge: pairs 1 to 3 under the bottom edge, from node 0 to node 3, and pairs 4 to 6 over the top edge, from node 3 back to node 6. Each pair brings its four terminals to its edge facing the core, over the ports of its two nodes, and the two pairs at the right-hand corners reach node 3 on the core's right edge. `cells/jali_coils.spice` carries each lead as an estimate: 12 um for every node but node 3, 85 um for the leads to node 3. The frequency falls by 1.3% at slow_cold and fast_hot from half to twice every lead estimate (`make routes`, in the README). Wiring capacitance on the ladder nodes adds to the 192 fF section capacitors, and 1 fF on every node lowers the frequency by about 0.25%.
+The coil footprint that the model assumes is an interwound pair 160 um across on TopMetal2, 3 turns a winding, 6 um wide at 2 um spacing. Place the pairs at a 170 um pitch, 10 um off the core's edge: pairs 1 to 3 under the bottom edge, from node 0 to node 3, and pairs 4 to 6 over the top edge, from node 3 back to node 6. Each pair brings its four terminals to its edge facing the core, over the ports of its two nodes, and the two pairs at the right-hand corners reach node 3 on the core's right edge. `cells/jali_coils.spice` carries each lead as an estimate: 12 um for every node but node 3, 85 um for the leads to node 3. The frequency falls by 1.3% at slow_cold and fast_hot from half to twice every lead estimate (`make routes`, in the README). Wiring capacitance on the ladder nodes adds to the 192 fF section capacitors and lowers the frequency.
 
 ### Output loads
 
-The driver lies inside the core, and its collectors leave the core's top edge on Metal4 as OUTP and OUTN. The benches assume about 100 um from there to the pads (15 fF a side, in `cells/jali_top.spice`). Load each output with 50 ohm to VCC, and keep the pad near the 150 fF that every bench uses. The loads take the driver's tail current, so return them to the same VCC as the macro.
+The driver lies inside the core, and its collectors leave the core's top edge on Metal4 as OUTP and OUTN. The benches assume about 100 um from there to the pads (15 fF a side, in `cells/jali_top.spice`). Load each output with 50 ohm to VCC, and keep the pad near the 150 fF that every bench uses. The loads take the driver's tail current. Return both loads to the macro's own VCC node, on the die side of any bond wire or package path. A load returned to a supply that stays up while the macro's VCC droops at enable adds that droop to the off driver device's collector-emitter voltage.
 
 ### Joins inside the core
 
@@ -160,7 +161,7 @@ Every join between the leaves is drawn in `layout/jali_core.py` as a short list 
 
 ### Supply and decoupling
 
-The supply current steps from 0.1 mA to about 30 mA when EN rises and falls to about 17 mA once the loop runs (loop bench at tt). Place decoupling next to the core so that this step does not pull VCC below 2.375 V. Period modulation is verified only up to 20 mV of ripple at 100 MHz on the VCC pin, so keep the pin's ripple near that frequency within this amplitude.
+The supply current steps from 0.1 mA to about 30 mA when EN rises and falls to about 17 mA once the loop runs (loop bench at tt). Place decoupling next to the core so that this step does not pull VCC below 2.375 V. The VCE figures hold with the loads on that same node. Period modulation is verified only up to 20 mV of ripple at 100 MHz on the VCC pin, so keep the pin's ripple near that frequency within this amplitude.
 
 ### Reference current
 

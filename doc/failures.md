@@ -34,6 +34,7 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | Hold cascode VCE of 1.38 V at typical and 0 C after the VC kick was enlarged | A faster VC rise turned the hold cascode's base divider on before the hold current pulled P0 down. | The VC kick switch stays at 16 um. The largest VCE is 1.21 V over the crossings. |
 | START took 1.5 ns to return after EN fell | The EN inverters were loaded by the kick drivers. | Separate, larger buffers. START now returns in 0.6 to 0.72 ns. |
 | NS short of 0.5 mA | An 8 um PMOS switch dropped 0.25 V. | 40 um switch and 1.7 kohm. |
+| Driver VCE of 1.558 V about 1.5 ns after EN with fast MOS and HBTs against the high resistor and MIM corners, at 0 C and 2.625 V | The kick capacitors are charged to VCC while EN is low, so their charge grows with VCC and the MIM corner, while NB settles lowest with fast MOS. NB peaked 31% over its settled value and VC 18%, every tail overshot, and the buffer's outputs, with the driver's emitters, fell while the off collector stayed at VCC. | Ckick_nb 12 um (was 24.5), Ckick_vc 26 um (was 40) and Ckick_gate 17 um (was 18.8), so that each kick lands at or under its settled value in that case, and the mirror and replica close the gap from below elsewhere. In runs of the loop deck cut to 10.5 ns on the extracted core, at ten corners and crossings, the driver's VCE at that crossing is 1.27 V, NB and VC peak at most 1.6% and 3.1% over their settled values, and the least time from their settling to START falling rose from 0.92 to 1.82 ns. The configuration `signoff/jali_crossing.toml` holds the loop's VCE at that crossing. |
 
 ## Buffer and driver (jali_buf, jali_driver)
 
@@ -55,6 +56,7 @@ Each entry is a failure met in simulation while the macro was built, with its ca
 | The hold bench oscillated with START held high | jali_bias releases NS with its own START, so forcing the inverter's START alone left no hold current. | The hold bench supplies NS from its own unit diode as well. |
 | Ends bench's operating point failed at fast_hot | With VC forced at 1.85 V from an ideal source, the operating point of the inverter, buffer and driver together did not converge at fast_hot, though each converged alone. | VC comes from a diode-connected unit fed 0.5 mA, as in the output bench, so it follows the corner. |
 | Push bench wrote no files | ngspice read `push_$supply.dat` as the variable `supply.dat`. | Three explicit runs with fixed file names. |
+| The first enable after power-up lost its held start at tt when EN rose 5 ns after a 10 ns supply ramp | The IREF filter (12 kohm, 4 pF) and the mirror start from zero, and START's delay is charged by that mirror. 30 ns after EN, START had not fallen and NB stood at 0.72 V of its 1.30 V, and with a 200 ns wait the swing 20 ns after EN was 351 mV against 394 mV after a 1000 ns wait (power-on runs on the extracted core). | The documents ask for EN low during 300 ns after VCC and IREF are up, the power-on bench holds the start-up and release margin with that wait at every corner, and `make poweron` tabulates shorter waits in `doc/poweron.md`. |
 | Every VCE and VBC of the loop bench unreadable once the core was extracted whole ("vector xtop.xcore.xinv.emitter is not available") | Magic's flat extraction names the leaves' inner nets xinv_emitter and so on, and signoff maps a probe written as in the schematic only below an extracted cell placed at the top of the deck, not below jali_top. | The loop, push, ripple and enable benches place jali_core, the coils and the collector-run estimates themselves, as jali_top does, and probe v(xcore.xinv.emitter). The model's own loop run renames the probes as the extraction does. |
 
 ## Layout
