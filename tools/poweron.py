@@ -72,7 +72,8 @@ def main():
             found = {}
             for wait in waits:
                 folders = [folder for folder in runs.glob(f"{corner}_*")
-                           if f"wait_{wait}" in folder.name and f"temp_{temp}" in folder.name]
+                           if re.search(rf"(^|_)wait_{wait}(_|$)", folder.name)
+                           and re.search(rf"(^|_)temp_{temp}(\.0)?(_|$)", folder.name)]
                 if len(folders) != 1:
                     sys.exit(f"poweron: {len(folders)} run folders for {corner}, {temp} C, wait {wait}")
                 found[wait] = read_run(folders[0])
