@@ -43,12 +43,12 @@ def read_run(folder):
     return {}, lines[0] if lines else "empty post log"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waits", nargs="+", help="EN waits after the supply ramp, in SPICE form (300n)")
     parser.add_argument("-j", type=int, default=8, help="cores for signoff sim")
     parser.add_argument("--reuse", action="store_true", help="read the last runs again")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     for wait in args.waits:
         if not re.fullmatch(r"\d+n", wait):
             sys.exit(f"poweron: {wait!r} is not a wait in ns such as 300n")
