@@ -13,7 +13,9 @@ the drawn bias block. Findings 17 to 24 came from the review of the drawn leaves
 and their results are from the CI run on c4974be, with the whole core drawn and
 extracted, unless a row says otherwise. Findings 27 and 28 came from the review of the
 calibration plan; the results of 20, 27 and 28 are from the CI run on 94f6418, with
-the trim bank drawn.
+the trim bank drawn. Rows R1 and R2 came from runs outside the project's benches, at a
+crossing and at power-up, and their results, with that of 16, are from the CI run on
+b429c5d.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +172,9 @@ the trim bank drawn.
      - On the drawn bias block, NB and VC overshoot after the kick, because the
        wire loads that the kick was tuned against are gone. The driver then sees a
        forward VBC of up to 0.56 V for about 1 ns during enable at fast_hot and 0 C.
-     - None yet. VCE stays within its row and the settled VBC is at most 0.35 V.
+     - Kicks sized to land at or under their settled values (R1).
      - ``loop.vbc_max_v``, printed at every corner.
-     - 0.42, 0.37 and 0.46 V at tt, slow_cold and fast_hot.
+     - 0.161, 0.174 and 0.164 V at tt, slow_cold and fast_hot.
    * - 17
      - high
      - The core is leaves placed side by side. The joins between them are ideal
@@ -302,3 +304,17 @@ the trim bank drawn.
        at fast_hot, full code). The largest step is 0.163 to 0.170% against 0.15%,
        and the model rises at the carries into bits 3 and 4 at tt and fast_hot; both
        rows are open after one attempt.
+   * - R1
+     - low
+     - Fast MOS and HBTs, high resistor and MIM corners, 0 C, 2.625 V: the bias
+       kicks overshoot, and the driver reaches 1.558 V VCE during enable.
+     - Kicks sized to land at or under their settled values there.
+     - Row ``vce_crossing``.
+     - Met, 1.344 V.
+   * - R2
+     - medium
+     - EN raised 5 ns after power-up loses the held start; documents overstated the
+       IREF range and three figures.
+     - 300 ns EN-low wait stated; documents corrected.
+     - Rows ``poweron_startup``, ``poweron_release``.
+     - Met, 7.90 ns worst, 2.84 ns margin.

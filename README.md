@@ -10,24 +10,24 @@ jali-loop is a 4 GHz delay-line oscillator hard macro for IHP SG13G2. It times t
    jali_bias: IREF filter, switched mirror --> NB, VC to every tail; START and NS to the hold on P0
 ```
 
-Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k = 0.4 (1.97 nH differential) and 192 fF cap_cmim capacitors, for 19.7 ps a section. The near end carries 35 fF of MIM beside 58 fF of drawn inverter output, and the far end carries no MIM, because the inverter and buffer inputs (85 fF at tt) and the return of P6 and N6 (15 fF) already fill its half section. The gate adds only 8 to 9 ps of fundamental lag to the 128 ps half period (loop model), because its pair runs at half the peak-fT density, and each base sits 0.2 V under the line through a MIM-bypassed level shift. While EN is high and START is still high, a hold sink of 22 units pulls OUTP down so the loop rests in one defined state. START falls 6 to 7 ns after EN rises, at least 1.08 ns after NB and VC have settled, and the released edge circulates at the fundamental.
+Each side of the ladder is a 100 ohm line of six sections, 1.41 nH coils with k = 0.4 (1.97 nH differential) and 192 fF cap_cmim capacitors, for 19.7 ps a section. The near end carries 35 fF of MIM beside 58 fF of drawn inverter output, and the far end carries no MIM, because the inverter and buffer inputs (85 fF at tt) and the return of P6 and N6 (15 fF) already fill its half section. The gate adds only 8 to 9 ps of fundamental lag to the 128 ps half period (loop model), because its pair runs at half the peak-fT density, and each base sits 0.2 V under the line through a MIM-bypassed level shift. While EN is high and START is still high, a hold sink of 22 units pulls OUTP down so the loop rests in one defined state. START falls 6.6 to 7.5 ns after EN rises, at least 2.86 ns after NB and VC have settled, and the released edge circulates at the fundamental. The first enable after power-up needs EN low for 300 ns once VCC and IREF are up, because the IREF filter and the mirror start from zero.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-25 on commit 94f6418 in a clean clone with an empty HOME. Every row simulates Magic's extraction of the whole drawn core, jali_core, with its five leaves, the trim bank and the wiring between them, and the coils' lumped model with its lead estimates around it; the trim code is tied to mid-scale, 64. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. The schematic column comes from `make schematic` on the circuits of c4974be, before the ladder went to the coil pitch and gained its trim bank, and was not run again; it stands only as the schematic's last record. The mismatch row was not run on the schematic.
+Every figure below comes from `signoff run signoff/jali_loop.toml` in CI's `make test`, run on 2026-12-25 on commit b429c5d in a clean clone with an empty HOME. Every row simulates Magic's extraction of the whole drawn core, jali_core, with its five leaves, the trim bank and the wiring between them, and the coils' lumped model with its lead estimates around it; the trim code is tied to mid-scale, 64. The model's rows come from the `model` bench of the same run, which runs the loop model and the transistor loop on the same extracted netlists at each corner. The schematic column comes from `make schematic` on the circuits of c4974be, before the ladder went to the coil pitch and gained its trim bank, and was not run again; it stands only as the schematic's last record. The mismatch row was not run on the schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Schematic, `make schematic` on c4974be (tt / slow_cold / fast_hot) |
 |---|---|---|---|---|---|
-| Frequency (GHz) | 3.5 to 4.5 | 3.957 (3.947 at 0 C, 3.985 at 85 C) | 3.802 (3.839 at 85 C) | 4.160 (4.118 at 0 C) | 4.182 / 3.965 / 4.390 |
-| Frequency sigma over mean, 30 seeds | at most 0.5% | 0.19% | | | not run |
-| Supply pushing (MHz/V) | at most 80 | 23.8 | 23.2 | 28.7 | 17.8 / 13.6 / 31.3 |
-| Period modulation at 100 MHz, TRIM inputs from a ripple-free supply (ps) | at most 0.3 | 0.015 | 0.022 | 0.029 | 0.049 / 0.061 / 0.065 |
+| Frequency (GHz) | 3.5 to 4.5 | 3.957 (3.947 at 0 C, 3.985 at 85 C) | 3.802 (3.839 at 85 C) | 4.159 (4.118 at 0 C) | 4.182 / 3.965 / 4.390 |
+| Frequency sigma over mean, 30 seeds | at most 0.5% | 0.20% | | | not run |
+| Supply pushing (MHz/V) | at most 80 | 24.0 | 23.3 | 28.9 | 17.8 / 13.6 / 31.3 |
+| Period modulation at 100 MHz, TRIM inputs from a ripple-free supply (ps) | at most 0.3 | 0.015 | 0.023 | 0.030 | 0.049 / 0.061 / 0.065 |
 | Peak differential output swing (mV) | at least 300 | 393 | 389 | 387 | 395 / 391 / 391 |
-| Time to 90% of swing after EN (ns) | at most 20 | 6.82 | 7.39 | 6.52 | 6.17 / 6.64 / 5.93 |
+| Time to 90% of swing after EN (ns) | at most 20 | 7.04 | 7.61 | 6.74 | 6.17 / 6.64 / 5.93 |
 | Power, enabled (mW) | at most 60 | 47.3 | | | 47.3 |
-| Largest HBT VCE (V) | at most 1.5 | 1.34 | 1.36 | 1.30 | 1.32 / 1.34 / 1.29 |
-| Good cycles from 20 to 40 ns | at least 70 | 79 | 77 | 83 | 83 / 80 / 87 |
-| Model frequency error | at most 2% | 0.42% | 0.45% | 0.29% | 1.12% / 1.05% / 1.16% |
+| Largest HBT VCE (V) | at most 1.5 | 1.33 | 1.33 | 1.30 | 1.32 / 1.34 / 1.29 |
+| Good cycles from 20 to 40 ns | at least 70 | 79 | 76 | 84 | 83 / 80 / 87 |
+| Model frequency error | at most 2% | 0.42% | 0.45% | 0.30% | 1.12% / 1.05% / 1.16% |
 | Phase noise at 1 MHz (stretch, estimate) | at most -95 dBc/Hz | -93.5 | -94.5 | -91.5 | -93.2 / -94.2 / -90.8 |
 
 Supply pushing rose from 10.5, 5.8 and 39.9 MHz/V (CI on c4974be) because the trim bits' high level is VCC, so each switch's on resistance, and with it the ladder's phase, follows the supply. The stretch row on phase noise is missed at every corner; a stretch row gates nothing. The project's own rows in the same run:
@@ -35,17 +35,18 @@ Supply pushing rose from 10.5, 5.8 and 39.9 MHz/V (CI on c4974be) because the tr
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | restart_polarity, restart_periods (EN low for 2, 10 and 50 ns) | 1 | 1, 1 | 1, 1 | 1, 1 |
-| release_margin: NB and VC settled before START falls, every enable (ns) | at least 0 | 1.44 | 2.35 | 1.06 |
-| hold_still: output with START held high (mV peak to peak) | at most 30 | 1.96 | 1.77 | 2.24 |
-| swing_temperature_ends at 0 and 85 C (mV) | at least 300 | 397, 379 | 389, 369 | 405, 387 |
-| vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.38, 1.28 | 1.36, 1.27 | 1.40, 1.30 |
-| vbc_temperature_ends at 0 and 85 C (V) | at most 0.3 | 0.170, 0.151 | 0.174, 0.156 | 0.256, 0.196 |
+| release_margin: NB and VC settled before START falls, every enable (ns) | at least 0 | 3.10 | 3.06 | 2.86 |
+| hold_still: output with START held high (mV peak to peak) | at most 30 | 2.03 | 1.78 | 2.35 |
+| poweron_startup, poweron_release: first enable 300 ns after power-up, time to 90% of swing, margin from NB and VC settling to START falling (ns) | at most 20, at least 0 | 7.15, 3.02 | 7.90, 3.15 | 6.77, 2.84 |
+| swing_temperature_ends at 0 and 85 C (mV) | at least 300 | 397, 379 | 389, 369 | 406, 387 |
+| vce_temperature_ends at 0 and 85 C (V) | at most 1.5 | 1.35, 1.28 | 1.33, 1.27 | 1.37, 1.30 |
+| vbc_temperature_ends at 0 and 85 C (V) | at most 0.3 | 0.165, 0.151 | 0.174, 0.156 | 0.182, 0.164 |
 | inverter_sign | 1 | 1 | 1 | 1 |
-| trim_low: loop at code 0, less three sigma, over 3993.6 MHz (%) | at least 1 | 6.02 | 1.92 | 11.43 |
+| trim_low: loop at code 0, less three sigma, over 3993.6 MHz (%) | at least 1 | 6.02 | 1.92 | 11.41 |
 | trim_high: loop at full code, plus three sigma, under 3993.6 MHz (%) | at least 1 | 6.49 | 10.11 | 1.83 |
 | trim_step: largest step between codes, model (%) | at most 0.15 | 0.163, open | 0.168, open | 0.170, open |
 | trim_monotonic: model falls at every step | 1 | 0, open | 1 | 0, open |
-| trim_model_code0, trim_model_full: model against loop (%) | at most 1 | 1.09 open, 0.13 | 1.12 open, 0.10 | 0.86, 0.12 |
+| trim_model_code0, trim_model_full: model against loop (%) | at most 1 | 1.09 open, 0.14 | 1.12 open, 0.10 | 0.87, 0.13 |
 | div_divides, div_rests (5 and 4 GHz) | 1 | 1, 1 | 1, 1 | 1, 1 |
 | div_on_current, DIVEN high, pre-amp excluded (mA) | at most 3 | 1.33 | 1.25 | 1.35 |
 | div_off_current, DIVEN low, pre-amp excluded (uA) | at most 10 | 0.0001 | 0.0001 | 0.0006 |
@@ -53,9 +54,9 @@ Supply pushing rose from 10.5, 5.8 and 39.9 MHz/V (CI on c4974be) because the tr
 
 The rows marked open are in `signoff/pending` with their attempt. The divider's rows judge jali_div alone on its bench, on its schematic, since it is not drawn or wired into the core yet.
 
-The drawn core (`signoff run signoff/jali_core.toml`, same CI run) ends SIGNOFF PASS: drc, lvs and pex of jali_core as one cell with its five leaves and the trim bank, its LEF with the TRIM pins, its function row on the extracted core at every corner, and its planted layout fault. jali_loop ends SIGNOFF OPEN: 28 of 31 spec items met and the three trim rows above open, with the faults below. `make crossings` was last run before the core was wired, so `doc/crossings.md` describes the earlier design and does not hold the trim ends.
+The drawn core (`signoff run signoff/jali_core.toml`, same CI run) ends SIGNOFF PASS: drc, lvs and pex of jali_core as one cell with its five leaves and the trim bank, its LEF with the TRIM pins, its function row on the extracted core at every corner, and its planted layout fault. jali_loop ends SIGNOFF OPEN: 30 of 33 spec items met and the three trim rows above open, with the faults below. `signoff run signoff/jali_crossing.toml` (same CI run) ends SIGNOFF PASS: its one row, `vce_crossing`, holds the loop's largest VCE at or below 1.5 V with fast MOS and HBTs against the high resistor and MIM corners at 0 C and 2.625 V, where the bias kicks carry their most charge against the lowest settled NB. It gives 1.344 V, on the hold cascode, with the driver's off device under it. `make crossings` was last run before the core was wired, so `doc/crossings.md` describes the earlier design and does not hold the trim ends.
 
-CI on commit 94f6418 took 42 min 57 s (2577 s) in a clean clone with an empty HOME, alone on the machine's 8 cores, with both configurations run at once: far over the 25-minute aim. jali_loop's sign-off stage took 1590 s and its faults 934 s. The stage is CPU-bound: the 39 loop runs (the corners, the temperature ends and the 30 mismatch samples, whose 40.5 ns and 2 ps step the rows fix) take most of it, the model bench now runs the loop at three codes as well as its gate passes (about 8 minutes a corner), and the faults run the frequency row's seven loop runs and the model bench at three corners. The ripple bench now takes its supply current from a short transient and runs on KLU, and the push and enable benches were shortened where their figures allow (15 to 33% less each), which did not make up for the trim bank and the divider's benches. Earlier runs of the same benches varied by 7 minutes with the machine's load (21 min 59 s on 6c3be31, 29 min 16 s on c4974be).
+CI on commit b429c5d took 89 min 23 s (5363 s) in a clean clone with an empty HOME, alone on a machine of 8 cores, with the three configurations run at once: far over the 25-minute aim. jali_loop's sign-off stage took 3231 s and its faults 2011 s. The faults stage did the same work as in the CI run on 94f6418, which took 42 min 57 s with 1590 s and 934 s on another machine, so this machine ran 2.15 times slower, and the sign-off stage took 2.03 times as long with the power-on bench and the enable crossing added. The stage is CPU-bound: the 39 loop runs (the corners, the temperature ends and the 30 mismatch samples, whose 40.5 ns and 2 ps step the rows fix) take most of it, the model bench runs the loop at three codes as well as its gate passes, and the faults run the frequency row's seven loop runs and the model bench at three corners. The power-on bench takes 100 ps steps through its quiet wait, and adds 3 runs of about 3 minutes. Earlier runs of the same benches varied by 7 minutes with the machine's load (21 min 59 s on 6c3be31, 29 min 16 s on c4974be).
 
 Four faults are planted. Each is a patch under `tests/faults/` that signoff applies to a copy of the project. In the same CI run three were caught and one is a listed miss:
 
@@ -92,7 +93,7 @@ The model bench of the CI run named above gives the loop model's f over every co
 
 ![trim codes](doc/trim_codes.png)
 
-The curve is `doc/trim_codes.png`, drawn by `tools/trim_plot.py` from those tables. Both ends of the range keep their 1% margin at every corner, but the steps and the bit carries are not yet within the plan: the largest model step is 0.16 to 0.17% against 0.15%, at the low codes where the capacitance is least, and the model rises at the carries into bits 3 and 4 at tt and fast_hot. In spot loop runs on the schematic before the bank was drawn (signoff sim at tt, while the model was extended) the loop itself stepped 0.138% a code over codes 0 to 7 and 0.255% from 7 to 8, so the three bits at node 3 weigh less in the loop than their share. The model's error at code 0 is 0.86 to 1.12%, against 0.10 to 0.13% at full code. These rows stand in `signoff/pending`.
+The curve is `doc/trim_codes.png`, drawn by `tools/trim_plot.py` from those tables. Both ends of the range keep their 1% margin at every corner, but the steps and the bit carries are not yet within the plan: the largest model step is 0.16 to 0.17% against 0.15%, at the low codes where the capacitance is least, and the model rises at the carries into bits 3 and 4 at tt and fast_hot. In spot loop runs on the schematic before the bank was drawn (signoff sim at tt, while the model was extended) the loop itself stepped 0.138% a code over codes 0 to 7 and 0.255% from 7 to 8, so the three bits at node 3 weigh less in the loop than their share. The model's error at code 0 is 0.87 to 1.12%, against 0.10 to 0.14% at full code. These rows stand in `signoff/pending`.
 
 ## Loop model
 
@@ -102,11 +103,11 @@ The model in `model/` predicts the frequency from the ladder's terms and the gat
 |---|---|---|---|
 | Model frequency at mid-scale (GHz) | 3.974 | 3.819 | 4.172 |
 | Loop frequency, same run, 14 to 24 ns (GHz) | 3.957 | 3.802 | 4.159 |
-| Error | 0.42% | 0.45% | 0.29% |
+| Error | 0.42% | 0.45% | 0.30% |
 | Gate lag t_g at the fundamental (ps) | 7.13 | 6.64 | 7.04 |
 | Ladder phase delay at f (ps) | 118.68 | 124.28 | 112.82 |
 | Model pushing, 2.375 to 2.625 V (MHz/V) | 22.8 | 21.4 | 29.2 |
-| Push bench, steeper segment, row `pushing` (MHz/V) | 23.8 | 23.2 | 28.7 |
+| Push bench, steeper segment, row `pushing` (MHz/V) | 24.0 | 23.3 | 28.9 |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | -93.5 | -94.5 | -91.5 |
 
 The model's pushing now lies within 8% of the push bench at every corner. Two terms were missing: the trim bits' high level follows VCC, which moves each switch's on resistance and with it the phase of the ladder's third harmonic, and a supply end's frequency settles only by 0.4 to 0.7 of its error a pass, so the ends now take at least three passes and the limit of their passes. The model also treats the gate's near end as a current source with its own output admittance, from one gate run at code 0, which carries it across the range (`doc/model.md`).
@@ -138,16 +139,16 @@ The macro contains no clocked logic. Its only gates are the static CMOS stages i
 
 `make layout` runs one gdstk script a leaf under `layout/`, which places the kit's PCells (exported flat by KLayout through `layout/pcell.py`) and draws their wiring, and then `layout/jali_core.py`, which places the five leaves and draws every join between them. GDS goes to `build/gds/` and is never committed. `make lef` writes the core's abstract to `build/lef/`.
 
-| Leaf | Size (um) | Area (um2), signoff lvs in the CI run on 94f6418 | Drawn matching |
+| Leaf | Size (um) | Area (um2), signoff lvs in the CI run on b429c5d | Drawn matching |
 |---|---|---|---|
 | jali_inv | 111.6 x 56.6 | 6317 | pair P N N P P N N P with crossed output tracks, hold path mirrored, tail and sink arrays with dummies, base shifts with their MIMs mirrored in a column beside the pair |
 | jali_buf | 44.6 x 49.7 | 2218 | pair P N N P, loads side by side, tail array with dummies, base shifts with their MIMs mirrored beside the pair |
 | jali_driver | 55.4 x 55.1 | 3052 | pair as two Nx=4 devices a side on one centroid, 16 tail units with a dummy column at each end |
-| jali_bias | 191.9 x 103.4 | 19847 | reference and copy side by side, mirror diode between the NB and VC outputs, NB replica as a tail unit with dummies |
+| jali_bias | 177.9 x 103.4 | 18399 | reference and copy side by side, mirror diode between the NB and VC outputs, NB replica as a tail unit with dummies |
 | jali_ladder | 535.0 x 141.7 | 75810 | one group a node at the coil pitch, N and P between two dummies on a Metal5 ground plane; nodes 0 to 2 on the bottom edge, 3 on the right, 4 to 6 on the top, coil ports on TopMetal2 |
-| jali_core | 876.5 x 141.7 | 124196 | the five leaves wired: bias block on the left, inverter under the driver and buffer in the middle column, ladder on the right over the core's whole height |
+| jali_core | 862.5 x 141.7 | 122212 | the five leaves wired: bias block on the left, inverter under the driver and buffer in the middle column, ladder on the right over the core's whole height |
 
-The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near-end exits centred on the inverter's outputs; the ladder spans the core's height, so its coil ports lie on the core's edges. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length; the lengths below are from `make layout` in the CI run on 94f6418. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
+The core places jali_bias at the left edge, jali_inv at the foot of the middle column with jali_driver (mirrored) and jali_buf above it, and jali_ladder to the right, with its near-end exits centred on the inverter's outputs; the ladder spans the core's height, so its coil ports lie on the core's edges. Each join is a named route in `layout/jali_core.py`, and the script prints each net's drawn length; the lengths below are from `make layout` in the CI run on b429c5d. Each P and N pair uses the same layers at equal length, within 0.5 um, or the script stops.
 
 | Route | Layers | Drawn length (um) |
 |---|---|---|
@@ -169,19 +170,19 @@ NB is a voltage bias, so the drop in the ground between the NB replica in jali_b
 | jali_inv | 6.2 | 38 | 0.24 |
 | jali_driver | 8.0 | 71 | 0.57 |
 | jali_buf | 3.0 | 95 | 0.29 |
-| jali_bias (replica) | 0.6 | 54 | 0.03 |
+| jali_bias (replica) | 0.6 | 55 | 0.03 |
 
 The coil ports sit on the core's edges at the pitch of the coil footprint that `cells/jali_coils.spice` states: interwound pairs 160 um across on TopMetal2 (1.44 nH a winding by the modified Wheeler formula), 170 um apart, 10 um off the core's edge. Sections 1 to 3 lie below the core and 4 to 6 above it, so the line runs out along the bottom edge, round the right edge at node 3 and back along the top edge to the inverter and buffer. Each node's N and P ports lie side by side, 13.27 um apart, with the node's two capacitors between a dummy on each side right behind them. The positions are from `make layout` on the commit of the CI run named above:
 
 | Node | Edge | N port (um) | P port (um) |
 |---|---|---|---|
-| 0 | bottom | x 364.8 | x 378.1 |
-| 1 | bottom | x 534.8 | x 548.1 |
-| 2 | bottom | x 704.8 | x 718.1 |
+| 0 | bottom | x 350.8 | x 364.1 |
+| 1 | bottom | x 520.8 | x 534.1 |
+| 2 | bottom | x 690.8 | x 704.1 |
 | 3 | right | y 64.2 | y 77.5 |
-| 4 | top | x 704.8 | x 718.1 |
-| 5 | top | x 534.8 | x 548.1 |
-| 6 | top | x 364.8 | x 378.1 |
+| 4 | top | x 690.8 | x 704.1 |
+| 5 | top | x 520.8 | x 534.1 |
+| 6 | top | x 350.8 | x 364.1 |
 
 Inside the ladder the near-end and far-end exits leave at the inverter's output level and between the inverter's and buffer's inputs. N lies left of P, so P runs 17.27 um further at each end, and N carries a dead-end spur of that length beside its exit; the script stops if a pair differs by more than 0.5 um. Each lead from a coil to its port is estimated in `cells/jali_coils.spice` with its length: 12 um across the gap for every node but node 3, and 85 um round the corner for the two pairs that meet at node 3 (self inductance by the straight-bar formula, the P-to-N coupling by the parallel-bar formula, 0.04 fF/um to the substrate). A parameter `coil_route` scales every estimate. `make routes` runs the loop and model benches at slow_cold and fast_hot with the estimates at half and at twice their value, on the extracted core (loop) and the loop model (model):
 
@@ -192,7 +193,7 @@ Inside the ladder the near-end and far-end exits leave at the inverter's output 
 | x2 | slow_cold | 3.6565 | 3.6698 | 0.36 |
 | x2 | fast_hot | 4.0224 | 4.0264 | 0.10 |
 
-The frequency falls by 1.3% at both corners from half to twice the estimates, and the model follows the loop within 0.4% throughout. The table is `build/routes/table.md` from `make routes` on commit ac4c7de, with the circuits and layout of the CI run named above; the estimates at their own value are the CI run's figures.
+The frequency falls by 1.3% at both corners from half to twice the estimates, and the model follows the loop within 0.4% throughout. The table is `build/routes/table.md` from `make routes` on commit ac4c7de, with the circuits and layout of the CI run on 94f6418; the estimates at their own value are that run's figures.
 
 The picture is `doc/jali_core.png`, drawn from the GDS by `tools/layout_png.py`.
 
@@ -217,16 +218,16 @@ The table gives each HBT's collector-emitter and base-collector voltage over the
 
 | HBT | VCE max (V) | VCE min (V) | VBC max (V) |
 |---|---|---|---|
-| jali_inv input pair, INP side | 1.16 | 0.83 | 0.14 |
-| jali_inv input pair, INN side | 1.15 | 0.82 | 0.07 |
-| jali_inv hold cascode on OUTP | 1.33 | 0.88 | 0.01 |
-| jali_inv matched off cascode on OUTN | 0.41 | 0.10 | 0.01 |
-| jali_buf pair, INP side | 1.24 | 0.72 | 0.16 |
-| jali_buf pair, INN side | 1.03 | 0.72 | 0.16 |
-| jali_driver pair, INP side | 1.34 | 0.78 | 0.10 |
-| jali_driver pair, INN side | 1.20 | 0.78 | 0.16 |
+| jali_inv input pair, INP side | 1.16 | 0.83 | 0.15 |
+| jali_inv input pair, INN side | 1.14 | 0.82 | 0.07 |
+| jali_inv hold cascode on OUTP | 1.33 | 0.87 | 0.01 |
+| jali_inv matched off cascode on OUTN | 0.42 | 0.10 | 0.01 |
+| jali_buf pair, INP side | 1.12 | 0.72 | 0.16 |
+| jali_buf pair, INN side | 0.96 | 0.72 | 0.16 |
+| jali_driver pair, INP side | 1.21 | 0.78 | 0.10 |
+| jali_driver pair, INN side | 1.20 | 0.78 | 0.10 |
 
-Every base-collector junction stays at or below the design bound of 0.3 V, and the project's own row `vbc_temperature_ends` holds it there at 0 and 85 C at every corner. The inverter and buffer pairs take their bases 0.2 and 0.25 V under the line through a resistor carrying one tail unit and bypassed by a MIM, the buffer's loads sit 150 ohm under VCC, and the hold cascode's base follows the line's common mode. The largest VBC of the run is 0.256 V, on the driver during enable at fast_hot and 0 C. The shifts raise the largest VCE to 1.40 V at the same point, against the 1.5 V limit.
+Every base-collector junction stays at or below the design bound of 0.3 V, and the project's own row `vbc_temperature_ends` holds it there at 0 and 85 C at every corner. The inverter and buffer pairs take their bases 0.2 and 0.25 V under the line through a resistor carrying one tail unit and bypassed by a MIM, the buffer's loads sit 150 ohm under VCC, and the hold cascode's base follows the line's common mode. The largest VBC over the corners and temperature ends is 0.182 V, on the inverter's pair at fast_hot and 0 C, and the largest VCE is 1.37 V at the same point, on the hold cascode, against the 1.5 V limit. The bias kicks land at or under their settled values, so the tails do not overshoot at enable, and at the enable crossing (`signoff/jali_crossing.toml`) the largest VCE is 1.34 V, again on the hold cascode.
 
 ## Running it
 
@@ -267,7 +268,7 @@ make sim          # the loop bench at typical, printing its figures
 | `tools/` | measurement code that turns a run's waveforms into figures, the layout rule script, the level table, the HBT tables, the crossings, curves, IREF and mismatch scripts, the layout picture, the LEF writer, the joins writer and the schematic column |
 | `tests/` | unit tests of the measurement code, the model and the rule script on synthetic inputs and small layouts generated in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the macro's and the drawn core's configurations, their locked limits, the enable crossing's configuration and the pending list |
-| `doc/` | the datasheet and its curves, the model's description, HBT tables, the crossings and IREF tables, the core's picture, the design review and the design failures |
+| `doc/` | the datasheet and its curves, the model's description, HBT tables, the crossings, IREF and power-on tables, the core's picture, the design review and the design failures |
 
 ## Benches
 
@@ -295,13 +296,13 @@ These figures of the same CI run have no row of their own. They are printed at e
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| NB and VC settled within 2% after EN, worst enable (ns) | 5.23 | 4.93 | 5.29 |
-| START delay after EN (ns) | 6.67 | 7.26 | 6.37 |
-| Largest forward VBC (V) | 0.174 | 0.189 | 0.196 |
-| Driver tail ripple at 100 MHz, peak to peak | 0.74% | 0.99% | 0.63% |
+| NB and VC settled within 2% after EN, worst enable (ns) | 3.80 | 4.42 | 3.73 |
+| START delay after EN (ns) | 6.89 | 7.47 | 6.58 |
+| Largest forward VBC (V) | 0.161 | 0.174 | 0.164 |
+| Driver tail ripple at 100 MHz, peak to peak | 0.74% | 0.99% | 0.64% |
 | Pin mean (V) and ripple amplitude (mV) in the ripple bench | 2.500, 20.0 | 2.375, 20.0 | 2.625, 20.0 |
-| Gate delay t_g, gate bench (ps) | 6.62 | 7.19 | 6.08 |
-| Ladder delay T_D, gate bench (ps) | 121.4 | 126.8 | 116.1 |
+| Gate delay t_g, gate bench (ps) | 6.82 | 7.35 | 6.23 |
+| Ladder delay T_D, gate bench (ps) | 120.1 | 124.8 | 115.2 |
 | Inverter gain at the held point, gate bench | 0.011 | 0.008 | 0.015 |
 
 The tail ripple is above the 0.5% peak-to-peak budget of the design. Most of it is capacitive, through the mirror's gate-to-drain capacitance and VC's 0.4 V of headroom, and bypass capacitors that would remove it slow the settling past any reasonable START delay. Period modulation still stays below a fifth of its limit, because the gate delay is only 6 to 7 ps of the 128 ps half period. The tails now move 8 to 10%/V with VCC (bias bench at the crossings), against 14 to 20%/V before the repair.

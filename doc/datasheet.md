@@ -33,21 +33,21 @@ The macro (jali_top) has six pins.
 | OUTP, OUTN | output | open collectors, each into 50 ohm to VCC outside the macro. OUTP rises with P6 |
 | TRIM0 to TRIM6 | input | trim code, binary, TRIM6 the most significant, CMOS level referred to GND and VCC; code 0 runs fastest. Tie or drive every bit; the benches hold mid-scale, 64 |
 
-The drawn core (jali_core, 876.5 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
+The drawn core (jali_core, 862.5 x 141.7 um) has the ports below, which you connect to the supply, the coils and the pads. Positions are label origins in the core's own coordinates, with the origin at the lower-left corner. `make lef` writes its abstract, `build/lef/jali_core.lef`, with each port as a pin on its own metal.
 
 | Port | Function | Layer | Position (um) |
 |---|---|---|---|
-| VCC | supply band along the top edge, 8 um wide | TopMetal1 | (263.7, 137.7) |
-| GND | ground band along the bottom edge, 11 um wide, with two straps up to the driver row | TopMetal2 | (263.7, 4.0) |
+| VCC | supply band along the top edge, 8 um wide | TopMetal1 | (249.7, 137.7) |
+| GND | ground band along the bottom edge, 11 um wide, with two straps up to the driver row | TopMetal2 | (249.7, 4.0) |
 | EN | enable input | Metal3 | left edge, (0.3, 78.2) |
 | IREF | reference current input | Metal3 | left edge, (0.3, 36.7) |
-| OUTP, OUTN | driver collectors, 4 um wide | Metal4 | top edge, (194.5, 141.2) and (204.5, 141.2) |
-| TRIM0 to TRIM6 | trim code inputs | Metal3 | top edge, y = 141.2: x = 343.5 to 347.1, 0.6 um apart, TRIM0 leftmost |
-| P0, N0 to P2, N2 | ladder nodes 0 (near end) to 2 | TopMetal2 | bottom edge, y = 1.0: N at x = 364.8, 534.8, 704.8 and P 13.3 um right of each |
-| P3, N3 | ladder node 3 | TopMetal2 | right edge, x = 875.5: N at y = 64.2, P at y = 77.5 |
-| P4, N4 to P6, N6 | ladder nodes 4 to 6 (far end) | TopMetal2 | top edge, y = 140.7: N at x = 704.8, 534.8, 364.8 and P 13.3 um right of each |
+| OUTP, OUTN | driver collectors, 4 um wide | Metal4 | top edge, (180.5, 141.2) and (190.5, 141.2) |
+| TRIM0 to TRIM6 | trim code inputs | Metal3 | top edge, y = 141.2: x = 329.5 to 333.1, 0.6 um apart, TRIM0 leftmost |
+| P0, N0 to P2, N2 | ladder nodes 0 (near end) to 2 | TopMetal2 | bottom edge, y = 1.0: N at x = 350.8, 520.8, 690.8 and P 13.3 um right of each |
+| P3, N3 | ladder node 3 | TopMetal2 | right edge, x = 861.5: N at y = 64.2, P at y = 77.5 |
+| P4, N4 to P6, N6 | ladder nodes 4 to 6 (far end) | TopMetal2 | top edge, y = 140.7: N at x = 690.8, 520.8, 350.8 and P 13.3 um right of each |
 
-Connect the ground at the GND band under the inverter and driver column (x = 208 to 320 um), where the tail rows return. The coil ports lie at the 170 um pitch of the coil footprint below (Coils).
+Connect the ground at the GND band under the inverter and driver column (x = 194 to 306 um), where the tail rows return. The coil ports lie at the 170 um pitch of the coil footprint below (Coils).
 
 ## Operating conditions
 
@@ -68,33 +68,35 @@ EN drives a CMOS inverter on sg13_hv devices inside jali_bias. Every bench drive
 
 ## Electrical characteristics
 
-The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit 94f6418, with the trim code at 64, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
+The figures come from the CI run of `signoff run signoff/jali_loop.toml` on commit b429c5d, with the trim code at 64, unless a row names another run. Min, typ and max are the extremes over the three sign-off corners (tt at 2.5 V and 27 C, slow_cold at 2.375 V and 0 C, fast_hot at 2.625 V and 85 C) and, where the conditions say so, over each corner at 0 and 85 C as well. They are simulated figures, not production limits.
 
 Every figure is simulated on Magic's extraction of the whole drawn core, jali_core, with the wiring between its five leaves, and on the lumped coil model. The output swing is measured directly at the driver's collectors. No figure here comes from the schematic of the whole macro.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Frequency, code 64 | every corner, 0 to 85 C | 3.802 | 3.957 | 4.160 | GHz | CI 94f6418 |
-| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.19 | | % | CI 94f6418 |
+| Frequency, code 64 | every corner, 0 to 85 C | 3.802 | 3.957 | 4.159 | GHz | CI b429c5d |
+| Frequency spread, sigma over mean | tt, 30 fixed-seed mismatch samples | | 0.20 | | % | CI b429c5d |
 | Frequency spread, sigma over mean | slow_cold and fast_hot, 30 samples each, before the core was wired | 0.17 | | 0.23 | % | `make mismatch` on 1fe4416 |
-| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 23.2 | 23.8 | 28.7 | MHz/V | CI 94f6418 |
-| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, TRIM inputs from a ripple-free supply, every corner | 0.015 | 0.022 | 0.029 | ps | CI 94f6418 |
-| Peak differential output swing | every corner, 0 to 85 C | 369 | 393 | 405 | mV | CI 94f6418 |
-| Time to 90% of swing after EN | every corner | 6.52 | 6.82 | 7.39 | ns | CI 94f6418 |
-| Power, enabled | tt, with the output loads and the IREF source | | 47.3 | | mW | CI 94f6418 |
-| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.34 | 1.40 | V | CI 94f6418 |
-| Largest HBT base-collector voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 0.161 | 0.256 | V | CI 94f6418 |
-| Start-up energy, EN to 90% of swing | every corner | 413 | 456 | 499 | pJ | CI 94f6418 |
-| Model frequency error against the loop | every corner | 0.29 | 0.42 | 0.45 | % | model, CI 94f6418 |
-| Phase noise at 1 MHz offset, estimate | every corner | -94.5 | -93.5 | -91.5 | dBc/Hz | model, CI 94f6418 |
-| Trim range, code 0 and full code | every corner, transistor loop | 3.570 | | 4.475 | GHz | CI 94f6418 |
-| Largest trim step, model | every corner | 0.163 | | 0.170 | % | model, CI 94f6418, over the plan's 0.15 |
+| Supply pushing, steeper segment | 2.375 to 2.625 V, every corner | 23.3 | 24.0 | 28.9 | MHz/V | CI b429c5d |
+| Period modulation, peak to peak | 20 mV at 100 MHz on the VCC pin, TRIM inputs from a ripple-free supply, every corner | 0.015 | 0.015 | 0.030 | ps | CI b429c5d |
+| Peak differential output swing | every corner, 0 to 85 C | 369 | 393 | 406 | mV | CI b429c5d |
+| Time to 90% of swing after EN | every corner | 6.74 | 7.04 | 7.61 | ns | CI b429c5d |
+| Time to 90% of swing, first enable after power-up | EN 300 ns after VCC and IREF, every corner | 6.77 | 7.15 | 7.90 | ns | CI b429c5d |
+| Power, enabled | tt, with the output loads and the IREF source | | 47.3 | | mW | CI b429c5d |
+| Largest HBT collector-emitter voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 1.33 | 1.37 | V | CI b429c5d |
+| Largest HBT collector-emitter voltage | fast MOS and HBTs, high resistor and MIM corners, 0 C, 2.625 V | | | 1.34 | V | CI b429c5d, `signoff/jali_crossing.toml` |
+| Largest HBT base-collector voltage | every corner, 0 to 85 C, from EN low to the end of the run | | 0.161 | 0.182 | V | CI b429c5d |
+| Start-up energy, EN to 90% of swing | every corner | 385 | 422 | 457 | pJ | CI b429c5d |
+| Model frequency error against the loop | every corner | 0.30 | 0.42 | 0.45 | % | model, CI b429c5d |
+| Phase noise at 1 MHz offset, estimate | every corner | -94.5 | -93.5 | -91.5 | dBc/Hz | model, CI b429c5d |
+| Trim range, code 0 and full code | every corner, transistor loop | 3.570 | | 4.475 | GHz | CI b429c5d |
+| Largest trim step, model | every corner | 0.163 | | 0.170 | % | model, CI b429c5d, over the plan's 0.15 |
 
 The power and the start-up energy count the whole current of the bench's supply source, which also feeds the two 50 ohm loads and the IREF source. About half of the running current flows through the loads, because the driver's 8 mA tail is drawn through them.
 
 ## Start-up
 
-With EN low, the macro draws only IREF. When EN rises, jali_bias settles NB and VC within 2% in 4.9 to 5.3 ns, and START falls 6.4 to 7.3 ns after EN, at least 1.08 ns after NB and VC have settled (enable bench, CI run on commit c4974be). Until then the hold sink keeps the loop still and draws its current on top of the tails. The supply current is then about 30 mA against 16.9 mA once the loop runs, with a peak of 38.6 mA 2 ns after EN (loop bench at tt and 27 C, commit dfba58e). Most of the start-up energy is therefore spent in the hold.
+With EN low, the macro draws only IREF. When EN rises, jali_bias settles NB and VC within 2% in 3.7 to 4.4 ns, and START falls 6.6 to 7.5 ns after EN, at least 2.86 ns after NB and VC have settled (enable bench, CI run on commit b429c5d). Each kick capacitor that brings NB, VC and the mirror gate up lands at or under its settled value, so the tails approach their current from below. Until then the hold sink keeps the loop still and draws its current on top of the tails. The supply current is then about 30 mA against 16.9 mA once the loop runs, with a peak of 38.6 mA 2 ns after EN (loop bench at tt and 27 C, commit dfba58e). Most of the start-up energy is therefore spent in the hold.
 
 The table gives the time to 90% of the final swing and the energy drawn from the supply between EN crossing half of VCC and that instant. It comes from `make plots` on commit dfba58e, each corner at its own supply, before the core was wired and the level shifts drawn, which added about 5 mW and up to 0.1 ns.
 
@@ -120,7 +122,7 @@ Every curve is drawn by `tools/plots.py` (`make plots`) on the extracted leaves,
 
 ![Frequency against temperature](frequency_temperature.png)
 
-The loop bench at 0, 27 and 85 C for each corner. The frequency rises by about 1% from 0 to 85 C (CI run on commit 94f6418: 3.947 to 3.985 GHz at tt, 3.802 to 3.839 GHz at slow_cold, 4.118 to 4.160 GHz at fast_hot) and stays inside the specification's 3.5 to 4.5 GHz.
+The loop bench at 0, 27 and 85 C for each corner. The frequency rises by about 1% from 0 to 85 C (CI run on commit b429c5d: 3.947 to 3.985 GHz at tt, 3.802 to 3.839 GHz at slow_cold, 4.118 to 4.159 GHz at fast_hot) and stays inside the specification's 3.5 to 4.5 GHz.
 
 ![Frequency against supply](frequency_supply.png)
 
@@ -132,7 +134,7 @@ The ripple bench puts 20 mV at 100 MHz on the VCC pin, fed through 1 ohm and 1 n
 
 ![jali_core layout](jali_core.png)
 
-The core's picture was drawn by `tools/layout_png.py` from the GDS that `make layout` builds on commit 94f6418, the layout of the CI run.
+The core's picture was drawn by `tools/layout_png.py` from the GDS that `make layout` builds on commit b429c5d, the layout of the CI run.
 
 ## Integration
 
@@ -148,7 +150,7 @@ The driver lies inside the core, and its collectors leave the core's top edge on
 
 ### Joins inside the core
 
-Every join between the leaves is drawn in `layout/jali_core.py` as a short list of named routes, and every row simulates Magic's extraction of the whole core. The benches and the model that drive single leaves take the same wiring as lumped loads in `cells/jali_joins.spice`, which `make joins` writes from the extraction of the drawn core less that of its leaves. The values below are from that file as `make joins` wrote it from the layout of the CI run on 94f6418, and are extracted wiring capacitance.
+Every join between the leaves is drawn in `layout/jali_core.py` as a short list of named routes, and every row simulates Magic's extraction of the whole core. The benches and the model that drive single leaves take the same wiring as lumped loads in `cells/jali_joins.spice`, which `make joins` writes from the extraction of the drawn core less that of its leaves. The values below are from that file as `make joins` wrote it from the layout of the CI run on b429c5d, and are extracted wiring capacitance.
 
 | Net | From | To | Wiring |
 |---|---|---|---|
