@@ -42,8 +42,8 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(en) v(vcc) v(xcore.nb) v(xcore.vc) v(xcore.start)
 * Allow 100 ps steps, so the quiet wait costs little. Once the loop runs, the
-* truncation error sets the step, and the swing agrees with the loop bench's
-* within 0.2% at tt.
+* truncation error sets the step. After a 1000 ns wait the swing lies within
+* 0.2% of the loop bench's at every corner and temperature end.
 option klu
 tran 10p $&stop 0 100p
 let nb = v(xcore.nb)
