@@ -64,3 +64,11 @@ def test_a_missing_run_fails(tmp_path, monkeypatch):
 def test_a_wait_not_in_ns_fails():
     with pytest.raises(SystemExit, match="not a wait in ns"):
         poweron.main(["0.3u", "--reuse"])
+
+
+def test_a_wait_good_in_some_cases_only_does_not_count(tmp_path, monkeypatch):
+    print("200 ns good everywhere but slow_cold at 0 C, where only 400 ns is good")
+    write_runs(tmp_path, {"200n": 380.0, "300n": 380.0, "400n": 385.0, "1000n": 390.0},
+               broken={("slow_cold", 0, "200n"), ("slow_cold", 0, "300n")})
+    text = report(tmp_path, monkeypatch, ["200n", "300n", "400n"])
+    assert "every case here is 400 ns" in text

@@ -66,7 +66,7 @@ def main(argv=None):
 
     # tabulate against the swing after the longest wait
     runs = ROOT / OUT / "spec" / "poweron"
-    rows, shortest = [], {}
+    rows, shortest, bad = [], {}, set()
     for corner in CORNERS:
         for temp in TEMPS:
             found = {}
@@ -84,18 +84,22 @@ def main(argv=None):
                 figures, error = found[wait]
                 if error:
                     rows.append(f"| {corner} | {temp} | {nanoseconds(wait):g} | | | | | | no: {error} |")
+                    bad.add(wait)
                     continue
                 share = figures["swing_mv"] / reference
                 held = figures["release_margin_ns"] >= 0 and figures["t90_ns"] <= 20 and share >= 0.9
                 if held:
                     shortest.setdefault((corner, temp), nanoseconds(wait))
+                else:
+                    bad.add(wait)
                 rows.append(f"| {corner} | {temp} | {nanoseconds(wait):g} | {figures['start_delay_ns']:.2f} | "
                             f"{figures['release_margin_ns']:.2f} | {figures['t90_ns']:.2f} | "
                             f"{figures['swing_mv']:.1f} | {100 * share:.1f} | {'yes' if held else 'no'} |")
             print(f"{corner} at {temp} C: shortest good wait {shortest.get((corner, temp), 'none')} ns", flush=True)
 
     # report
-    worst = max(shortest.get((corner, temp), float("inf")) for corner in CORNERS for temp in TEMPS)
+    # a wait counts only where it is good in every case
+    worst = min((nanoseconds(wait) for wait in waits if wait not in bad), default=float("inf"))
     lines = [
         "# Power-on waits",
         "",
